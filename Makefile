@@ -1,0 +1,40 @@
+# BROSCA build, tests and sign-off
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all gmid logic test signoff check stage-tt clean
+
+all: gmid logic
+
+gmid: build/gmid/summary.md
+
+build/gmid/summary.md: brosca/gmid.py
+	$(PYTHON) -m brosca.gmid generate --out build/gmid
+	$(PYTHON) -m brosca.gmid summary --tables build/gmid
+
+logic: build/logic/brosca_phases.spice
+
+build/logic/brosca_phases.v: rtl/brosca_phases.sv rtl/brosca_phases.ys
+	mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log rtl/brosca_phases.ys
+
+build/logic/brosca_phases.spice: build/logic/brosca_phases.v brosca/logic_netlist.py
+	$(PYTHON) brosca/logic_netlist.py build/logic/brosca_phases.v -o $@
+
+test:
+	$(PYTHON) -m pytest tests -q
+
+# every configuration in signoff/, whole, then the list of what is still open
+signoff: all
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: all test signoff
+
+# the whole stage at typical, with its figures
+stage-tt: all
+	signoff sim signoff/brosca.toml stage --corner tt
+
+clean:
+	rm -rf build

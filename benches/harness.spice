@@ -1,0 +1,35 @@
+* BROSCA whole-stage harness: ramped supplies, bench pins through their source impedance, loads
+* The deck sets ramp, vdd, vref and vcm, and drives insource, clockgate, tensource, ts0source, ts1source.
+.include ../cells/brosca_stage.spice
+
+* supplies and the bench reference current ramp up together from 0 V
+vdda vdda 0 pwl(0 0 {ramp} {vdd})
+vddd vddd 0 pwl(0 0 {ramp} {vdd})
+iref vdda iref pwl(0 0 {ramp} 0.5u)
+
+* reference pins through 100 Ohm, the signal through 10 kOhm
+vrefsource refsource 0 pwl(0 0 {ramp} {vref})
+rref refsource vref 100
+vcmsource cmsource 0 pwl(0 0 {ramp} {vcm})
+rcm cmsource vcm 100
+rin insource vin 10k
+
+* 3.2 MHz clock from 0.1 us after the ramp, 1 ns edges, held low where clockgate is 0, through 1 kOhm
+vclockpulse clockpulse 0 pulse(0 1 {ramp + 0.1u} 1n 1n 155.25n 312.5n)
+bclock clocksource 0 v = {vdd} * v(clockpulse) * v(clockgate)
+rclk clocksource clk 1k
+
+* reset released 1 us after the ramp, digital pins through 1 kOhm
+vrstsource rstsource 0 pwl(0 0 {ramp + 1u} 0 {ramp + 1.001u} {vdd})
+rrst rstsource rst_n 1k
+rten tensource test_en 1k
+rts0 ts0source test_sel0 1k
+rts1 ts1source test_sel1 1k
+
+xstage vdda 0 vddd 0 vin vref vcm iref out bus clk rst_n test_en test_sel0 test_sel1 p2 brosca_stage
+
+* next stage, test bus, and the strobe's wiring
+cload out 0 2p
+rbus bus busload 1k
+cbus busload 0 10p
+cstrobe p2 0 20f

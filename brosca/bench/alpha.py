@@ -1,0 +1,46 @@
+"""alpha figures: gms1/gm2 on each side of the enhanced pair, with the OTA as a follower at vcm."""
+
+import os
+from pathlib import Path
+
+from brosca.bench.otanets import find_sides, printed, run_ngspice, side_probes
+from brosca.measure import emit
+
+VCM = 1.15
+
+DECK = """* alpha: OTA follower at vcm
+.include "{header}"
+.include "{netlist}"
+vdd vdd 0 {{vdd}}
+iref vdd iref 0.5u
+xbias iref vbn vbnc vbpc vdd 0 brosca_bias
+vcm inp 0 {vcm}
+xdut inp out out vbn vbnc vbpc vdd 0 brosca_ota
+cload out 0 2p
+.nodeset v(out)={vcm}
+.control
+set num_threads=1
+op
+print {probes}
+.endc
+.end
+"""
+
+
+def alphas(netlist, header, folder, vcm=VCM):
+    sides = find_sides(Path(netlist).read_text())
+    probes = [side_probes(side) for side in sides]
+    every = [probe for gms1, gm2 in probes for probe in gms1 + gm2]
+    output = run_ngspice(DECK.format(header=header, netlist=netlist, vcm=vcm, probes=" ".join(every)), folder)
+    return [(sum(printed(output, p) for p in gms1) / sum(printed(output, p) for p in gm2), side.label)
+            for side, (gms1, gm2) in zip(sides, probes)]
+
+
+def main():
+    for value, label in alphas(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_DIR"]):
+        print(f"* alpha on the {label} side")
+        emit("alpha", value)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,54 @@
+"""Shared plumbing of the bench scripts."""
+
+import io
+import os
+import sys
+from pathlib import Path
+
+from brosca.measure import RawError, edges, emit, read_raw
+
+
+def run_folder():
+    """The bench's run folder, from signoff's SIGNOFF_DIR, or the current folder by hand."""
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def plots(name, count):
+    """The plots of one raw file of the run, which must hold exactly count of them."""
+    path = run_folder() / name
+    found = read_raw(path)
+    if len(found) != count:
+        raise RawError(f"{path}: expected {count} plots, found {len(found)}")
+    return found
+
+
+def report(lines):
+    """Print a script's lines in order: text as it is, (name, value) pairs as figures.
+
+    Every line is formatted before the first is printed, so a figure that emit refuses
+    leaves stdout empty rather than holding part of the figures.
+    """
+    buffer = io.StringIO()
+    for line in lines:
+        if isinstance(line, str):
+            print(line, file=buffer)
+        else:
+            emit(*line, stream=buffer)
+    sys.stdout.write(buffer.getvalue())
+    sys.stdout.flush()
+
+
+FULL_SCALE = 0.8
+GAIN = 4
+TICK = 312.5e-9
+PHASE2 = 9 * TICK
+BEFORE_EDGE = 5e-9
+
+
+def strobes(plot):
+    """(rising, falling) edge times of the p2 port, the phase-2 strobe."""
+    time, strobe = plot.scale.real, plot.get("v(p2)")
+    threshold = strobe.max() / 2
+    if threshold <= 0:
+        raise RawError(f"{plot.path}: p2 never rises")
+    return edges(time, strobe, threshold, rising=True), edges(time, strobe, threshold, rising=False)

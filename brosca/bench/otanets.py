@@ -1,0 +1,103 @@
+"""Find the input pair M1 and the cross-coupled pair M2 of brosca_ota by their nets.
+
+The benches that need alpha read whatever netlist they are given (schematic or extracted), where
+device names and finger counts can differ, so the devices are found by connectivity: M2a and M2b
+are the nfet_01v8_lvt devices whose gates sit on each other's drains and share a source, and each
+M1 is the nfet_01v8_lvt whose source is on an M2 drain. Parallel devices on the same nets are kept
+together, and their small-signal figures are summed.
+"""
+
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PAIR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+@dataclass
+class Group:
+    """Parallel devices with the same drain, gate and source."""
+
+    drain: str
+    gate: str
+    source: str
+    names: list = field(default_factory=list)
+
+    def probes(self, path, quantity):
+        return [f"@m.{path}.{name}.m{PAIR_MODEL}[{quantity}]" for name in self.names]
+
+
+@dataclass
+class Side:
+    label: str
+    m1: Group
+    m2: Group
+
+
+def subcircuit_lines(text, name):
+    """The element lines of one .subckt, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s[^\n]*\n(.*?)^\.ends", text)
+    if not found:
+        raise NetlistError(f"no .subckt {name} in the netlist")
+    return [line.strip() for line in found.group(1).split("\n") if line.strip() and line.strip()[0] not in "*."]
+
+
+def pair_groups(lines):
+    groups = {}
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) < 6 or words[0][0].lower() != "x" or words[5].lower() != PAIR_MODEL:
+            continue
+        name, drain, gate, source = words[0].lower(), *[word.lower() for word in words[1:4]]
+        groups.setdefault((drain, gate, source), Group(drain, gate, source)).names.append(name)
+    return list(groups.values())
+
+
+def find_sides(text, cell="brosca_ota"):
+    """Both sides of the enhanced pair, as (M1, M2) groups, side a being the inp side."""
+    ports = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.sub(r"\n\+", " ", text))
+    groups = pair_groups(subcircuit_lines(text, cell))
+    crossed = [(a, b) for a in groups for b in groups
+               if a is not b and a.gate == b.drain and b.gate == a.drain and a.source == b.source]
+    if len(crossed) != 2:
+        raise NetlistError(f"expected one cross-coupled {PAIR_MODEL} pair in {cell}, found {len(crossed) // 2}")
+    inputs = [port.lower() for port in ports.group(1).split()[:2]] if ports else []
+    sides = []
+    for m2, _ in crossed:
+        m1 = [group for group in groups if group.source == m2.drain and group.gate in inputs]
+        if len(m1) != 1:
+            raise NetlistError(f"expected one input device on node {m2.drain}, found {len(m1)}")
+        sides.append(Side(m1[0].gate, m1[0], m2))
+    return sorted(sides, key=lambda side: inputs.index(side.label))
+
+
+def side_probes(side, path="xdut"):
+    """Probes whose sum gives gms1 (gm + gmbs + gds of M1) and gm2 of one side."""
+    gms1 = [probe for quantity in ("gm", "gmbs", "gds") for probe in side.m1.probes(path, quantity)]
+    return gms1, side.m2.probes(path, "gm")
+
+
+def run_ngspice(deck, folder):
+    """Run a deck in the folder and return its output; any failure raises."""
+    folder = Path(folder)
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / "deck.log").write_text(output)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", output):
+        raise NetlistError(f"ngspice failed in {folder}: see deck.log")
+    return output
+
+
+def printed(output, probe):
+    """The value that ngspice printed for one probe."""
+    found = re.findall(rf"(?im)^{re.escape(probe)}\s*=\s*(\S+)", output)
+    if not found:
+        raise NetlistError(f"ngspice printed no value for {probe}")
+    return float(found[-1])

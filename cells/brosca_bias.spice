@@ -1,0 +1,32 @@
+* BROSCA bias mirror: vbn from the reference current, and the two cascode biases
+.subckt brosca_bias iref vbn vbnc vbpc vdd vss
+
+* reference diode, 0.5 uA
+* two OTA units wide, so one unit carries 0.25 uA and ID1 lands near 1.1 uA after the tail's low VDS
+xmb1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate line to the OTA
+* Separates the pin from the 100 um2 of tail and sink gates, so mux kickback is filtered.
+xrb iref vbn vss sky130_fd_pr__res_high_po_0p35 l=10
+
+* PMOS cascode bias, one unit of 0.25 uA
+* The triode device under the diode adds about 0.2 V, so the mirror units under M7 keep 0.2 V of VSD.
+xmb2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1a px vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp1b vbpc vbpc px vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* NMOS cascode bias, a copy of the PMOS stack into a long NMOS stack
+* vbnc leaves M4b about 0.19 V of VDS against its 0.12 V vdsat
+xmp2a py vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2b vbnc vbpc py vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn3b vbnc vbnc nx vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn3a nx vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimates
+cwvbn vbn vss 5f
+cwvbnc vbnc vss 5f
+cwvbpc vbpc vss 5f
+cwpx px vss 0.5f
+cwpy py vss 0.5f
+cwnx nx vss 0.5f
+.ends brosca_bias

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan of the stage was reviewed before design work by readers who had no part in it. Each finding below
+was worked through by hand, and the plan was fixed before the first circuit. A second review of the plan
+added the last two cases (B1, B2), which were then checked by simulation. The last column names the
+sign-off row, bench or test that covers each case. Rows are judged by ``signoff run signoff/brosca.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The phase-1 and test-mode follower (beta = 1, 2 pF plus vm behind S3) crossed near 5 to 7 MHz on top
+       of the source-node pole, its right-half-plane zero and the mirror poles, with margins from -67 to
+       +28 degrees. A ringing follower leaves a random charge on vm.
+     - blocks rows
+     - The OTA is unity-gain stable: Cc at the output, every singularity well above the follower crossover.
+     - Loop bench, rows ``phase_margin_follower`` and ``phase_margin_test`` at every corner.
+   * - R2
+     - The gain-of-4 loop had about 45 degrees of margin with the plan's pole bounds, and 19 degrees at
+       alpha = 1.25.
+     - blocks rows
+     - ID1 at 1 uA, offset budget moved to the binding 3 mV, loop budgeted at the lowest alpha.
+     - Loop bench, row ``phase_margin`` at every corner; ``phase_margin_mismatch`` over 30 samples.
+   * - R3
+     - Short mirrors for their poles left 54 dB of DC gain at the swing edges at 85 C.
+     - blocks rows
+     - Cascodes on both output devices, two bias voltages from the bias mirror.
+     - ota_ol bench, row ``dc_gain`` as the lowest of out = 0.4 V, vref, 1.2 V and vcm, every corner.
+   * - R4
+     - At ss_hot the full Y(s) gave 3.8 to 4.7 MHz, missing the 4 MHz row, and alpha could not be both high
+       for margin and low for bandwidth.
+     - blocks rows
+     - Alpha centred near 1.6 by a ratio of repeated bias units; UGF budgeted at 85 C.
+     - Rows ``ugf``, ``phase_margin`` and ``alpha`` at every corner, ``alpha_mismatch`` over 30 samples at every corner.
+   * - R5
+     - At ss, 1.62 V, -40 C the input stack needs about 1.14 V, and a pfet_01v8 diode leaves M1 no VDS.
+     - blocks rows
+     - PMOS flavour chosen from the gm/ID tables (pfet_01v8_lvt), vcm near the middle of the window.
+     - Headroom bench, row ``cm_headroom`` at ss_cold.
+   * - R6
+     - S3 switches vm at vcm, where the NMOS of a transmission gate is off at ss_cold, and its resistance adds
+       a pole inside the follower loop.
+     - risks rows
+     - S3 budgeted at 2 kOhm on its PMOS at that corner, with a half-size dummy for its charge.
+     - Switch bench, row ``s3_on_resistance`` at ss_cold (1.55 kOhm).
+   * - R7
+     - Each phase 1 returns out to vcm, so a step from -FS to +FS only moves out from vcm to 1.2 V; the largest
+       step is vcm to 0.4 V, with slewing.
+     - bench measures the wrong thing
+     - The step bench stretches the phase 2 after a -FS and after a +FS sample and reports the worse.
+     - Step bench, row ``settling`` at every corner.
+   * - R8
+     - The bus reading has out at vcm and the gain-loop offset has out at vref, so they differ by
+       (vcm - vref)/A.
+     - risks a row
+     - 70 dB of gain budgeted over the output range, decks at reltol = 1e-4.
+     - Row ``dc_gain`` (lowest of four levels) and row ``offset_agreement`` over 30 samples.
+   * - R9
+     - Two benches did not print the figures that their rows read.
+     - blocks rows
+     - The bench table names the figures of the locked rows.
+     - Every row's figure is read by ``signoff run``; a missing figure fails it.
+   * - R10
+     - Test-mode entry and exit broke non-overlap and could short out to vbn; 11 and the reset state were
+       undefined.
+     - minor
+     - test_en and test_sel sampled at tick 15 only, reset parks in tick 15 with every output low, 00 and 11
+       release the bus, one frame with both enables low between selections.
+     - ``tests/test_phases.py`` (Icarus, RTL and mapped netlist).
+   * - R11
+     - The logic budget was 60% low and the total did not add up.
+     - risks a row
+     - Logic budgeted at 1.6 uA; total 10.6 uA against 12 uA.
+     - Stage bench, row ``supply_current`` with both supplies, and the analog and digital currents printed apart.
+   * - B1
+     - At ss_cold the test-mode follower powered up from out = vm = bus = 0 V stays at 0 V: the inn-side M1
+       is off and the enhanced Gm has reversed sign. Confirmed in simulation.
+     - blocks rows
+     - A start-up clamp from vdd to inn, gated by inp, strong enough to source the NMOS mirror's current.
+     - Powerup bench, project row ``startup_test`` at every corner; stage bench ``startup`` from 0 V.
+   * - B2
+     - The next stage is not told when out is valid; sampled in phase 1 it reads vcm, which looks like a signal
+       near positive full scale.
+     - risks use
+     - p2 is a buffered port of brosca_stage, and out is valid at its falling edge.
+     - Stage, step and offset benches sample out and vm at the falling edge of that port.

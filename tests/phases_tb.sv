@@ -1,0 +1,357 @@
+// Self-checking testbench for brosca_phases (RTL or the gate-level netlist)
+`timescale 1ns / 1ps
+
+module phases_tb;
+
+  localparam realtime HALF_PERIOD = 156.25;
+  localparam realtime PERIOD = 2 * HALF_PERIOD;
+  localparam realtime EDGE_TOLERANCE = 5.0;
+  localparam int FRAME_TICKS = 16;
+  localparam int MAX_CYCLES = 2000;
+  // Settling time after an asynchronous reset, room for the unit delays of the cell models
+  localparam realtime RESET_SETTLE = 5.0;
+
+  // Expected tick pattern in normal operation, tick 0 first
+  localparam string P1_PATTERN  = "1111100000000000";
+  localparam string P1E_PATTERN = "1111000000000000";
+  localparam string P2_PATTERN  = "0000001111111110";
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       test_en = 1'b0;
+  logic [1:0] test_sel = 2'b00;
+  logic       p1;
+  logic       p1e;
+  logic       p2;
+  logic       en_out;
+  logic       en_vbn;
+
+  int    failures = 0;
+  int    unknown_outputs = 0;
+  int    checks = 0;
+  int    cycles = 0;
+  bit    armed = 1'b0;
+  string scenario = "all";
+
+  brosca_phases dut (.*);
+
+  always #(HALF_PERIOD) clk = ~clk;
+
+  // Reference model
+  // Runs on the same edges as the design and is read only at falling clock edges.
+  int model_tick = 15;
+  bit model_test = 1'b0;
+  bit model_out = 1'b0;
+  bit model_vbn = 1'b0;
+
+  task automatic expect_true(input bit condition, input string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s (t=%0.2f ns, tick %0d, p1=%b p1e=%b p2=%b en_out=%b en_vbn=%b)",
+               what, $realtime, model_tick, p1, p1e, p2, en_out, en_vbn);
+    end
+  endtask
+
+  function automatic bit pattern_bit(input string pattern, input int tick);
+    return pattern[tick] == "1";
+  endfunction
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      model_tick = 15;
+      model_test = 1'b0;
+      model_out = 1'b0;
+      model_vbn = 1'b0;
+    end else begin
+      if (model_tick == 15) begin
+        model_test = test_en;
+        if (!test_en || test_sel == 2'b00 || test_sel == 2'b11) begin
+          model_out = 1'b0;
+          model_vbn = 1'b0;
+        end else if (test_sel == 2'b01) begin
+          model_out = !model_vbn;
+          model_vbn = 1'b0;
+        end else begin
+          model_vbn = !model_out;
+          model_out = 1'b0;
+        end
+      end
+      model_tick = (model_tick + 1) % FRAME_TICKS;
+    end
+  end
+
+  // Unknown outputs at every clock edge after the first reset
+  always @(clk) begin
+    if (armed && (^{p1, p1e, p2, en_out, en_vbn}) === 1'bx) begin
+      unknown_outputs++;
+      expect_true(1'b0, "unknown output at a clock edge");
+    end
+  end
+
+  // Outputs against the model, mid-tick
+  always @(negedge clk) begin
+    if (armed && rst_n) begin
+      cycles++;
+      expect_true(p1 === (model_test || pattern_bit(P1_PATTERN, model_tick)), "p1 follows the model");
+      expect_true(p1e === (model_test || pattern_bit(P1E_PATTERN, model_tick)), "p1e follows the model");
+      expect_true(p2 === (!model_test && pattern_bit(P2_PATTERN, model_tick)), "p2 follows the model");
+      expect_true(en_out === model_out, "en_out follows the model");
+      expect_true(en_vbn === model_vbn, "en_vbn follows the model");
+    end
+  end
+
+  // Overlap monitors, on every change
+  always @(p1 or p2) begin
+    if (armed && p1 === 1'b1 && p2 === 1'b1) expect_true(1'b0, "p1 and p2 high together");
+  end
+
+  always @(en_out or en_vbn) begin
+    if (armed && en_out === 1'b1 && en_vbn === 1'b1) expect_true(1'b0, "en_out and en_vbn high together");
+  end
+
+  // p1e falls one tick before p1
+  // Falls caused by reset are left out, because reset drops both at once.
+  realtime p1e_fall_time = -1.0;
+  int      p1_falls = 0;
+
+  always @(negedge p1e) begin
+    if (armed && rst_n) p1e_fall_time = $realtime;
+  end
+
+  always @(negedge p1) begin
+    if (armed && rst_n) begin
+      p1_falls++;
+      expect_true(p1e_fall_time >= 0.0 &&
+                  $realtime - p1e_fall_time > PERIOD - EDGE_TOLERANCE &&
+                  $realtime - p1e_fall_time < PERIOD + EDGE_TOLERANCE,
+                  "p1e falls one tick before p1");
+    end
+  end
+
+  // Stimulus helpers
+  // Inputs change on falling edges, well away from the rising edge that samples them.
+  task automatic wait_tick(input int tick);
+    do @(negedge clk); while (model_tick != tick);
+  endtask
+
+  task automatic wait_frame_end;
+    wait_tick(15);
+  endtask
+
+  // Frame checks start at the next tick 0 and end in tick 15
+  task automatic check_frame_pattern(input string label);
+    wait_tick(0);
+    record_frame(label);
+  endtask
+
+  // Takes the present falling edge as tick 0
+  task automatic record_frame(input string label);
+    string p1_seen;
+    string p1e_seen;
+    string p2_seen;
+    p1_seen = "";
+    p1e_seen = "";
+    p2_seen = "";
+    for (int tick = 0; tick < FRAME_TICKS; tick++) begin
+      if (tick > 0) @(negedge clk);
+      p1_seen = {p1_seen, p1 === 1'b1 ? "1" : "0"};
+      p1e_seen = {p1e_seen, p1e === 1'b1 ? "1" : "0"};
+      p2_seen = {p2_seen, p2 === 1'b1 ? "1" : "0"};
+      expect_true(en_out === 1'b0 && en_vbn === 1'b0, {label, ": bus released"});
+    end
+    expect_true(p1_seen == P1_PATTERN, {label, ": p1 ticks ", p1_seen});
+    expect_true(p1e_seen == P1E_PATTERN, {label, ": p1e ticks ", p1e_seen});
+    expect_true(p2_seen == P2_PATTERN, {label, ": p2 ticks ", p2_seen});
+  endtask
+
+  task automatic check_static_test_frame(input string label, input bit out_expected, input bit vbn_expected);
+    wait_tick(0);
+    for (int tick = 0; tick < FRAME_TICKS; tick++) begin
+      if (tick > 0) @(negedge clk);
+      expect_true(p1 === 1'b1 && p1e === 1'b1 && p2 === 1'b0, {label, ": test mode phases static"});
+      expect_true(en_out === out_expected && en_vbn === vbn_expected, {label, ": bus enables"});
+    end
+  endtask
+
+  // Requested in mid-frame, so nothing may change up to tick 15 inclusive
+  task automatic check_no_change_until_boundary(input string label);
+    bit test_before;
+    bit out_before;
+    bit vbn_before;
+    test_before = model_test;
+    out_before = en_out;
+    vbn_before = en_vbn;
+    while (model_tick != 15) begin
+      @(negedge clk);
+      expect_true(p1 === (test_before || pattern_bit(P1_PATTERN, model_tick)), {label, ": p1 unchanged before tick 15"});
+      expect_true(p2 === (!test_before && pattern_bit(P2_PATTERN, model_tick)), {label, ": p2 unchanged before tick 15"});
+      expect_true(en_out === out_before && en_vbn === vbn_before, {label, ": enables unchanged before tick 15"});
+    end
+  endtask
+
+  // Scenarios
+  task automatic run_reset;
+    #10;
+    rst_n = 1'b0;
+    armed = 1'b1;
+    #(RESET_SETTLE);
+    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0 && en_out === 1'b0 && en_vbn === 1'b0,
+                "reset: outputs low without a clock edge");
+    repeat (3) @(negedge clk);
+    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0 && en_out === 1'b0 && en_vbn === 1'b0,
+                "reset: outputs held low");
+
+    // Release between edges, then tick 0 after exactly one rising edge
+    #(HALF_PERIOD / 2);
+    rst_n = 1'b1;
+    @(posedge clk);
+    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0, "reset: low up to the first edge after release");
+    @(negedge clk);
+    expect_true(p1 === 1'b1 && p1e === 1'b1 && p2 === 1'b0 && model_tick == 0,
+                "reset: tick 0 one clock after release");
+    record_frame("first frame after reset");
+  endtask
+
+  task automatic run_pattern;
+    check_frame_pattern("normal frame 1");
+    check_frame_pattern("normal frame 2");
+  endtask
+
+  task automatic run_midframe_request;
+    int falls_before;
+
+    // Entry requested at tick 3 is taken at the end of tick 15
+    wait_tick(3);
+    test_en = 1'b1;
+    test_sel = 2'b00;
+    check_no_change_until_boundary("late entry");
+    check_static_test_frame("late entry, first test frame", 1'b0, 1'b0);
+
+    // Exit requested at tick 7 is taken at the end of tick 15
+    wait_tick(7);
+    test_en = 1'b0;
+    check_no_change_until_boundary("late exit");
+    falls_before = p1_falls;
+    check_frame_pattern("first frame after exit");
+    expect_true(p1_falls == falls_before + 1, "first frame after exit: p1 falls once");
+  endtask
+
+  task automatic run_bus_select;
+    // Selection in normal mode is ignored
+    wait_tick(2);
+    test_sel = 2'b01;
+    wait_frame_end;
+    check_frame_pattern("select without test mode");
+
+    // Enter with out selected
+    wait_tick(9);
+    test_en = 1'b1;
+    check_no_change_until_boundary("enter with out");
+    check_static_test_frame("out on the bus", 1'b1, 1'b0);
+
+    // out to vbn: one frame released
+    wait_tick(5);
+    test_sel = 2'b10;
+    check_no_change_until_boundary("out to vbn");
+    check_static_test_frame("out to vbn, break frame", 1'b0, 1'b0);
+    check_static_test_frame("vbn on the bus", 1'b0, 1'b1);
+
+    // vbn to out: one frame released
+    wait_tick(12);
+    test_sel = 2'b01;
+    check_no_change_until_boundary("vbn to out");
+    check_static_test_frame("vbn to out, break frame", 1'b0, 1'b0);
+    check_static_test_frame("out on the bus again", 1'b1, 1'b0);
+
+    // 11 releases the bus at once, then vbn needs no break frame
+    wait_tick(4);
+    test_sel = 2'b11;
+    check_no_change_until_boundary("out to 11");
+    check_static_test_frame("11 releases the bus", 1'b0, 1'b0);
+    wait_tick(4);
+    test_sel = 2'b10;
+    check_no_change_until_boundary("11 to vbn");
+    check_static_test_frame("vbn after release", 1'b0, 1'b1);
+
+    // 00 releases the bus
+    wait_tick(8);
+    test_sel = 2'b00;
+    check_no_change_until_boundary("vbn to 00");
+    check_static_test_frame("00 releases the bus", 1'b0, 1'b0);
+
+    // Leaving test mode drops both enables at the boundary
+    wait_tick(1);
+    test_sel = 2'b01;
+    wait_frame_end;
+    check_static_test_frame("out before exit", 1'b1, 1'b0);
+    wait_tick(10);
+    test_en = 1'b0;
+    check_no_change_until_boundary("exit with out");
+    check_frame_pattern("normal after exit with out");
+    test_sel = 2'b00;
+  endtask
+
+  task automatic run_reset_in_test_mode;
+    wait_tick(6);
+    test_en = 1'b1;
+    test_sel = 2'b10;
+    wait_frame_end;
+    check_static_test_frame("vbn before reset", 1'b0, 1'b1);
+
+    // Asynchronous reset in mid-tick
+    wait_tick(8);
+    #(HALF_PERIOD / 2);
+    rst_n = 1'b0;
+    #(RESET_SETTLE);
+    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0 && en_out === 1'b0 && en_vbn === 1'b0,
+                "reset in test mode: outputs low at once");
+    test_en = 1'b0;
+    test_sel = 2'b00;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    @(negedge clk);
+    expect_true(model_tick == 0 && p1 === 1'b1 && p1e === 1'b1 && p2 === 1'b0,
+                "reset in test mode: tick 0 one clock after release");
+    check_frame_pattern("normal after reset");
+  endtask
+
+  // Watchdog in clock cycles
+  always @(posedge clk) begin
+    if (cycles > MAX_CYCLES) begin
+      failures++;
+      $display("FAIL watchdog: more than %0d cycles", MAX_CYCLES);
+      finish_run();
+    end
+  end
+
+  // Summary one step later, so that checks on the last edge are counted
+  task automatic finish_run;
+    #1;
+    armed = 1'b0;
+    $display("scenario %s", scenario);
+    $display("checks %0d", checks);
+    $display("unknown_outputs %0d", unknown_outputs);
+    $display("failures %0d", failures);
+    $finish;
+  endtask
+
+  initial begin
+    void'($value$plusargs("scenario=%s", scenario));
+
+    run_reset;
+    if (scenario == "all") begin
+      run_pattern;
+      run_midframe_request;
+      run_bus_select;
+      run_reset_in_test_mode;
+    end else if (scenario == "midframe_request") begin
+      run_midframe_request;
+    end else begin
+      failures++;
+      $display("FAIL unknown scenario %s", scenario);
+    end
+    finish_run();
+  end
+
+endmodule

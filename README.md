@@ -1,0 +1,84 @@
+# BROSCA
+
+BROSCA is the receive-power monitor amplifier of an optical-transceiver controller. It is a switched-capacitor
+stage with a non-inverting gain of 4, sampled at 200 kHz, that drives the 2 pF input of the next stage with
+0.8 V of full scale about its output common mode. The amplifier is Castello's Gm-enhanced symmetrical OTA: a
+weak-inversion input pair sits on a cross-coupled pair with its own tail, which multiplies the pair's
+transconductance by K = 1/(alpha - 1), so the OTA reaches about 4 MHz into 2 pF on 8 uA. The stage runs from
+1.62 V to 1.98 V and from -40 C to 85 C, in SKY130 with 1.8 V devices.
+
+```
+ vin --[S1 p1]--+                       +--[S4 p1]-- vref
+ vref --[S2 p2]-+--||-- Cs (4 Cu) --+   |
+                                    vm--+--||-- Cf (1 Cu) --+--[S5 p2]--+
+                                    |                                   |
+                                    +---------[S3 p1e]------------------+
+                                    |   +------+                        |
+                                    +---| -    |                        |
+                            vcm --------| + OTA|------------------------+--- out (2 pF next stage)
+                                        +------+  vbn vbnc vbpc <- bias mirror <- iref
+ clk (3.2 MHz) -> phase logic -> p1, p1e, p2 (also a port), mux enables      bus <-[TG mux]-- out, vbn
+```
+
+During phase 1 the OTA is a unity follower, so vm holds vcm plus the OTA offset while Cs samples vin. During
+phase 2 Cs is switched to vref and Cf closes around the OTA, which gives out = vref + 4 (vin - vref) with the
+offset cancelled. out is valid at the falling edge of the p2 port. In test mode the logic holds phase 1 and
+the mux puts the OTA output (test_sel 01) or vbn (test_sel 10) on the analog test bus.
+
+## Ports of brosca_stage
+
+| Port | Direction | Use |
+|---|---|---|
+| vdda, vssa | supply | analog supply, 1.62 V to 1.98 V |
+| vddd, vssd | supply | phase logic supply, same level |
+| vin | in | signal, through up to 10 kOhm |
+| vref | in | output common mode, 0.8 V |
+| vcm | in | OTA input common mode, 1.15 V |
+| iref | in | bias reference, 0.5 uA into the pin |
+| out | out | output, 0.4 V to 1.2 V, valid at the falling edge of p2 |
+| bus | inout | analog test bus, released unless test mode selects out or vbn |
+| clk | in | 3.2 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| test_en, test_sel0, test_sel1 | in | test mode and bus selection, sampled once a frame |
+| p2 | out | phase-2 strobe, buffered |
+
+## Results
+
+Figures from `signoff run signoff/brosca.toml` on the schematic (every block as transistors, with estimated
+wire loads; no block is drawn yet), worst over the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C;
+ss 1.62 V 85 C; ff 1.98 V 85 C) and, where a row has samples, 30 mismatch samples.
+
+RESULTS_TABLE
+
+Rows not met stand in `signoff/pending` with their reasons.
+
+## Running it
+
+The project needs the SKY130 kit under `$PDK_ROOT` (`sky130A`), ngspice, Yosys, Icarus Verilog, Python 3
+with numpy and pytest, and `signoff`, the sign-off command installed on the design machines. `signoff` judges
+every row of the specification on the project's benches. Only its last line SIGNOFF PASS means signed off;
+SIGNOFF OPEN means that everything that failed stands on the pending list.
+
+On a fresh machine, the stage at typical, with its figures:
+
+    make stage-tt
+
+The tests and the whole sign-off (pytest, then `signoff run` on each configuration in `signoff/`, then the
+pending list):
+
+    make check
+
+`make gmid` writes the gm/ID tables that the OTA was sized from (`build/gmid/summary.md`), and `make logic`
+maps the phase logic to kit cells and writes it as a SPICE subcircuit.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block: brosca_ota, brosca_bias, brosca_tg, brosca_caps, brosca_mux, brosca_stage |
+| rtl/ | phase logic (SystemVerilog) and its Yosys script |
+| benches/ | ngspice decks of the sign-off benches |
+| brosca/ | measurements, bench figure scripts, gm/ID tables, the logic netlist writer |
+| tests/ | pytest tests; tests/cases holds inputs the project made, tests/faults the planted faults |
+| signoff/ | sign-off configuration, the locked limits, and the pending list |
+| doc/ | design review table and design notes |

@@ -1,0 +1,69 @@
+# Design notes
+
+Failures met while building the first cut of the stage, with their cause and the fix. Figures come from
+`signoff sim signoff/brosca.toml BENCH --corner C` runs on the schematic, or from the scratch sweeps named.
+
+## Cascode bias left the output devices in triode
+
+The first bias stack gave vbnc = 0.68 V and vbpc = 1.06 V at tt. M4b then sat at 34 mV of VDS and the DC gain
+was 47 dB. A long diode alone could not lift vbnc far enough, so each cascode bias is now a diode on top of a
+long triode device, which adds about 0.2 V (the classic wide-swing stack). At 1.62 V and out = 1.2 V the PMOS
+side has 0.42 V for M3d and M7 together, so the mirror units were made W/L = 3 and M7 W/L = 16 to bring their
+vdsat near 0.11 V, and M7 was made 2 um long for its gm/gds. The lowest gain over the four output levels went
+from 45 dB (ss_hot, out = 1.2 V) to 61.5 dB (ota_ol bench, ss_hot).
+
+## Bias pin and gate line were one net
+
+brosca_bias has separate iref and vbn ports, and a diode cannot give two nets. A 10 kOhm res_high_po now
+separates the pin from the gate line of the tail and sinks.
+
+## The follower has a second stable state at 0 V
+
+With out and inn at 0 V the inn-side M1 is off, its sink pulls its source to ground, the cross-coupled pair
+steers nothing, and the NMOS output mirror holds out at 0 V. The operating point of the open-loop bench found
+this state at out = 1.2 V, and the test-mode power-up at ss_cold stayed in it.
+
+- Attempt 1: an nfet_01v8_lvt of W/L = 0.42/4 from vdd to inn with its gate on inp. At ss_cold it lifted the
+  bus only to 0.33 V, because it could not source the 0.9 uA that the NMOS mirror sinks (powerup bench).
+- Attempt 2: an nfet_01v8 from vdd to out with its gate on vbnc. It freed the follower, but it conducts at
+  out = 0.4 V and cut the DC gain there to 49.7 dB at tt (ota_ol bench). Removed.
+- Attempt 3: the inn clamp at W/L = 2/0.5. The powerup bench now reaches vcm in 8.6 us to 10.3 us at every
+  corner, and the clamp is off at inn = inp, so it costs no gain.
+
+Without any clamp the same power-up stays at 0 V (bus at -1.15 V from vcm at ss_cold).
+
+## Operating points on the wrong branch
+
+The open-loop and headroom benches close the loop with an inductor at DC, and the op solver sometimes landed on
+a latched state of the cross-coupled pair (alpha of 10^7 on one side) after gmin stepping. Node sets for the
+servo node, the source nodes, the tail and the M1 drains put it on the right branch at every point of the
+headroom sweep. The loop bench's 1 TOhm DC path across Cf was weaker than the leakage on vm at ss_cold and left
+out at the rail, so it is 1 GOhm now, with its pole near 600 Hz.
+
+## Source-node capacitance is set by both pairs
+
+The plan budgets Cp at 90 fF with M2 at 35 um2. In this kit the intrinsic gate capacitance of nfet_01v8_lvt
+in weak inversion is about 4 fF/um2, and M1's gate-source capacitance loads the source node as much as M2's gate
+does: at 32 um2 and 16 um2 the op showed 103 fF from M1 and 66 fF from M2. The follower margin at ff_hot was
+43.6 degrees with M2 at 16 um2. M2 is now 14 um2 and M1 32 um2, which gives 47.6 degrees at ff_hot (loop
+bench). This costs offset, see the next note.
+
+## Offset sigma is above 3 mV
+
+The first full run gave 4.39 mV (offset bench, 30 samples at tt, before the sizes above changed). The PMOS
+mirrors are pfet_01v8_lvt, whose threshold mismatch coefficient is 10.9 mV um in the kit, against 5.9 mV um
+for pfet_01v8. pfet_01v8 would leave M1 with no VDS at ss_cold, and larger lvt mirrors lower the mirror poles
+that the follower margin needs. The row stays open.
+
+## One transmission gate had a 27 kOhm gap near mid-rail
+
+With an nfet_01v8 pass device the gate reached 27 kOhm near 0.8 V at ss_cold (switch bench), against the
+20 kOhm budget. An nfet_01v8_lvt of the same size brings the worst point to 12.4 kOhm.
+
+## ngspice .pz does not converge on the phase-2 loop
+
+The pz bench returns about 400 poles. With the kit's res_high_po in the bias block, about 150 of them lie
+near 10^12 Hz with positive real parts. The poly resistor's internal node has no capacitance. With that
+resistor replaced by an ideal one in a scratch copy, no pole is in the right half-plane. The rest is still one
+complex pair (-7.5 MHz, 100 MHz) repeated about 400 times. The pole search is not converging, so the count it
+gives says nothing. The row stays open with this reason.

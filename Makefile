@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all gmid logic test signoff check stage-tt clean
+.PHONY: all gmid logic test signoff check stage-tt offset-budget clean
 
 all: gmid logic
 
@@ -35,6 +35,10 @@ check: all test signoff
 # the whole stage at typical, with its figures
 stage-tt: all
 	signoff sim signoff/brosca.toml stage --corner tt
+
+# threshold part of the OTA's offset, device by device, at typical
+offset-budget:
+	$(PYTHON) -m brosca.offset_budget
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 
 * input pair, weak inversion
 * gm/ID 24 /V at 0.0625 uA/um, L = 2 um (tt table); WL 32 um2 for 1.4 mV of pair offset
-xm1a da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ID1 = 1 uA
+xm1a da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ID1 near 1.1 uA
 xm1b db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ inn on the direct-mirror side
 
 * cross-coupled pair
@@ -49,6 +49,7 @@ xm8 out vbnc dn vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 * start-up clamp
 * The follower has a second stable state with inn and out near 0 V, where the inn-side M1 is off and the
 * enhanced Gm has reversed sign. This device lifts inn toward inp minus a threshold and is off at inn = inp.
+* W/L = 4, because it must outpull the 0.9 uA that the NMOS mirror sinks in that state at ss_cold.
 xm9 vdd inp inn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation at the output, 1.25 pF: UGF near 4.7 MHz into the next stage's 2 pF, follower margin near 50 degrees

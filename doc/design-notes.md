@@ -50,10 +50,15 @@ bench). This costs offset, see the next note.
 
 ## Offset sigma is above 3 mV
 
-The first full run gave 4.39 mV (offset bench, 30 samples at tt, before the sizes above changed). The PMOS
-mirrors are pfet_01v8_lvt, whose threshold mismatch coefficient is 10.9 mV um in the kit, against 5.9 mV um
-for pfet_01v8. pfet_01v8 would leave M1 with no VDS at ss_cold, and larger lvt mirrors lower the mirror poles
-that the follower margin needs. The row stays open.
+The offset bench gives 3.54 mV over 30 samples at tt (signoff run), against the 3 mV row. `make offset-budget`
+shows where it comes from: a 1 mV source on each gate of the follower in turn, times the kit's threshold
+mismatch over the root of the gate area. Its threshold part is 4.26 mV, and the largest shares are the PMOS
+diodes M3a and M3b (2.0 and 1.8 mV), the cross-coupled pair (1.7 mV each side), the input pair (1.0 mV each
+side) and each PMOS mirror unit (0.6 to 0.7 mV). The PMOS mirrors are pfet_01v8_lvt, whose threshold mismatch
+is 10.9 mV um against 5.9 mV um for pfet_01v8. pfet_01v8 would leave M1 with no VDS at ss_cold. Larger lvt
+mirrors, or longer ones at a lower gm/ID, lower the mirror poles or raise vdsat, and the follower margin
+(47.6 degrees at ff_hot) and the gain at out = 1.2 V (61.5 dB at ss_hot) leave little room for either. The row
+stays open.
 
 ## One transmission gate had a 27 kOhm gap near mid-rail
 

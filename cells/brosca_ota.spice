@@ -29,6 +29,7 @@ xm6b sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58
 * PMOS mirrors, B = 3 as three repeated units
 * pfet_01v8_lvt: its diode takes 0.76 V at 0.5 uA/um, ss_cold, where pfet_01v8 takes 1.2 V and starves M1
 * W/L = 3 keeps the units near weak inversion, so 0.17 V of VSD holds them in saturation at 1.2 V out
+* mirror pole: gm/ID 12.2 /V and 3.4 fF/um of gate at 0.37 uA/um (tt table), so 13 uS on about 50 fF, 43 MHz
 xm3a da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm3c1 dc da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm3c2 dc da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -39,6 +40,7 @@ xm3d2 dd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=
 xm3d3 dd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * NMOS output mirror, 3 uA
+* gm/ID 16.6 /V and 10.4 fF/um at 0.55 uA/um, L = 2 um (tt table): 55 uS on about 125 fF, 70 MHz
 xm4a dc dc vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ vdsat near 0.12 V
 xm4b dn dc vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

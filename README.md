@@ -44,11 +44,37 @@ the mux puts the OTA output (test_sel 01) or vbn (test_sel 10) on the analog tes
 
 ## Results
 
-Figures from `signoff run signoff/brosca.toml` on the schematic (every block as transistors, with estimated
-wire loads; no block is drawn yet), worst over the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C;
+All figures are from the schematic: every block as transistors, with junction areas and estimated wire loads,
+since no block is drawn yet. They come from `signoff run signoff/brosca.toml`, run by `.ci/run` in a fresh
+clone on 2026-12-25. Each is the worst over the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C;
 ss 1.62 V 85 C; ff 1.98 V 85 C) and, where a row has samples, 30 mismatch samples.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| OTA DC gain, lowest of out = 0.4 V, vref, 1.2 V, vcm | at least 60 dB | 61.5 dB | ss_hot, out = 1.2 V |
+| OTA unity-gain frequency into 2 pF | at least 4 MHz | 4.01 MHz | ss_cold |
+| Unity-gain frequency at typical (stretch) | at least 6 MHz | 4.84 MHz, missed | tt |
+| alpha, both sides | 1.2 to 2 | 1.53 to 1.70 | ss_cold, ff_hot |
+| alpha in 30 mismatch samples at each corner | 1.2 to 2 | 1.50 to 1.85 | ss_cold |
+| vcm headroom | at least 50 mV | 70 mV | ss_cold |
+| Phase margin, gain-of-4 loop | at least 55 degrees | 76.7 degrees | ff_hot |
+| Phase margin, gain-of-4 loop, 30 samples | at least 45 degrees | 77.4 degrees | tt |
+| Phase margin, phase-1 follower | at least 45 degrees | 47.9 degrees | ff_hot |
+| Phase margin, test-mode follower | at least 45 degrees | 82.7 degrees | ff_hot |
+| Right-half-plane poles by .pz, 30 samples | none | not measured: ngspice .pz does not converge | tt |
+| Settling of a full-scale step at the end of phase 2 | at most 0.1% | 0.027% | ss_hot |
+| Output error against vref + 4 (vin - vref), typical | at most 1% | 0.16% | tt |
+| Output error, every corner | at most 1% | 0.45% | ff_hot |
+| Start-up from the supply ramp | at most 25 us | 10.7 us | every corner |
+| Start-up in test mode, from 0 V | at most 25 us | 10.2 us | ss_cold |
+| Supply current, both supplies | at most 12 uA | 9.97 uA (9.38 analog, 0.59 logic) | tt |
+| Offset sigma, 30 samples | at most 3 mV | 3.54 mV, missed | tt |
+| Offset sigma (stretch) | at most 2 mV | 3.54 mV, missed | tt |
+| Bus reading against the gain-loop offset | at most 0.3 mV | 0.13 mV | tt |
+| S3 on-resistance at vcm | at most 2 kOhm | 1.55 kOhm | ss_cold |
+| One switch, 0.4 V to 1.2 V | at most 20 kOhm | 12.4 kOhm | ss_cold |
+
+The model, logic-bench and flow rows have no bench yet.
 
 Rows not met stand in `signoff/pending` with their reasons.
 

@@ -45,7 +45,7 @@ out at the rail, so it is 1 GOhm now, with its pole near 600 Hz.
 The plan budgets Cp at 90 fF with M2 at 35 um2. In this kit the intrinsic gate capacitance of nfet_01v8_lvt
 in weak inversion is about 4 fF/um2, and M1's gate-source capacitance loads the source node as much as M2's gate
 does: at 32 um2 and 16 um2 the op showed 103 fF from M1 and 66 fF from M2. The follower margin at ff_hot was
-43.6 degrees with M2 at 16 um2. M2 is now 14 um2 and M1 32 um2, which gives 47.6 degrees at ff_hot (loop
+43.6 degrees with M2 at 16 um2. M2 is now 14 um2 and M1 32 um2, which gives 47.9 degrees at ff_hot (loop
 bench). This costs offset, see the next note.
 
 ## Offset sigma is above 3 mV
@@ -57,7 +57,7 @@ diodes M3a and M3b (2.0 and 1.8 mV), the cross-coupled pair (1.7 mV each side), 
 side) and each PMOS mirror unit (0.6 to 0.7 mV). The PMOS mirrors are pfet_01v8_lvt, whose threshold mismatch
 is 10.9 mV um against 5.9 mV um for pfet_01v8. pfet_01v8 would leave M1 with no VDS at ss_cold. Larger lvt
 mirrors, or longer ones at a lower gm/ID, lower the mirror poles or raise vdsat, and the follower margin
-(47.6 degrees at ff_hot) and the gain at out = 1.2 V (61.5 dB at ss_hot) leave little room for either. The row
+(47.9 degrees at ff_hot) and the gain at out = 1.2 V (61.5 dB at ss_hot) leave little room for either. The row
 stays open.
 
 ## One transmission gate had a 27 kOhm gap near mid-rail
@@ -67,8 +67,11 @@ With an nfet_01v8 pass device the gate reached 27 kOhm near 0.8 V at ss_cold (sw
 
 ## ngspice .pz does not converge on the phase-2 loop
 
-The pz bench returns about 400 poles. With the kit's res_high_po in the bias block, about 150 of them lie
-near 10^12 Hz with positive real parts. The poly resistor's internal node has no capacitance. With that
-resistor replaced by an ideal one in a scratch copy, no pole is in the right half-plane. The rest is still one
-complex pair (-7.5 MHz, 100 MHz) repeated about 400 times. The pole search is not converging, so the count it
-gives says nothing. The row stays open with this reason.
+The pz bench runs .pz on the phase-2 loop in each of the 30 mismatch samples. In 4 samples it returns 20 to 75
+poles, all in the left half-plane: the DC-path pole near 0.4 Hz, the dominant pole near 3.9 kHz, and the rest
+from 6.5 MHz up. In 25 samples it returns about 418 poles, with 87 to 359 of them in the right half-plane at up
+to 5e8 Hz, and in one sample the same pole 16 times. In a scratch copy whose bias block had an ideal resistor
+in place of the res_high_po, no pole was in the right half-plane, but the same pair came back about 400
+times. The resistor's internal node carries no capacitance. The pole search is not converging, so the bench
+refuses a pole that repeats more than four times, and the row stays open with this reason. The loop bench's
+phase margin in every sample stands in.

@@ -40,6 +40,12 @@ servo node, the source nodes, the tail and the M1 drains put it on the right bra
 headroom sweep. The loop bench's 1 TOhm DC path across Cf was weaker than the leakage on vm at ss_cold and left
 out at the rail, so it is 1 GOhm now, with its pole near 600 Hz.
 
+## Headroom sweep missed its own centre
+
+The first headroom script swept vcm as rounded floats and looked for 1.15 V among them, found no exact match,
+and printed 0 mV. The sweep now runs in whole millivolts, and the figure is the distance to the last good
+point (70 mV at ss_cold), which errs low by up to one 10 mV step.
+
 ## Source-node capacitance is set by both pairs
 
 The plan budgets Cp at 90 fF with M2 at 35 um2. In this kit the intrinsic gate capacitance of nfet_01v8_lvt

@@ -10,9 +10,10 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import tempfile
 from pathlib import Path
+
+from brosca.bench.otanets import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 # sw_mm_vth0 of the kit's models, in mV um
@@ -70,11 +71,10 @@ def budget(folder):
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A"
     ota, devices = split_gates((ROOT / "cells" / "brosca_ota.spice").read_text())
     (folder / "ota.spice").write_text(ota)
-    (folder / "budget.sp").write_text(deck(folder / "ota.spice", devices, kit))
-    done = subprocess.run(["ngspice", "-b", "budget.sp"], cwd=folder, capture_output=True, text=True)
-    outputs = [float(value) for value in re.findall(r"(?m)^v\(out\)\s*=\s*(\S+)", done.stdout)]
-    if done.returncode != 0 or len(outputs) != len(devices) + 1:
-        raise RuntimeError(f"ngspice failed or printed {len(outputs)} of {len(devices) + 1} outputs; see {folder}")
+    output = run_ngspice(deck(folder / "ota.spice", devices, kit), folder)
+    outputs = [float(value) for value in re.findall(r"(?m)^v\(out\)\s*=\s*(\S+)", output)]
+    if len(outputs) != len(devices) + 1:
+        raise RuntimeError(f"ngspice printed {len(outputs)} of {len(devices) + 1} outputs; see {folder}")
     rows = []
     for (name, model, width, length), output in zip(devices, outputs[1:]):
         sensitivity = (output - outputs[0]) / STEP

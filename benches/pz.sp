@@ -40,7 +40,12 @@ cbus busload 0 10p
 
 .control
 op
+* operating point kept for comparison with the loop bench, and its vector list for the source branches
+print all > op.txt
+display
 pz vin 0 out 0 vol pol
 print all
+* the equation count, less the branches, bounds how many poles the circuit can have
+rusage equations
 .endc
 .end

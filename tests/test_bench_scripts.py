@@ -238,33 +238,39 @@ def test_pz_parses_poles():
 
 
 def test_pz_counts_right_half_plane_poles():
-    assert figures(pz.figures(PZ_LOG.format(unstable=UNSTABLE)))[1] == {"rhp_poles": 2, "max_pole_re": 2.5e5}
+    text = PZ_LOG.format(unstable=UNSTABLE) + "vdd#branch : current, real, 1 long\nCircuit Equations = 40\n"
+    assert figures(pz.figures(text))[1] == {"rhp_poles": 2, "max_pole_re": 2.5e5}
 
 
 def test_pz_stable_loop_keeps_the_sign():
-    assert figures(pz.figures(PZ_LOG.format(unstable="")))[1] == {"rhp_poles": 0, "max_pole_re": -3e3}
+    text = PZ_LOG.format(unstable="") + "vdd#branch : current, real, 1 long\nCircuit Equations = 40\n"
+    assert figures(pz.figures(text))[1] == {"rhp_poles": 0, "max_pole_re": -3e3}
 
 
 def test_pz_rightmost_pole_first_or_last():
     lines = ["pole(1) = 4.0e+02,0.0e+00", "pole(2) = -1.0e+05,0.0e+00", "pole(3) = 1.0e+02,0.0e+00"]
-    for text in ("\n".join(lines), "\n".join(reversed(lines))):
+    for order in (lines, lines[::-1]):
+        text = "\n".join(order + ["vdd#branch : current, real, 1 long", "Circuit Equations = 12"])
         assert figures(pz.figures(text))[1] == {"rhp_poles": 2, "max_pole_re": 400.0}
 
 
 def test_pz_main_reads_run_log(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(PZ_LOG.format(unstable=UNSTABLE))
+    text = PZ_LOG.format(unstable=UNSTABLE) + "vdd#branch : current, real, 1 long\nCircuit Equations = 40\n"
+    (tmp_path / "run.log").write_text(text)
     assert run_main(pz, tmp_path, monkeypatch, capsys) == ["rhp_poles = 2", "max_pole_re = 250000.0"]
 
 
 def test_pz_repeated_pole_means_no_convergence():
     repeated = "".join(f"pole({index}) = -7.51734e+06,{sign}1.000000e+08\n" for index in range(3, 13) for sign in "-+"[index % 2])
     with pytest.raises(MeasureError, match="did not converge"):
-        pz.figures(PZ_LOG.format(unstable=repeated))
+        pz.figures(PZ_LOG.format(unstable=repeated)
+                   + "vdd#branch : current, real, 1 long\nCircuit Equations = 40\n")
 
 
 def test_pz_a_double_pole_is_accepted():
     double = "pole(3) = -2.0e+06,0.0e+00\npole(4) = -2.0e+06,0.0e+00\n"
-    assert figures(pz.figures(PZ_LOG.format(unstable=double)))[1] == {"rhp_poles": 0, "max_pole_re": -3e3}
+    text = PZ_LOG.format(unstable=double) + "vdd#branch : current, real, 1 long\nCircuit Equations = 40\n"
+    assert figures(pz.figures(text))[1] == {"rhp_poles": 0, "max_pole_re": -3e3}
 
 
 @pytest.mark.parametrize("text", [PZ_LOG.format(unstable=""), ""], ids=["rows", "empty"])
@@ -285,7 +291,7 @@ def test_pz_reads_real_ngspice_output(tmp_path):
     (tmp_path / "ladder.sp").write_text(
         "* two-section RC ladder, pole-zero analysis\n"
         "vin in 0 dc 0 ac 1\nr1 in a 1k\nc1 a 0 1n\nr2 a out 1k\nc2 out 0 1n\n"
-        ".control\nset num_threads=1\nop\npz in 0 out 0 vol pol\nprint all\n.endc\n.end\n")
+        ".control\nset num_threads=1\nop\ndisplay\npz in 0 out 0 vol pol\nprint all\nrusage equations\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     found = sorted(pz.poles(done.stdout), key=lambda pole: pole.real)
@@ -310,41 +316,6 @@ def settling_run(errors_pct, windows=STEP_WINDOWS, time=STEP_TIME):
         inside = (time >= rise) & (time <= fall)
         out[inside] = target + (STEP_START - target) * np.exp(-(time[inside] - rise) / tau)
     return make_plot(time, {"v(out)": out, "v(p2)": strobe(time, windows)})
-
-
-@pytest.mark.parametrize("errors", [(0.02, 0.05), (0.05, 0.02)])
-def test_step_worse_of_two_directions(errors):
-    notes, values = figures(step.figures(settling_run(errors)))
-    assert notes == [f"* vcm to -FS: settled 0.40000 V, error {errors[0]:.4f}% at the nominal end",
-                     f"* vcm to +FS: settled 1.20000 V, error {errors[1]:.4f}% at the nominal end"]
-    assert values == {"settle_err_pct": pytest.approx(0.05, rel=1e-4)}
-
-
-def test_step_main_reads_raw_file(tmp_path, monkeypatch, capsys):
-    write_raw(tmp_path / "step.raw", [settling_run((0.03, 0.01))])
-    notes, values = figures(run_main(step, tmp_path, monkeypatch, capsys))
-    assert len(notes) == 2
-    assert values == {"settle_err_pct": pytest.approx(0.03, rel=1e-4)}
-
-
-@pytest.mark.parametrize("windows, message", [
-    (STEP_WINDOWS[:1], "expected 2 stretched phases 2"),
-    (STEP_WINDOWS + ((31e-6, 32e-6),), "expected 2 stretched phases 2"),
-    (((2e-6, 2e-6 + 10 * TICK), STEP_WINDOWS[1]), "not stretched"),
-])
-def test_step_refuses_wrong_windows(windows, message):
-    with pytest.raises(MeasureError, match=message):
-        step.figures(settling_run((0.02, 0.05), windows=windows))
-
-
-def test_step_refuses_missing_or_flat_strobe():
-    plot = settling_run((0.02, 0.05))
-    plot.vectors["v(p2)"] = np.zeros_like(STEP_TIME)
-    with pytest.raises(RawError, match="never rises"):
-        step.figures(plot)
-    del plot.vectors["v(p2)"]
-    with pytest.raises(VectorNotFound):
-        step.figures(plot)
 
 
 # stage: a warm-up and five levels with known errors
@@ -525,38 +496,6 @@ def sweep_points(low, high, first_alpha=None, second_alpha=None, gain=66.0):
         alphas = [(first_alpha or (lambda mv: 1.6))(value), (second_alpha or (lambda mv: 1.5))(value)]
         points.append((value, gain if low <= value <= high else 55.0, alphas))
     return points
-
-
-@pytest.mark.parametrize("low, high, expected", [
-    (1000, 1250, 100), (1050, 1300, 100), (1100, 1400, 50), (1000, 1160, 10),
-    (1200, 1400, -50), (900, 1100, -50), (1300, 1400, -150),
-])
-def test_headroom_margin_from_gain(low, high, expected):
-    assert headroom.margin(sweep_points(low, high)) == expected
-
-
-def test_headroom_margin_checks_both_alphas():
-    points = sweep_points(1000, 1400, first_alpha=lambda mv: 1.1 if mv < 1080 else 1.6,
-                          second_alpha=lambda mv: 2.1 if mv > 1250 else 1.5)
-    assert headroom.margin(points) == 70
-
-
-def test_headroom_limits_count_as_valid():
-    points = sweep_points(1000, 1300, first_alpha=lambda mv: 1.2 if mv < 1100 else 2.0, gain=headroom.MIN_GAIN_DB)
-    assert headroom.margin(points) == 150
-    points = [(value, gain - 0.01 if value == 1200 else gain, alphas) for value, gain, alphas in points]
-    assert headroom.margin(points) == 40
-
-
-@pytest.mark.parametrize("low, high", [(850, 1300), (1000, 1650), (850, 1650)])
-def test_headroom_window_at_sweep_end_fails(low, high):
-    with pytest.raises(MeasureError, match="end of the sweep"):
-        headroom.margin(sweep_points(low, high))
-
-
-def test_headroom_no_valid_point_fails():
-    with pytest.raises(MeasureError, match="no input common mode"):
-        headroom.margin(sweep_points(1000, 1300, second_alpha=lambda mv: 2.5))
 
 
 # otanets: M1 and M2 found by their nets

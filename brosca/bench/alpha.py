@@ -37,7 +37,8 @@ def alphas(netlist, header, folder, vcm=VCM):
 
 
 def main():
-    for value, label in alphas(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_DIR"]):
+    vcm = float(os.environ.get("SIGNOFF_VCM", VCM))
+    for value, label in alphas(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_DIR"], vcm):
         print(f"* alpha on the {label} side")
         emit("alpha", value)
 

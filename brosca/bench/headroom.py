@@ -1,21 +1,121 @@
-"""headroom figure: margin of vcm inside the range where the OTA keeps 60 dB and alpha within 1.2 to 2."""
+"""headroom figures: the window of the vcm pin where the OTA meets every one of its rows, and vcm's margin inside it.
 
+Each point of the window runs the open-loop OTA at the four output levels (DC gain, unity-gain frequency, alpha)
+and the loop bench's three loops (phase margins). The edges are found by a coarse grid out from vcm and then a
+bisection of each bracket down to 1 mV, so the run time is fixed: one grid batch and FINE_STEPS batches of two.
+"""
+
+import math
 import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
 
-from brosca.bench.otanets import find_sides, printed, run_ngspice, side_probes
-from brosca.measure import MeasureError, emit
+from brosca.bench import loop, ota_ol
+from brosca.bench.common import report
+from brosca.bench.otanets import NetlistError, find_sides, printed, run_ngspice, side_probes, subcircuit_lines
+from brosca.measure import MeasureError, dc_gain_db, read_raw
+
+ROOT = Path(__file__).resolve().parents[2]
+LOOP_DECK = ROOT / "benches" / "loop.sp"
+CELLS = ROOT / "cells"
 
 VCM_MV = 1150
 VREF = 0.8
-# millivolt steps as integers, so that VCM is found exactly in the sweep
-SWEEP_MV = range(850, 1651, 10)
-MIN_GAIN_DB = 60.0
-ALPHA_RANGE = (1.2, 2.0)
+# output levels of the open-loop bench, in the order of ota_ol.LEVELS; None is the swept vcm itself
+LEVELS = (0.4, VREF, 1.2, None)
 
-DECK = """* headroom: OTA open loop at out = vref against its input common mode
+SPAN_MV = (850, 1650)
+COARSE_MV = 50
+FINE_STEPS = math.ceil(math.log2(COARSE_MV))
+
+
+@dataclass(frozen=True)
+class Row:
+    code: int
+    name: str
+    figure: str
+    low: float
+    high: float = math.inf
+
+
+# the locked rows the window is judged on; code is what the edge figures print
+ROWS = (
+    Row(1, "dc_gain", "dc_gain_db", 60.0),
+    Row(2, "alpha", "alpha", 1.2, 2.0),
+    Row(3, "ugf", "ugf_mhz", 4.0),
+    Row(4, "phase_margin", "pm_deg", 55.0),
+    Row(5, "phase_margin_follower", "pm_follower_deg", 45.0),
+    Row(6, "phase_margin_test", "pm_test_deg", 45.0),
+)
+
+
+def misses(values):
+    """Codes of the rows that one point misses. values maps each row's figure to a list of numbers, or to None
+    where the figure could not be measured there, which counts as a miss."""
+    codes = []
+    for row in ROWS:
+        found = values.get(row.figure)
+        if not found or not all(row.low <= value <= row.high for value in found):
+            codes.append(row.code)
+    return codes
+
+
+@dataclass
+class Window:
+    low: int
+    high: int
+    low_codes: list
+    high_codes: list
+
+    def margin(self, vcm=VCM_MV):
+        return min(vcm - self.low, self.high - vcm)
+
+
+def search(evaluate, vcm=VCM_MV, span=SPAN_MV, coarse=COARSE_MV, steps=FINE_STEPS):
+    """The window around vcm, from evaluate(list of mV), which returns {mV: codes of the rows missed}."""
+    below = list(range(vcm - coarse, span[0] - 1, -coarse))
+    above = list(range(vcm + coarse, span[1] + 1, coarse))
+    verdicts = evaluate([vcm] + below + above)
+    if verdicts[vcm]:
+        raise MeasureError(f"the OTA misses rows {verdicts[vcm]} at vcm = {vcm} mV itself, so there is no window around it")
+
+    # last good and first bad point of each side's grid
+    brackets = []
+    for side in (below, above):
+        good = vcm
+        for value in side:
+            if verdicts[value]:
+                brackets.append([good, value])
+                break
+            good = value
+        else:
+            raise MeasureError(f"every point from {vcm} mV to {good} mV meets the rows, so the window reaches the end "
+                               "of the search span and its edge is not known")
+
+    for _ in range(steps):
+        middles = [(good + bad) // 2 for good, bad in brackets if abs(bad - good) > 1]
+        if not middles:
+            break
+        found = evaluate(middles)
+        verdicts.update(found)
+        for bracket in brackets:
+            if abs(bracket[1] - bracket[0]) > 1:
+                middle = (bracket[0] + bracket[1]) // 2
+                bracket[1 if found[middle] else 0] = middle
+    if any(abs(bad - good) != 1 for good, bad in brackets):
+        raise MeasureError(f"the bisection left brackets {brackets} wider than 1 mV after {steps} steps")
+
+    (low, low_bad), (high, high_bad) = brackets
+    return Window(low, high, verdicts[low_bad], verdicts[high_bad])
+
+
+# decks
+
+OPEN_LOOP = """* headroom: OTA open loop into 2 pF at four output levels, against its input common mode
 .include "{header}"
 .include "{netlist}"
-.param vcm={vcm}
+.param vcm={vcm} level={vref}
 vdd vdd 0 {{vdd}}
 iref vdd iref 0.5u
 xbias iref vbn vbnc vbpc vdd 0 brosca_bias
@@ -23,73 +123,213 @@ vcm cm 0 {{vcm}}
 vin inp cm dc 0 ac 1
 xdut inp inn out vbn vbnc vbpc vdd 0 brosca_ota
 lservo out fb 1e12
-vshift inn fb {{vcm - {vref}}}
+vshift inn fb {{vcm - level}}
 cservo inn 0 1
 cload out 0 2p
-.nodeset v(out)={vref} v(fb)={vref} v(inn)={{vcm}} {sources}
+.nodeset v(out)={{level}} v(fb)={{level}} v(inn)={{vcm}} {nodesets}
 .control
 set num_threads=1
-foreach value {values}
-  alterparam vcm = $value
-  reset
-  op
-  echo point $value
-  print {probes}
-  ac lin 1 0.01 0.01
-  print vdb(out)
-end
+set appendwrite
+{runs}
 .endc
 .end
 """
 
-
-def sweep(netlist, header, folder):
-    sides = find_sides(open(netlist).read())
-    probes = [side_probes(side) for side in sides]
-    every = [probe for gms1, gm2 in probes for probe in gms1 + gm2]
-    # Start on the branch where both sides conduct: source nodes half a volt under the gates, the tail one
-    # more gate drop down, and the M1 drains a PMOS diode drop under the supply.
-    sources = " ".join([f"v(xdut.{side.m2.drain})={{vcm - 0.5}}" for side in sides]
-                       + [f"v(xdut.{side.m1.drain})={{vdd - 0.6}}" for side in sides]
-                       + [f"v(xdut.{sides[0].m2.source})={{max(vcm - 1.05, 0.02)}}"])
-    deck = DECK.format(header=header, netlist=netlist, vcm=VCM_MV / 1e3, vref=VREF, values=" ".join(f"{mv / 1e3:.3f}" for mv in SWEEP_MV),
-                       probes=" ".join(every), sources=sources)
-    output = run_ngspice(deck, folder)
-    blocks = output.split("point ")[1:]
-    if len(blocks) != len(SWEEP_MV):
-        raise MeasureError(f"expected {len(SWEEP_MV)} sweep points in the output, found {len(blocks)}")
-    points = []
-    for value, block in zip(SWEEP_MV, blocks):
-        alphas = [sum(printed(block, p) for p in gms1) / sum(printed(block, p) for p in gm2) for gms1, gm2 in probes]
-        points.append((value, printed(block, "vdb(out)"), alphas))
-    return points
+OPEN_LOOP_RUN = """alterparam vcm = {vcm}
+alterparam level = {level}
+reset
+op
+echo point {mv} {index}
+print {probes}
+ac dec 50 0.01 1g
+write open_loop.raw v(out) v(inp)"""
 
 
-def margin(points):
-    """Smaller distance from VCM_MV to an edge of the valid range around it, in mV; negative if outside."""
-    good = [value for value, gain, alphas in points
-            if gain >= MIN_GAIN_DB and all(ALPHA_RANGE[0] <= alpha <= ALPHA_RANGE[1] for alpha in alphas)]
-    if not good:
-        raise MeasureError("no input common mode of the sweep keeps the gain and alpha in range")
-    values = [value for value, _, _ in points]
-    if VCM_MV not in good:
-        return -min(abs(value - VCM_MV) for value in good)
-    low = high = values.index(VCM_MV)
-    while low > 0 and values[low - 1] in good:
-        low -= 1
-    while high < len(values) - 1 and values[high + 1] in good:
-        high += 1
-    if low == 0 or high == len(values) - 1:
-        raise MeasureError("the valid range reaches the end of the sweep, so its edge is not known")
-    # the last good point of the sweep, not the edge between points, so the figure errs low
-    return min(VCM_MV - values[low], values[high] - VCM_MV)
+def mirror_nodes(text, sides):
+    """(NMOS diode, PMOS cascode source, NMOS cascode source) of the mirrors from the M1 drains to the output,
+    found by their nets: the PMOS mirrors drive one NMOS diode and one cascode source, the NMOS diode the other."""
+    devices = []
+    for line in subcircuit_lines(text, "brosca_ota"):
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if len(words) >= 6 and words[0][0] == "x":
+            devices.append((words[1], words[2], words[5]))
+    drains = {side.m1.drain for side in sides}
+    mirrored = {drain for drain, gate, model in devices if "pfet" in model and gate in drains and drain != gate}
+    diodes = {drain for drain, gate, model in devices if "nfet" in model and drain == gate} & mirrored
+    if len(mirrored) != 2 or len(diodes) != 1:
+        raise NetlistError(f"expected two PMOS mirror outputs, one of them an NMOS diode, found {sorted(mirrored)}")
+    diode, = diodes
+    far = {drain for drain, gate, model in devices if "nfet" in model and gate == diode and drain != diode}
+    if len(far) != 1:
+        raise NetlistError(f"expected one NMOS mirror output from {diode}, found {sorted(far)}")
+    return diode, (mirrored - diodes).pop(), far.pop()
+
+
+def branch_nodesets(text, sides, path):
+    """Node sets that start the cross-coupled pair on the branch where both sides conduct: source nodes half a
+    volt under the gates, the tail one more gate drop down, the M1 drains a PMOS diode drop under the supply,
+    and the output mirrors near their own levels. Without the mirrors, ngspice's HSPICE mode finds a latched
+    pair at some points of the search."""
+    diode, pmos_cascode, nmos_cascode = mirror_nodes(text, sides)
+    return " ".join([f"v({path}.{side.m2.drain})={{vcm - 0.5}}" for side in sides]
+                    + [f"v({path}.{side.m1.drain})={{vdd - 0.6}}" for side in sides]
+                    + [f"v({path}.{sides[0].m2.source})={{max(vcm - 1.05, 0.02)}}",
+                       f"v({path}.{diode})=0.7", f"v({path}.{pmos_cascode})={{vdd - 0.2}}",
+                       f"v({path}.{nmos_cascode})=0.2"])
+
+
+def open_loop_deck(values, header, netlist, sides):
+    text = Path(netlist).read_text()
+    probes = " ".join(probe for side in sides for pair in side_probes(side) for probe in pair)
+    runs = [OPEN_LOOP_RUN.format(vcm=mv / 1e3, level=mv / 1e3 if level is None else level, mv=mv, index=index,
+                                 probes=probes)
+            for mv in values for index, level in enumerate(LEVELS)]
+    return OPEN_LOOP.format(header=header, netlist=netlist, vcm=VCM_MV / 1e3, vref=VREF,
+                            nodesets=branch_nodesets(text, sides, "xdut"), runs="\n".join(runs))
+
+
+def loop_deck(values, header, netlist, sides):
+    """The loop bench's own circuit and runs, repeated at each vcm, with the cells from the bench's netlist."""
+    lines = LOOP_DECK.read_text().splitlines()
+    marks = [index for index, line in enumerate(lines) if line.strip().lower() in (".control", ".endc")]
+    if len(marks) != 2:
+        raise NetlistError(f"{LOOP_DECK.name} needs one .control section")
+    text = Path(netlist).read_text()
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+    circuit = []
+    for line in lines[1:marks[0]]:
+        include = re.match(r"(?i)\s*\.include\s+\"?\.\./cells/(\w+)\.spice\"?\s*$", line)
+        if include:
+            if include.group(1).lower() not in defined:
+                circuit.append(f'.include "{CELLS / include.group(1)}.spice"')
+        elif re.match(r"(?i)\s*\.(include|lib)\b", line):
+            raise NetlistError(f"{LOOP_DECK.name} includes something other than a cell: {line.strip()}")
+        elif re.match(r"(?i)\s*\.param\b", line):
+            # the header sets the corner's supply
+            circuit.append(re.sub(r"(?i)\s+vdd\s*=\s*\S+", "", line))
+        else:
+            circuit.append(line)
+
+    runs = []
+    for mv in values:
+        runs.append(f"alterparam vcm = {mv / 1e3}")
+        runs += lines[marks[0] + 1:marks[1]]
+    return "\n".join([f"* headroom: {lines[0].lstrip('* ')}", f'.include "{header}"', f'.include "{netlist}"',
+                      *circuit, f".nodeset {branch_nodesets(text, sides, 'xota')}", ".control", "set num_threads=1", *runs,
+                      ".endc", ".end", ""])
+
+
+# one batch of points
+
+def measured(function, *arguments):
+    """(figures as a dict, "") from a bench script's figures(), or (None, the reason) where it cannot measure."""
+    try:
+        return {name: value for name, value in (line for line in function(*arguments) if not isinstance(line, str))}, ""
+    except MeasureError as error:
+        return None, str(error)
+
+
+def point_values(open_loop_plots, loop_plots, blocks, sides):
+    """(values by figure, note) of one vcm point."""
+    notes = []
+    open_loop, reason = measured(ota_ol.figures, open_loop_plots)
+    if open_loop is None:
+        notes.append(f"open loop not measured ({reason})")
+    else:
+        gains = [dc_gain_db(plot.scale.real, plot.get("v(out)") / plot.get("v(inp)")) for plot in open_loop_plots]
+        notes.append(f"lowest gain at out = {ota_ol.LEVELS[gains.index(min(gains))]}")
+    loops, reason = measured(loop.figures, loop_plots)
+    if loops is None:
+        notes.append(f"loops not measured ({reason})")
+
+    alphas = []
+    for block in blocks:
+        for side in sides:
+            gms1, gm2 = side_probes(side)
+            alphas.append(sum(printed(block, probe) for probe in gms1) / sum(printed(block, probe) for probe in gm2))
+
+    values = {"alpha": alphas}
+    for row in ROWS:
+        if row.figure != "alpha":
+            source = open_loop if row.figure in ("dc_gain_db", "ugf_mhz") else loops
+            values[row.figure] = None if source is None else [source[row.figure]]
+    return values, "; ".join(notes)
+
+
+def describe(mv, values, codes, note):
+    shown = []
+    for row in ROWS:
+        found = values[row.figure]
+        if found:
+            lowest, highest = f"{min(found):.4g}", f"{max(found):.4g}"
+            shown.append(f"{row.figure} {lowest}" + (f" to {highest}" if highest != lowest else ""))
+    verdict = "meets every row" if not codes else "misses " + ", ".join(row.name for row in ROWS if row.code in codes)
+    return f"* vcm {mv} mV: " + ", ".join(shown) + f": {verdict}" + (f" ({note})" if note else "")
+
+
+class Bench:
+    """Runs batches of vcm points in numbered folders under the run folder and keeps the notes."""
+
+    def __init__(self, netlist, header, folder):
+        self.netlist, self.header, self.folder = netlist, header, Path(folder)
+        self.sides = find_sides(Path(netlist).read_text())
+        self.batches = 0
+        self.notes = {}
+
+    def __call__(self, values):
+        self.batches += 1
+        folder = self.folder / f"batch{self.batches}"
+        (folder / "open_loop").mkdir(parents=True, exist_ok=True)
+        (folder / "loop").mkdir(parents=True, exist_ok=True)
+        output = run_ngspice(open_loop_deck(values, self.header, self.netlist, self.sides), folder / "open_loop")
+        run_ngspice(loop_deck(values, self.header, self.netlist, self.sides), folder / "loop")
+        open_loop_plots = read_raw(folder / "open_loop" / "open_loop.raw")
+        loop_plots = read_raw(folder / "loop" / "loop.raw")
+        blocks = output.split("\npoint ")[1:]
+
+        levels, states = len(LEVELS), 2 * len(loop.STATES)
+        if len(open_loop_plots) != levels * len(values) or len(loop_plots) != states * len(values):
+            raise MeasureError(f"expected {levels} open-loop and {states} loop plots for each of {len(values)} points, "
+                               f"found {len(open_loop_plots)} and {len(loop_plots)}")
+        marks = [f"{mv} {index}" for mv in values for index in range(levels)]
+        if [" ".join(block.split()[:2]) for block in blocks] != marks:
+            raise MeasureError(f"expected operating points {marks} in the output, found {len(blocks)} others")
+
+        verdicts = {}
+        for index, mv in enumerate(values):
+            values_here, note = point_values(open_loop_plots[levels * index:levels * (index + 1)],
+                                             loop_plots[states * index:states * (index + 1)],
+                                             blocks[levels * index:levels * (index + 1)], self.sides)
+            verdicts[mv] = misses(values_here)
+            self.notes[mv] = describe(mv, values_here, verdicts[mv], note)
+        return verdicts
+
+
+def figures(window, vcm=VCM_MV):
+    """Lines to print for a window: the margin, both edges, and the code of the row that sets each edge."""
+    names = {row.code: row.name for row in ROWS}
+    return [
+        f"* window {window.low} mV to {window.high} mV; below it misses "
+        + ", ".join(names[code] for code in window.low_codes) + "; above it misses "
+        + ", ".join(names[code] for code in window.high_codes),
+        ("cm_headroom_mv", window.margin(vcm)),
+        ("cm_low_mv", window.low),
+        ("cm_high_mv", window.high),
+        ("cm_low_row", min(window.low_codes)),
+        ("cm_high_row", min(window.high_codes)),
+    ]
 
 
 def main():
-    points = sweep(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_DIR"])
-    for value, gain, alphas in points:
-        print(f"* vcm {value} mV: {gain:.2f} dB, alpha " + ", ".join(f"{alpha:.3f}" for alpha in alphas))
-    emit("cm_headroom_mv", margin(points))
+    vcm = round(float(os.environ.get("SIGNOFF_VCM", VCM_MV / 1e3)) * 1e3)
+    bench = Bench(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_DIR"])
+    try:
+        window = search(bench, vcm)
+    finally:
+        for mv in sorted(bench.notes):
+            print(bench.notes[mv])
+    report(figures(window, vcm))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all gmid logic test signoff check stage-tt offset-budget clean
+.PHONY: all gmid logic layout layout-plot test signoff check stage-tt offset-budget clean
 
 all: gmid logic
 
@@ -20,6 +20,15 @@ build/logic/brosca_phases.v: rtl/brosca_phases.sv rtl/brosca_phases.ys
 
 build/logic/brosca_phases.spice: build/logic/brosca_phases.v brosca/logic_netlist.py
 	$(PYTHON) brosca/logic_netlist.py build/logic/brosca_phases.v -o $@
+
+layout: build/layout/brosca_ota.gds
+
+build/layout/brosca_ota.gds: layout/brosca_ota.py
+	$(PYTHON) layout/brosca_ota.py -o $@
+
+# the committed picture of the drawn OTA
+layout-plot: build/layout/brosca_ota.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/brosca_ota_layout.png
 
 test:
 	$(PYTHON) -m pytest tests -q

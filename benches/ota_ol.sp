@@ -2,7 +2,7 @@
 .include ../cells/brosca_ota.spice
 .include ../cells/brosca_bias.spice
 
-.param vdd=1.8 vcm=1.15 level=0.8
+.param vdd=1.8 vcm=1.2 level=0.8
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -21,7 +21,7 @@ cservo inn 0 1
 * The cross-coupled pair gives the operating point more than one solution: start it on the right one.
 .nodeset v(out)={level} v(fb)={level} v(inn)={vcm} v(xdut.sa)={vcm - 0.5} v(xdut.sb)={vcm - 0.5}
 + v(xdut.tail)={max(vcm - 1.05, 0.02)} v(xdut.da)={vdd - 0.6} v(xdut.db)={vdd - 0.6} v(xdut.dd)={vdd - 0.2}
-+ v(xdut.dc)=0.7 v(xdut.dn)=0.2
++ v(xdut.dcp)={vdd - 0.2} v(xdut.dc)=0.7 v(xdut.dm)=0.2 v(xdut.dn)=0.2
 
 * next stage
 cload out 0 2p
@@ -29,7 +29,7 @@ cload out 0 2p
 .control
 set appendwrite
 * levels in this order: 0.4 V, vref, 1.2 V, vcm
-foreach value 0.4 0.8 1.2 1.15
+foreach value 0.4 0.8 1.2 1.2
   alterparam level = $value
   reset
   ac dec 50 0.01 1g

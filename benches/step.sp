@@ -1,7 +1,7 @@
 * BROSCA full-scale steps: phase 2 after a -FS and after a +FS sample, each stretched by holding the clock
 .include harness.spice
 
-.param vdd=1.8 vref=0.8 vcm=1.15 ramp=2u
+.param vdd=1.8 vref=0.8 vcm=1.2 ramp=2u
 
 * -FS (out 0.4 V) in the first frame, +FS (out 1.2 V) in the second
 vinsource insource 0 pwl(0 0 {ramp} 0.7 12u 0.7 12.001u 0.9)

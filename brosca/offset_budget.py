@@ -53,10 +53,10 @@ def deck(ota, devices, kit):
 vdd vdd 0 1.8
 iref vdd iref 0.5u
 xbias iref vbn vbnc vbpc vdd 0 brosca_bias
-vcm inp 0 1.15
+vcm inp 0 1.2
 xdut inp out out vbn vbnc vbpc vdd 0 brosca_ota
 cload out 0 2p
-.nodeset v(out)=1.15
+.nodeset v(out)=1.2
 .control
 set num_threads=1
 op

@@ -1,70 +1,75 @@
 * BROSCA Gm-enhanced symmetrical OTA (Castello), single-ended, cascoded output
 .subckt brosca_ota inp inn out vbn vbnc vbpc vdd vss
 
-* input pair, weak inversion
-* gm/ID 24 /V at 0.0625 uA/um, L = 2 um (tt table); WL 32 um2 for 1.4 mV of pair offset
-xm1a da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ID1 near 1.1 uA
-xm1b db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ inn on the direct-mirror side
+* Devices are listed unit by unit, as they are drawn: the kit's threshold depends on the width of each
+* unit, so one 10.5 um device and two 5.25 um units are not the same transistor.
 
-* cross-coupled pair
-* n2 = 1.18 at L = 2 um, VSB 0.3 V (tt table). M1 sits above weak inversion (gm/ID 24 /V, not 1/UT), so
-* gms1 falls short of ID1/UT and ID1/ID2 = 5/4 rather than 1.6/n2 puts alpha near 1.6 (alpha bench).
-* WL held to 14 um2: its gate and the M1 gate make Cp near 170 fF, which sets the source-node pole (alpha - 1) gm2/Cp
-xm2a sa sb tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm2b sb sa tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* input pair, two units a side, weak inversion
+* gm/ID 26 /V at 1.74 uA a side (tt). L = 1 um keeps the source-node pole high, which sets the follower
+* margin; 32 um2 a side holds the pair's share of the offset near 1.4 mV.
+xm1a1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1a2 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1b1 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1b2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* tail 2 ID2 and sinks ID1 - ID2, one unit each of the bias mirror
-* eight tail units against one sink unit a side give ID1/ID2 = 5/4 as a ratio of repeated devices
-xm5a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching and vdsat 0.12 V
-xm5b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5c tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5d tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5e tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5f tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5g tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5h tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm6a sa vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1% sink mismatch moves alpha 1%
-xm6b sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled pair, two units a side
+* ID1/ID2 = 5/4 puts alpha near 1.6 at tt and 1.7 at ss_cold (alpha bench). Its area is held to 21 um2 a
+* side: each added um2 of M2 costs more follower margin than any other device.
+xm2a1 sa sb tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=2 nf=1 ad=1.523 as=1.523 pd=11.08 ps=11.08
+xm2a2 sa sb tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=2 nf=1 ad=1.523 as=1.523 pd=11.08 ps=11.08
+xm2b1 sb sa tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=2 nf=1 ad=1.523 as=1.523 pd=11.08 ps=11.08
+xm2b2 sb sa tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=2 nf=1 ad=1.523 as=1.523 pd=11.08 ps=11.08
 
-* PMOS mirrors, B = 3 as three repeated units
-* pfet_01v8_lvt: its diode takes 0.76 V at 0.5 uA/um, ss_cold, where pfet_01v8 takes 1.2 V and starves M1
-* W/L = 3 keeps the units near weak inversion, so 0.17 V of VSD holds them in saturation at 1.2 V out
-* mirror pole: gm/ID 12.2 /V and 3.4 fF/um of gate at 0.37 uA/um (tt table), so 13 uS on about 50 fF, 43 MHz
-xm3a da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3c1 dc da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3c2 dc da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3c3 dc da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3b db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3d1 dd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3d2 dd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3d3 dd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* tail 2 ID2 and sinks ID1 - ID2, units of the bias mirror
+* Eight tail units against one sink unit a side give ID1/ID2 = 5/4 as a ratio of repeated devices. A unit is
+* 3/4 of the bias diode, 0.375 uA.
+xm5a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long for matching and vdsat 0.1 V
+xm5b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5c tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5d tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5e tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5f tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5g tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5h tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm6a sa vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1% sink mismatch moves alpha 1%
+xm6b sb vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* NMOS output mirror, 3 uA
-* gm/ID 16.6 /V and 10.4 fF/um at 0.55 uA/um, L = 2 um (tt table): 55 uS on about 125 fF, 70 MHz
-xm4a dc dc vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ vdsat near 0.12 V
+* PMOS mirrors, B = 2 as two repeated units
+* pfet_01v8_lvt: its diode takes 0.76 V at ss_cold, where pfet_01v8 takes 1.2 V and starves M1.
+* W/L = 4.4 keeps the units near moderate inversion (gm/ID 12.4 /V), so 0.18 V of VSD holds them in
+* saturation under M7 at 1.2 V out. 11 um2 a unit: the diodes are the largest share of the offset.
+xm3a da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3c1 dcp da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3c2 dcp da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3b db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3d1 dd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3d2 dd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* NMOS output mirror, 3.2 uA
+* The diode side is cascoded like the output, so M3c and M3d, and M4a and M4b, work at equal drain
+* voltages. Without it the two sides differ by 0.3 V of VSD and the OTA carries 5 mV of systematic offset.
+xm7a1 dc vbpc dcp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7a2 dc vbpc dcp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7a3 dc vbpc dcp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7a4 dc vbpc dcp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm8a dc vbnc dm vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a dm dc vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ vdsat near 0.1 V
 xm4b dn dc vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * output cascodes, they carry the DC gain
-xm7 out vbpc dd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for 0.11 V vdsat, long for gm/gds at 0.2 V VSD
-xm8 out vbnc dn vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/gds near 170
+xm7b1 out vbpc dd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 um wide for 0.1 V vdsat
+xm7b2 out vbpc dd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7b3 out vbpc dd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7b4 out vbpc dd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm8b out vbnc dn vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/gds near 150
 
 * start-up clamp
 * The follower has a second stable state with inn and out near 0 V, where the inn-side M1 is off and the
 * enhanced Gm has reversed sign. This device lifts inn toward inp minus a threshold and is off at inn = inp.
-* W/L = 4, because it must outpull the 0.9 uA that the NMOS mirror sinks in that state at ss_cold.
+* W/L = 4, because it must outpull the current that the NMOS mirror sinks in that state at ss_cold.
 xm9 vdd inp inn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* compensation at the output, 1.25 pF: UGF near 4.7 MHz into the next stage's 2 pF, follower margin near 50 degrees
+* compensation at the output, 1.25 pF: with the next stage's 2 pF it sets the UGF near 4.6 MHz at ss_hot
 xcc out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* wire estimates
-cwsa sa vss 2f
-cwsb sb vss 2f
-cwtail tail vss 1f
-cwda da vss 2f
-cwdb db vss 2f
-cwdc dc vss 2f
-cwdd dd vss 1f
-cwdn dn vss 1f
-cwout out vss 3f
 .ends brosca_ota

@@ -11,6 +11,13 @@ from test_bench_scripts import AC_FREQUENCY, ROOT, figures, loop_runs, make_plot
 
 CODES = {row.name: row.code for row in headroom.ROWS}
 
+# the synthetic windows below are drawn around this pin voltage, not the bench's own
+VCM = 1150
+
+
+def search(evaluate):
+    return headroom.search(evaluate, vcm=VCM)
+
 
 # search: windows made of one range for each row
 
@@ -32,18 +39,18 @@ def evaluator(ranges, calls=None):
     ({"ugf": (1149, 1151)}, (1149, 1151), 1, (3, 3)),
 ])
 def test_headroom_search_finds_known_windows(ranges, window, margin, rows):
-    found = headroom.search(evaluator(ranges))
+    found = search(evaluator(ranges))
     assert (found.low, found.high) == window
-    assert found.margin() == margin
+    assert found.margin(VCM) == margin
     assert (min(found.low_codes), min(found.high_codes)) == rows
-    assert figures(headroom.figures(found))[1] == {"cm_headroom_mv": margin, "cm_low_mv": window[0],
+    assert figures(headroom.figures(found, VCM))[1] == {"cm_headroom_mv": margin, "cm_low_mv": window[0],
                                                    "cm_high_mv": window[1], "cm_low_row": rows[0],
                                                    "cm_high_row": rows[1]}
 
 
 def test_headroom_search_runs_a_fixed_count_of_batches():
     calls = []
-    headroom.search(evaluator({"alpha": (1083, 1391)}, calls))
+    search(evaluator({"alpha": (1083, 1391)}, calls))
     assert len(calls[0]) == 17 and calls[0][0] == 1150 and min(calls[0]) == 850 and max(calls[0]) == 1650
     assert len(calls) <= 1 + headroom.FINE_STEPS
     assert all(len(batch) <= 2 for batch in calls[1:])
@@ -62,21 +69,21 @@ def test_headroom_search_stops_at_the_first_miss_from_vcm():
                 verdicts[mv] = [CODES["phase_margin"]]
         return verdicts
 
-    found = headroom.search(with_island)
+    found = search(with_island)
     assert (found.low, found.high, found.high_codes) == (1000, 1239, [CODES["phase_margin"]])
 
 
 def test_headroom_edges_on_the_coarse_grid():
-    found = headroom.search(evaluator({"alpha": (1100, 1200)}))
+    found = search(evaluator({"alpha": (1100, 1200)}))
     assert (found.low, found.high) == (1100, 1200)
-    found = headroom.search(evaluator({"alpha": (1101, 1199)}))
+    found = search(evaluator({"alpha": (1101, 1199)}))
     assert (found.low, found.high) == (1101, 1199)
 
 
 def test_headroom_codes_of_every_row_missed_at_an_edge():
-    found = headroom.search(evaluator({"ugf": (1100, 1300), "dc_gain": (1000, 1300), "alpha": (1000, 1400)}))
+    found = search(evaluator({"ugf": (1100, 1300), "dc_gain": (1000, 1300), "alpha": (1000, 1400)}))
     assert found.high_codes == [1, 3] and found.low_codes == [3]
-    notes, values = figures(headroom.figures(found))
+    notes, values = figures(headroom.figures(found, VCM))
     assert values["cm_high_row"] == 1
     assert notes == ["* window 1100 mV to 1300 mV; below it misses ugf; above it misses dc_gain, ugf"]
 
@@ -86,13 +93,13 @@ def test_headroom_codes_of_every_row_missed_at_an_edge():
 ])
 def test_headroom_window_at_the_span_end_fails(ranges):
     with pytest.raises(MeasureError, match="end of the search span"):
-        headroom.search(evaluator(ranges))
+        search(evaluator(ranges))
 
 
 @pytest.mark.parametrize("ranges", [{"alpha": (1160, 1400)}, {"ugf": (900, 1149)}, {"dc_gain": (0, 0)}])
 def test_headroom_vcm_outside_every_window_fails(ranges):
     with pytest.raises(MeasureError, match="at vcm = 1150 mV itself"):
-        headroom.search(evaluator(ranges))
+        search(evaluator(ranges))
 
 
 def test_headroom_search_around_another_vcm():
@@ -173,13 +180,17 @@ def test_headroom_loop_deck_refuses_other_includes(tmp_path, monkeypatch):
 
 def test_headroom_mirror_nodes_by_their_nets():
     text = (ROOT / "cells" / "brosca_ota.spice").read_text()
-    assert headroom.mirror_nodes(text, sides()) == ("dc", "dd", "dn")
+    assert headroom.mirror_nodes(text, sides()) == ("dc", ("dcp", "dd"), ("dm", "dn"))
     nodesets = headroom.branch_nodesets(text, sides(), "xota")
-    assert "v(xota.dc)=0.7" in nodesets and "v(xota.dd)={vdd - 0.2}" in nodesets and "v(xota.dn)=0.2" in nodesets
-    with pytest.raises(otanets.NetlistError, match="NMOS diode"):
-        headroom.mirror_nodes(text.replace("xm4a dc dc vss", "xm4a dc vbn vss"), sides())
-    with pytest.raises(otanets.NetlistError, match="NMOS mirror output"):
-        headroom.mirror_nodes(text.replace("xm4b dn dc vss", "xm4b dn vbn vss"), sides())
+    for probe in ("v(xota.dc)=0.7", "v(xota.dd)={vdd - 0.2}", "v(xota.dcp)={vdd - 0.2}", "v(xota.dn)=0.2",
+                  "v(xota.dm)=0.2"):
+        assert probe in nodesets
+    with pytest.raises(otanets.NetlistError, match="NMOS mirror"):
+        headroom.mirror_nodes(re.sub(r"(?m)^(xm4a dm) dc vss", r"\1 da vss", text), sides())
+    with pytest.raises(otanets.NetlistError, match="NMOS mirror"):
+        headroom.mirror_nodes(re.sub(r"(?m)^xm4b .*\n", "", text), sides())
+    with pytest.raises(otanets.NetlistError, match="PMOS mirror"):
+        headroom.mirror_nodes(re.sub(r"(?m)^(xm3d\w*) dd db", r"\1 dd vbpc", text), sides())
 
 
 def test_headroom_open_loop_deck_levels(tmp_path):
@@ -208,8 +219,10 @@ def alpha_probes(deck, alpha):
     lines = []
     for side in sides():
         gms1, gm2 = otanets.side_probes(side)
-        values = [alpha * 2e-6, 0.0, 0.0]
-        lines += [f"{probe} = {value:e}" for probe, value in zip(gms1, values)] + [f"{gm2[0]} = 2.000000e-06"]
+        units = len(gms1) // 3
+        values = [alpha * 2e-6 / units] * units + [0.0] * (2 * units)
+        lines += [f"{probe} = {value:e}" for probe, value in zip(gms1, values)]
+        lines += [f"{probe} = {2e-6 / len(gm2):e}" for probe in gm2]
     return "\n".join(lines)
 
 
@@ -244,7 +257,7 @@ def run_bench(tmp_path, monkeypatch, capsys, broken=None):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist_file(tmp_path)))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.delenv("SIGNOFF_VCM", raising=False)
+    monkeypatch.setenv("SIGNOFF_VCM", "1.15")
     try:
         headroom.main()
     finally:
@@ -268,10 +281,10 @@ def test_headroom_main_reads_the_vcm_pin(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist_file(tmp_path)))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VCM", "1.2")
+    monkeypatch.setenv("SIGNOFF_VCM", "1.25")
     headroom.main()
     values = figures(capsys.readouterr().out.splitlines())[1]
-    assert (values["cm_headroom_mv"], values["cm_low_mv"], values["cm_high_mv"]) == (99, 1101, 1300)
+    assert (values["cm_headroom_mv"], values["cm_low_mv"], values["cm_high_mv"]) == (50, 1101, 1300)
 
 
 @pytest.mark.parametrize("broken, error", [("plots", MeasureError), ("blocks", MeasureError), ("garbled", RawError)])

@@ -504,40 +504,45 @@ def ota_text():
     return OTA_NETLIST.read_text()
 
 
+# the enhanced pair of the cell as it is drawn, two units a device
+UNITS = [("inp", ["xm1a1", "xm1a2"], ["xm2a1", "xm2a2"]), ("inn", ["xm1b1", "xm1b2"], ["xm2b1", "xm2b2"])]
+
+
 def side_names(sides):
     return [(side.label, side.m1.names, side.m2.names) for side in sides]
 
 
 def test_otanets_finds_the_enhanced_pair():
     sides = otanets.find_sides(ota_text())
-    assert side_names(sides) == [("inp", ["xm1a"], ["xm2a"]), ("inn", ["xm1b"], ["xm2b"])]
+    assert side_names(sides) == UNITS
     assert (sides[0].m1.source, sides[0].m2.drain, sides[0].m2.gate) == ("sa", "sa", "sb")
 
     gms1, gm2 = otanets.side_probes(sides[1])
-    assert gms1 == [f"@m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt[{quantity}]" for quantity in ("gm", "gmbs", "gds")]
-    assert gm2 == ["@m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[gm]"]
+    assert gms1 == [f"@m.xdut.xm1b{unit}.msky130_fd_pr__nfet_01v8_lvt[{quantity}]"
+                    for quantity in ("gm", "gmbs", "gds") for unit in (1, 2)]
+    assert gm2 == [f"@m.xdut.xm2b{unit}.msky130_fd_pr__nfet_01v8_lvt[gm]" for unit in (1, 2)]
 
 
 def test_otanets_groups_parallel_devices():
     text = ota_text()
-    line = next(line for line in text.splitlines() if line.startswith("xm1a "))
-    split = ("xm1a1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58\n"
-             "xm1a2 da inp sa vss sky130_fd_pr__nfet_01v8_lvt\n+ w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58")
+    line = next(line for line in text.splitlines() if line.startswith("xm1a2 "))
+    split = ("xm1a2 da inp sa vss sky130_fd_pr__nfet_01v8_lvt\n+ w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58\n"
+             "xm1a3 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58")
     sides = otanets.find_sides(text.replace(line, split))
-    assert side_names(sides) == [("inp", ["xm1a1", "xm1a2"], ["xm2a"]), ("inn", ["xm1b"], ["xm2b"])]
-    assert len(otanets.side_probes(sides[0])[0]) == 6
+    assert side_names(sides) == [("inp", ["xm1a1", "xm1a2", "xm1a3"], ["xm2a1", "xm2a2"])] + UNITS[1:]
+    assert len(otanets.side_probes(sides[0])[0]) == 9
 
 
 def test_otanets_ignores_case():
     sides = otanets.find_sides(ota_text().upper())
-    assert side_names(sides) == [("inp", ["xm1a"], ["xm2a"]), ("inn", ["xm1b"], ["xm2b"])]
+    assert side_names(sides) == UNITS
 
 
 def test_otanets_broken_cross_coupling_fails():
     text = ota_text()
-    assert "xm2b sb sa tail" in text
+    assert text.count(" sb sa tail ") == 2
     with pytest.raises(otanets.NetlistError, match="cross-coupled"):
-        otanets.find_sides(text.replace("xm2b sb sa tail", "xm2b sb sb tail"))
+        otanets.find_sides(text.replace(" sb sa tail ", " sb sb tail "))
 
 
 def test_otanets_second_cross_coupled_pair_fails():
@@ -550,7 +555,7 @@ def test_otanets_second_cross_coupled_pair_fails():
 
 def test_otanets_missing_input_device_fails():
     with pytest.raises(otanets.NetlistError, match="input device"):
-        otanets.find_sides(ota_text().replace("xm1b db inn sb", "xm1b db inn db"))
+        otanets.find_sides(ota_text().replace(" db inn sb ", " db inn db "))
 
 
 @pytest.mark.parametrize("rename", [("brosca_ota", "brosca_ota_old"), (".subckt", "* .subckt")])

@@ -6,7 +6,7 @@ from pathlib import Path
 from brosca.bench.otanets import find_sides, printed, run_ngspice, side_probes
 from brosca.measure import emit
 
-VCM = 1.15
+VCM = 1.2
 
 DECK = """* alpha: OTA follower at vcm
 .include "{header}"

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 CELLS = ROOT / "cells"
 
-VCM_MV = 1150
+VCM_MV = 1200
 VREF = 0.8
 # output levels of the open-loop bench, in the order of ota_ol.LEVELS; None is the swept vcm itself
 LEVELS = (0.4, VREF, 1.2, None)
@@ -146,23 +146,28 @@ write open_loop.raw v(out) v(inp)"""
 
 
 def mirror_nodes(text, sides):
-    """(NMOS diode, PMOS cascode source, NMOS cascode source) of the mirrors from the M1 drains to the output,
-    found by their nets: the PMOS mirrors drive one NMOS diode and one cascode source, the NMOS diode the other."""
+    """(NMOS mirror gate, PMOS cascode sources, NMOS cascode sources) of the mirrors from the M1 drains to the
+    output, found by their nets: the PMOS mirrors from the M1 drains drive the PMOS cascode sources, and the NMOS
+    mirror on the ground port, its gate an inner net, drives the NMOS cascode sources."""
+    ports = re.search(r"(?im)^\.subckt\s+brosca_ota\s+(.*)$", re.sub(r"\n\+", " ", text))
+    ports = [port.lower() for port in ports.group(1).split()] if ports else []
     devices = []
     for line in subcircuit_lines(text, "brosca_ota"):
         words = [word.lower() for word in line.split() if "=" not in word]
         if len(words) >= 6 and words[0][0] == "x":
-            devices.append((words[1], words[2], words[5]))
+            devices.append((words[1], words[2], words[3], words[5]))
     drains = {side.m1.drain for side in sides}
-    mirrored = {drain for drain, gate, model in devices if "pfet" in model and gate in drains and drain != gate}
-    diodes = {drain for drain, gate, model in devices if "nfet" in model and drain == gate} & mirrored
-    if len(mirrored) != 2 or len(diodes) != 1:
-        raise NetlistError(f"expected two PMOS mirror outputs, one of them an NMOS diode, found {sorted(mirrored)}")
-    diode, = diodes
-    far = {drain for drain, gate, model in devices if "nfet" in model and gate == diode and drain != diode}
-    if len(far) != 1:
-        raise NetlistError(f"expected one NMOS mirror output from {diode}, found {sorted(far)}")
-    return diode, (mirrored - diodes).pop(), far.pop()
+    pmos = {drain for drain, gate, source, model in devices if "pfet" in model and gate in drains and drain != gate}
+    if len(pmos) != 2:
+        raise NetlistError(f"expected two PMOS mirror outputs from the M1 drains, found {sorted(pmos)}")
+    ground = ports[-1] if ports else "vss"
+    nmos = [(drain, gate) for drain, gate, source, model in devices
+            if "nfet" in model and source == ground and gate not in ports]
+    gates = {gate for drain, gate in nmos}
+    if len(gates) != 1 or len({drain for drain, gate in nmos}) != 2:
+        raise NetlistError(f"expected one NMOS mirror with two outputs, found gates {sorted(gates)} "
+                           f"and outputs {sorted({drain for drain, gate in nmos})}")
+    return gates.pop(), tuple(sorted(pmos)), tuple(sorted(drain for drain, gate in nmos))
 
 
 def branch_nodesets(text, sides, path):
@@ -170,12 +175,12 @@ def branch_nodesets(text, sides, path):
     volt under the gates, the tail one more gate drop down, the M1 drains a PMOS diode drop under the supply,
     and the output mirrors near their own levels. Without the mirrors, ngspice's HSPICE mode finds a latched
     pair at some points of the search."""
-    diode, pmos_cascode, nmos_cascode = mirror_nodes(text, sides)
+    gate, pmos_cascodes, nmos_cascodes = mirror_nodes(text, sides)
     return " ".join([f"v({path}.{side.m2.drain})={{vcm - 0.5}}" for side in sides]
                     + [f"v({path}.{side.m1.drain})={{vdd - 0.6}}" for side in sides]
-                    + [f"v({path}.{sides[0].m2.source})={{max(vcm - 1.05, 0.02)}}",
-                       f"v({path}.{diode})=0.7", f"v({path}.{pmos_cascode})={{vdd - 0.2}}",
-                       f"v({path}.{nmos_cascode})=0.2"])
+                    + [f"v({path}.{sides[0].m2.source})={{max(vcm - 1.05, 0.02)}}", f"v({path}.{gate})=0.7"]
+                    + [f"v({path}.{node})={{vdd - 0.2}}" for node in pmos_cascodes]
+                    + [f"v({path}.{node})=0.2" for node in nmos_cascodes])
 
 
 def open_loop_deck(values, header, netlist, sides):

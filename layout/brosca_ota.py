@@ -1,0 +1,652 @@
+"""Layout of brosca_ota in SKY130, drawn with gdstk."""
+
+import argparse
+import itertools
+import pathlib
+
+import gdstk
+
+# Sizes. W is the total of one schematic device, or of a group of repeated units such as m5, and is
+# drawn as that many units of W/units each.
+#         W      L    units
+SIZES = {
+    "m1a": (32.0, 1.0, 2),
+    "m1b": (32.0, 1.0, 2),
+    "m2a": (10.5, 2.0, 2),
+    "m2b": (10.5, 2.0, 2),
+    "m5": (24.0, 8.0, 8),
+    "m6a": (3.0, 8.0, 1),
+    "m6b": (3.0, 8.0, 1),
+    "m3a": (7.0, 1.6, 1),
+    "m3c": (14.0, 1.6, 2),
+    "m3b": (7.0, 1.6, 1),
+    "m3d": (14.0, 1.6, 2),
+    "m4a": (6.0, 2.0, 1),
+    "m4b": (6.0, 2.0, 1),
+    "m7": (32.0, 2.0, 4),
+    "m7a": (32.0, 2.0, 4),
+    "m8": (4.0, 1.0, 1),
+    "m8a": (4.0, 1.0, 1),
+    "m9": (2.0, 0.5, 1),
+    "cc": (25.0, 25.0, 1),      # one MIM
+}
+
+# Connections
+#          model            drain   gate    source
+DEVICES = {
+    "m1a": ("nfet_01v8_lvt", "da", "inp", "sa"),
+    "m1b": ("nfet_01v8_lvt", "db", "inn", "sb"),
+    "m2a": ("nfet_01v8_lvt", "sa", "sb", "tail"),
+    "m2b": ("nfet_01v8_lvt", "sb", "sa", "tail"),
+    "m5": ("nfet_01v8", "tail", "vbn", "vss"),
+    "m6a": ("nfet_01v8", "sa", "vbn", "vss"),
+    "m6b": ("nfet_01v8", "sb", "vbn", "vss"),
+    "m3a": ("pfet_01v8_lvt", "da", "da", "vdd"),
+    "m3c": ("pfet_01v8_lvt", "dcp", "da", "vdd"),
+    "m3b": ("pfet_01v8_lvt", "db", "db", "vdd"),
+    "m3d": ("pfet_01v8_lvt", "dd", "db", "vdd"),
+    "m4a": ("nfet_01v8", "dm", "dc", "vss"),
+    "m4b": ("nfet_01v8", "dn", "dc", "vss"),
+    "m7": ("pfet_01v8_lvt", "out", "vbpc", "dd"),
+    "m7a": ("pfet_01v8_lvt", "dc", "vbpc", "dcp"),
+    "m8": ("nfet_01v8", "out", "vbnc", "dn"),
+    "m8a": ("nfet_01v8", "dc", "vbnc", "dm"),
+    "m9": ("nfet_01v8_lvt", "vdd", "inp", "inn"),
+}
+TAIL_ARRAY_ROWS = 4
+PORTS = ["inp", "inn", "out", "vbn", "vbnc", "vbpc", "vdd", "vss"]
+
+# GDS layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# drawing grid and rule-derived dimensions (um)
+GRID = 0.005
+SD = 0.46            # contacted source/drain strip between gates
+DIFF_GAP = 0.40      # between two diffusions of one row
+MODEL_GAP = 1.20     # between diffusions of different models (lvtn edge rules)
+CUT = 0.17           # licon and mcon
+CUT_PITCH = 0.34
+MCON_PITCH = 0.36
+STRIP_M1 = 0.26
+BUS_W = 0.30
+BUS_PITCH = 0.60
+RISER_W = 0.40
+BAR_LO, BAR_HI = 0.22, 0.55          # li gate bar, measured from the diffusion edge
+TIE_LO, TIE_HI = 0.85, 1.26          # substrate or well tie under a row, below the diffusion
+TAP_W = TIE_HI - TIE_LO
+CHANNEL0 = 1.00                      # first bus centre above the diffusion top
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def box(self, layer, xc, yc, width, height=None):
+        height = width if height is None else height
+        self.rect(layer, xc - width / 2, yc - height / 2, xc + width / 2, yc + height / 2)
+
+    def label(self, layer, text, x, y):
+        number, kind = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
+
+    def cuts(self, layer, size, pitch, x0, y0, x1, y1, margin):
+        """Array of square cuts inside the box, each kept margin from its edges."""
+        def positions(lo, hi):
+            room = hi - lo - 2 * margin - size
+            if room < -1e-9:
+                return []
+            count = int(room / pitch + 1e-9) + 1
+            start = (lo + hi) / 2 - (count - 1) * pitch / 2
+            return [start + k * pitch for k in range(count)]
+        for x in positions(x0, x1):
+            for y in positions(y0, y1):
+                self.box(layer, x, y, size)
+
+    def via1(self, x, y):
+        self.box(VIA1, x, y, 0.15)
+
+    def via2(self, x, y):
+        self.box(VIA2, x, y, 0.20)
+
+    def contact_stack(self, x, y):
+        """li pad up to a metal-2 pad, for a gate bar end or a tie."""
+        self.box(MCON, x, y, CUT)
+        self.box(MET1, x, y, 0.33)
+        self.via1(x, y)
+        self.box(MET2, x, y, 0.33)
+
+
+# devices and units
+
+def device_table():
+    table = {}
+    for name, (model, drain, gate, source) in DEVICES.items():
+        width, length, units = SIZES[name]
+        unit_w = snap(width / units)
+        assert unit_w >= 0.42, f"{name}: unit width {unit_w} under 0.42 um"
+        table[name] = {"model": model, "w": unit_w, "l": length, "units": units,
+                       "d": drain, "g": gate, "s": source}
+    return table
+
+
+def rail_of(model):
+    return "vdd" if model.startswith("pfet") else "vss"
+
+
+def unit(device, name):
+    return {"name": name, "model": device["model"], "w": device["w"], "l": device["l"],
+            "d": device["d"], "g": device["g"], "s": device["s"], "dummy": False}
+
+
+def dummy(like):
+    rail = rail_of(like["model"])
+    return {"name": "dummy", "model": like["model"], "w": like["w"], "l": like["l"],
+            "d": rail, "g": rail, "s": rail, "dummy": True}
+
+
+def units_of(devices, name):
+    return [unit(devices[name], name) for _ in range(devices[name]["units"])]
+
+
+def common_centroid(devices, name_a, name_b):
+    """ABBA repeated: both devices share one centroid in the row."""
+    units = devices[name_a]["units"]
+    assert units == devices[name_b]["units"] and units % 2 == 0, f"{name_a}/{name_b}: even equal unit counts"
+    a, b = unit(devices[name_a], name_a), unit(devices[name_b], name_b)
+    return [dict(u) for _ in range(units // 2) for u in (a, b, b, a)]
+
+
+def mirror_interleave(devices, diode_a, out_a, diode_b, out_b):
+    """Both mirrors in one row, side b the mirror image of side a. Each side's output units are centred on
+    its diode units, so neither a linear nor a symmetric gradient sets the two mirror ratios apart; where
+    that needs an odd number of slots, the middle one is a dummy. Among the exact arrangements we take the
+    one that alternates the sides most often."""
+    diodes, outputs = devices[diode_a]["units"], devices[out_a]["units"]
+    assert (diodes, outputs) == (devices[diode_b]["units"], devices[out_b]["units"])
+    best = None
+    for slots in (2 * (diodes + outputs), 2 * (diodes + outputs) + 1):
+        for diode_slots in itertools.combinations(range(slots), diodes):
+            free = [k for k in range(slots) if k not in diode_slots]
+            for output_slots in itertools.combinations(free, outputs):
+                side = {**dict.fromkeys(diode_slots, "diode"), **dict.fromkeys(output_slots, "out")}
+                if any(slots - 1 - k in side for k in side):
+                    continue
+                error = abs(sum(output_slots) / outputs - sum(diode_slots) / diodes)
+                owner = [0 if k in side else 1 if slots - 1 - k in side else None for k in range(slots)]
+                alternations = sum(x != y for x, y in zip(owner, owner[1:]))
+                key = (round(error, 6), slots, -alternations)
+                if best is None or key < best[0]:
+                    best = key, slots, side
+    _, slots, side = best
+    names = {("a", "diode"): diode_a, ("a", "out"): out_a, ("b", "diode"): diode_b, ("b", "out"): out_b}
+    row = []
+    for k in range(slots):
+        if k in side:
+            row.append(unit(devices[names["a", side[k]]], names["a", side[k]]))
+        elif slots - 1 - k in side:
+            name = names["b", side[slots - 1 - k]]
+            row.append(unit(devices[name], name))
+        else:
+            row.append(dummy(devices[diode_a]))
+    return row
+
+
+def tail_array(devices):
+    """Tail and sink units on a grid, nearest the centre first. Each m6a unit takes a slot and its m6b twin
+    the slot point-symmetric to it, tail units fill the next slots in point-symmetric pairs, and spare
+    slots at the edge become dummies."""
+    tail = units_of(devices, "m5")
+    sinks = list(zip(units_of(devices, "m6a"), units_of(devices, "m6b")))
+    rows = TAIL_ARRAY_ROWS
+    columns = -(-(len(tail) + 2 * len(sinks)) // rows)
+    grid = [[None] * columns for _ in range(rows)]
+
+    def twin(slot):
+        return rows - 1 - slot[0], columns - 1 - slot[1]
+
+    def order(slot):
+        r, c = slot
+        return (r - (rows - 1) / 2) ** 2 + (c - (columns - 1) / 2) ** 2, min(slot, twin(slot))
+
+    slots = sorted(((r, c) for r in range(rows) for c in range(columns)), key=order)
+    for sink_a, sink_b in sinks:
+        r, c = next(slot for slot in slots if slot != twin(slot) and grid[slot[0]][slot[1]] is None)
+        grid[r][c] = sink_a
+        r, c = twin((r, c))
+        grid[r][c] = sink_b
+    for r, c in slots:
+        if grid[r][c] is None:
+            grid[r][c] = tail.pop() if tail else dummy(devices["m5"])
+    return grid
+
+
+# one row of units
+
+def orient(units):
+    """Pick which terminal of each unit faces left so that neighbours share diffusion where their nets
+    agree. Sharing a source costs a little less than sharing a drain, and an unshared end prefers its
+    source outwards, mirrored about the row centre."""
+    n = len(units)
+    options = [("s", "d"), ("d", "s")]
+    cost = [[0.0, 0.0] for _ in range(n)]
+    back = [[0, 0] for _ in range(n)]
+    for i, u in enumerate(units):
+        for k, (left, right) in enumerate(options):
+            prefer = 0.0 if (left == "s") == (i < n / 2) else 0.01
+            if i == 0:
+                cost[i][k] = prefer
+                continue
+            best = None
+            for j, (pleft, pright) in enumerate(options):
+                p = units[i - 1]
+                shared = sharable(p, u) and p[pright] == u[left]
+                step = (-1.0 - (0.1 if pright == "s" else 0.0)) if shared else 0.0
+                total = cost[i - 1][j] + step + prefer
+                if best is None or total < best[0]:
+                    best = (total, j)
+            cost[i][k], back[i][k] = best
+    k = 0 if cost[-1][0] <= cost[-1][1] else 1
+    picks = [0] * n
+    for i in range(n - 1, -1, -1):
+        picks[i] = k
+        k = back[i][k]
+    for u, k in zip(units, picks):
+        u["left"], u["right"] = (u[t] for t in options[k])
+    return units
+
+
+def sharable(a, b):
+    return a["model"] == b["model"] and a["w"] == b["w"]
+
+
+class Row:
+    """Units left to right at y = 0 (bottom of the diffusion), channel above, tie below."""
+
+    def __init__(self, units, top_gates, bottom_gates, buses, share=True):
+        self.units = orient(units)
+        self.share = share
+        self.top_gates = set(top_gates)
+        self.bottom_gates = set(bottom_gates)
+        self.buses = buses
+        self.height = max(u["w"] for u in units)
+        self.regions = []         # [x0, x1, net, chain]
+        self.chains = []          # [x0, x1, width, model]
+        x = 0.0
+        previous = None
+        for u in self.units:
+            shared = (self.share and previous is not None and sharable(previous, u)
+                      and previous["right"] == u["left"])
+            if not shared:
+                if previous is not None:
+                    x += MODEL_GAP if previous["model"] != u["model"] else DIFF_GAP
+                self.chains.append([x, x, u["w"], u["model"]])
+                self.regions.append([x, x + SD, u["left"], self.chains[-1]])
+                x += SD
+            u["x"] = x
+            x += u["l"]
+            self.regions.append([x, x + SD, u["right"], self.chains[-1]])
+            x += SD
+            self.chains[-1][1] = x
+            previous = u
+        self.width = x
+        for net in {u["left"] for u in self.units} | {u["right"] for u in self.units}:
+            assert net in buses, f"net {net} has no bus in its row"
+
+    def shift(self, dx):
+        for u in self.units:
+            u["x"] += dx
+        for item in self.regions + self.chains:
+            item[0] += dx
+            item[1] += dx
+
+    def x_range(self, names=None):
+        chosen = [u for u in self.units if names is None or u["name"] in names]
+        return chosen[0]["x"] - SD, chosen[-1]["x"] + chosen[-1]["l"] + SD
+
+    def bus_y(self, net, index=None):
+        """A rail listed twice gets a second line, tied to the ring at both ends, as a shield."""
+        index = self.buses.index(net) if index is None else index
+        return self.height + CHANNEL0 + BUS_PITCH * index
+
+    def top(self):
+        return self.bus_y(None, len(self.buses) - 1) + BUS_W / 2 + 0.02
+
+    def gate_y(self, side):
+        return self.height + (BAR_LO + BAR_HI) / 2 if side == "top" else -(BAR_LO + BAR_HI) / 2
+
+    def gate_side(self, u):
+        if u["dummy"]:
+            return "bottom"
+        if u["g"] in self.top_gates:
+            return "top"
+        assert u["g"] in self.bottom_gates, f"gate {u['g']} has no side"
+        return "bottom"
+
+
+class Layout:
+    def __init__(self):
+        self.library = gdstk.Library("brosca_ota", unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell("brosca_ota")
+        self.draw = Drawing(self.cell)
+        self.lines = {}           # net -> [(y, x0, x1)] metal-2 lines that risers may join
+
+    # devices
+
+    def place_row(self, row, y0, ring_x, tie=True):
+        d = self.draw
+        n_implant = NSDM if row.units[0]["model"].startswith("nfet") else PSDM
+        tie_implant = PSDM if n_implant == NSDM else NSDM
+        rail = rail_of(row.units[0]["model"])
+        row.y0 = y0
+
+        # diffusion, then one implant and one threshold layer over the row
+        for x0, x1, width, model in row.chains:
+            d.rect(DIFF, x0, y0, x1, y0 + width)
+        x0, x1 = row.chains[0][0], row.chains[-1][1]
+        d.rect(n_implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + row.height + 0.125)
+        lvt = [c for c in row.chains if c[3].endswith("_lvt")]
+        assert not lvt or len(lvt) == len(row.chains), "a row is all lvt or none"
+        if lvt:
+            d.rect(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + row.height + 0.18)
+
+        # gates with their contact pads
+        for u in row.units:
+            side = row.gate_side(u)
+            top = row.height + BAR_HI if side == "top" else u["w"] + 0.15
+            bottom = -BAR_HI if side == "bottom" else -0.15
+            d.rect(POLY, u["x"], y0 + bottom, u["x"] + u["l"], y0 + top)
+            yc = y0 + row.gate_y(side)
+            d.cuts(LICON, CUT, CUT_PITCH, u["x"] + 0.08, yc - 0.085, u["x"] + u["l"] - 0.08, yc + 0.085, 0)
+            if u["dummy"]:
+                d.rect(LI, u["x"], y0 - TIE_LO - 0.05, u["x"] + u["l"], yc + 0.165)
+
+        for side in ("top", "bottom"):
+            pads = [u for u in row.units if row.gate_side(u) == side]
+            if pads:
+                yc = y0 + row.gate_y(side)
+                d.rect(NPC, pads[0]["x"] - 0.1, yc - 0.185, pads[-1]["x"] + pads[-1]["l"] + 0.1, yc + 0.185)
+
+        # gate bars and their lines
+        for side, nets in (("top", row.top_gates), ("bottom", row.bottom_gates)):
+            yc = y0 + row.gate_y(side)
+            for net in sorted(nets):
+                gated = [u for u in row.units if not u["dummy"] and u["g"] == net]
+                if not gated:
+                    continue
+
+                # The li bar breaks at a pad of another net on its side, such as a dummy's tie, and the
+                # metal-2 line joins the pieces.
+                runs = [[]]
+                for u in row.units:
+                    if any(u is other for other in gated):
+                        runs[-1].append(u)
+                    elif row.gate_side(u) == side and runs[-1]:
+                        runs.append([])
+                for run in filter(None, runs):
+                    d.rect(LI, run[0]["x"], yc - 0.165, run[-1]["x"] + run[-1]["l"], yc + 0.165)
+                for u in gated:
+                    d.contact_stack(u["x"] + u["l"] / 2, yc)
+                self.add_line(net, yc, gated[0]["x"] + gated[0]["l"] / 2, gated[-1]["x"] + gated[-1]["l"] / 2)
+
+        # source/drain strips up to their buses
+        for x0, x1, net, chain in row.regions:
+            xc = (x0 + x1) / 2
+            chain_w = chain[2]
+            count = int((chain_w - 0.24 - CUT) / CUT_PITCH + 1e-9) + 1
+            span = (count - 1) * CUT_PITCH + CUT
+            start = y0 + (chain_w - span) / 2
+            for k in range(count):
+                d.box(LICON, xc, start + CUT / 2 + k * CUT_PITCH, CUT)
+            d.rect(LI, xc - 0.085, start - 0.08, xc + 0.085, start + span + 0.08)
+            mcons = int((span - CUT) / MCON_PITCH + 1e-9) + 1
+            first = start + span / 2 - (mcons - 1) * MCON_PITCH / 2
+            for k in range(mcons):
+                d.box(MCON, xc, first + k * MCON_PITCH, CUT)
+            bus = y0 + row.bus_y(net)
+            d.rect(MET1, xc - STRIP_M1 / 2, first - CUT / 2 - 0.06, xc + STRIP_M1 / 2, bus + 0.17)
+            d.via1(xc, bus)
+            self.add_line(net, bus, xc, xc)
+
+        # tie under the row, unless the ring runs there
+        tie_y0, tie_y1 = y0 - TIE_HI, y0 - TIE_LO
+        x0, x1 = ring_x
+        if tie:
+            d.rect(TAP, x0, tie_y0, x1, tie_y1)
+            d.rect(tie_implant, x0, tie_y0 - 0.125, x1, tie_y1 + 0.125)
+            d.rect(LI, x0, tie_y0, x1, tie_y1)
+            d.rect(MET1, x0, tie_y0, x1, tie_y1)
+            for layer, pitch in ((LICON, CUT_PITCH), (MCON, MCON_PITCH)):
+                d.cuts(layer, CUT, pitch, x0 + TAP_W, tie_y0, x1 - TAP_W, tie_y1, 0.12)
+
+        # rail buses run out to the ring
+        for index, net in enumerate(row.buses):
+            if net == rail:
+                y = y0 + row.bus_y(net, index)
+                self.add_line(rail, y, x0 + TAP_W / 2, x1 - TAP_W / 2)
+                d.via1(x0 + TAP_W / 2, y)
+                d.via1(x1 - TAP_W / 2, y)
+        return tie_y0
+
+    def add_line(self, net, y, x0, x1):
+        y = snap(y)
+        for line in self.lines.setdefault(net, []):
+            if abs(line[0] - y) < 1e-6:
+                line[1], line[2] = min(line[1], x0), max(line[2], x1)
+                return
+        self.lines[net].append([y, x0, x1])
+
+    def ring(self, x0, y0, x1, y1, implant, labels=()):
+        """Tap ring on the outer box, with li and metal 1 over it."""
+        d = self.draw
+        sides = [(x0, y0, x1, y0 + TAP_W), (x0, y1 - TAP_W, x1, y1),
+                 (x0, y0, x0 + TAP_W, y1), (x1 - TAP_W, y0, x1, y1)]
+        for sx0, sy0, sx1, sy1 in sides:
+            d.rect(TAP, sx0, sy0, sx1, sy1)
+            d.rect(LI, sx0, sy0, sx1, sy1)
+            d.rect(MET1, sx0, sy0, sx1, sy1)
+        d.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + TAP_W + 0.125)
+        d.rect(implant, x0 - 0.125, y1 - TAP_W - 0.125, x1 + 0.125, y1 + 0.125)
+        d.rect(implant, x0 - 0.125, y0 - 0.125, x0 + TAP_W + 0.125, y1 + 0.125)
+        d.rect(implant, x1 - TAP_W - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        for sx0, sy0, sx1, sy1 in sides[:2]:
+            for layer, pitch in ((LICON, CUT_PITCH), (MCON, MCON_PITCH)):
+                d.cuts(layer, CUT, pitch, sx0 + TAP_W, sy0, sx1 - TAP_W, sy1, 0.12)
+        for sx0, sy0, sx1, sy1 in sides[2:]:
+            for layer, pitch in ((LICON, CUT_PITCH), (MCON, MCON_PITCH)):
+                d.cuts(layer, CUT, pitch, sx0, sy0 + TAP_W, sx1, sy1 - TAP_W, 0.12)
+        for text in labels:
+            d.label(MET1, text, x0 + TAP_W / 2, (y0 + y1) / 2)
+
+    def span(self, net):
+        ys = [line[0] for line in self.lines[net]]
+        low, high = min(ys) - 0.3, max(ys) + 0.3
+        return low, max(high, low + 1.2)
+
+    def risers(self, plan):
+        """Metal-3 verticals, each joining every metal-2 line of its net by a via2. A plan entry gives the
+        nets, a first column and the direction to move when it is taken. Two nets in one entry stand
+        mirrored about x = 0 and run the same length, so both sides of a pair carry the same riser."""
+        d = self.draw
+        placed = {}
+
+        def joint(nets):
+            spans = [self.span(net) for net in nets]
+            return min(low for low, _ in spans), max(high for _, high in spans)
+
+        def free(nets, x):
+            low, high = joint(nets)
+            return all(abs(ox - x) >= RISER_W + 0.3 or high + 0.3 < olow or ohigh + 0.3 < low
+                       for other, (ox, olow, ohigh) in placed.items())
+
+        step = RISER_W + 0.4
+        for nets, x, direction in plan:
+            while not all(free(nets, x * (1 if k == 0 else -1)) for k in range(len(nets))):
+                x += direction * step
+            for k, net in enumerate(nets):
+                placed[net] = (x if k == 0 else -x,) + joint(nets)
+        for net, (x, low, high) in placed.items():
+            for line in self.lines[net]:
+                line[1], line[2] = min(line[1], x), max(line[2], x)
+                d.via2(x, line[0])
+            d.rect(MET3, x - RISER_W / 2, low, x + RISER_W / 2, high)
+        return placed
+
+    def draw_lines(self):
+        for net, lines in self.lines.items():
+            for y, x0, x1 in lines:
+                self.draw.rect(MET2, x0 - 0.2, y - BUS_W / 2, x1 + 0.2, y + BUS_W / 2)
+
+    def mim(self, x0, y0):
+        """Cc: capm on a metal-3 bottom plate, metal 4 over it as the top plate."""
+        d = self.draw
+        w, l, _ = SIZES["cc"]
+        d.rect(CAPM, x0, y0, x0 + w, y0 + l)
+        d.rect(MET3, x0 - 0.5, y0 - 0.5, x0 + w + 0.5, y0 + l + 0.5)
+        d.rect(MET4, x0, y0, x0 + w, y0 + l)
+        margin = 0.5
+        d.cuts(VIA3, 0.2, 1.0, x0 + margin, y0 + margin, x0 + w - margin, y0 + l - margin, 0)
+        return x0, y0, x0 + w, y0 + l
+
+
+def build():
+    devices = device_table()
+    lay = Layout()
+    d = lay.draw
+
+    # rows, bottom to top
+    grid = tail_array(devices)
+    tail_rows = [Row([dummy(devices["m5"])] + line + [dummy(devices["m5"])], [], ["vbn"],
+                     [net for net in ("tail", "sa", "sb", "vss") if net == "vss" or any(u["d"] == net for u in line)])
+                 for line in grid]
+    cross = Row([dummy(devices["m2a"])] + common_centroid(devices, "m2a", "m2b") + [dummy(devices["m2a"])],
+                ["sb"], ["sa"], ["vss", "sa", "tail", "sb", "vss"], share=False)
+    pair_units = [dummy(devices["m1a"])] + common_centroid(devices, "m1a", "m1b") + [dummy(devices["m1a"])]
+    pair = Row(pair_units + [unit(devices["m9"], "m9")], ["inp"], ["inn"],
+               ["vss", "sa", "da", "vdd", "db", "sb", "vss", "inn"], share=False)
+    output = Row([unit(devices[name], name) for name in ("m8a", "m4a", "m4b", "m8")],
+                 ["dc"], ["vbnc"], ["dc", "dm", "vss", "dn", "out"])
+    mirror = Row([dummy(devices["m3a"])] + mirror_interleave(devices, "m3a", "m3c", "m3b", "m3d")
+                 + [dummy(devices["m3a"])], ["da"], ["db"], ["vdd", "da", "dcp", "dd", "db", "vdd"])
+    cascode = Row(common_centroid(devices, "m7a", "m7"), [], ["vbpc"], ["dc", "dcp", "dd", "out"])
+
+    # centre every row on x = 0; the pair row on its matched part, so m9 hangs to the right
+    for row in tail_rows + [cross, output, mirror, cascode]:
+        row.shift(-row.width / 2)
+    matched = [u["name"] for u in pair.units if u["name"] != "m9"]
+    a, b = pair.x_range()[0], pair.units[len(pair_units) - 1]["x"] + pair.units[len(pair_units) - 1]["l"] + SD
+    pair.shift(-(a + b) / 2)
+
+    nmos = tail_rows + [cross, pair, output]
+    pmos = [mirror, cascode]
+    half_n = max(max(abs(r.x_range()[0]), r.x_range()[1]) for r in nmos) + 1.0
+    half_p = max(max(abs(r.x_range()[0]), r.x_range()[1]) for r in pmos) + 1.0
+    ring_n = (-half_n - TAP_W, half_n + TAP_W)
+    ring_p = (-half_p - TAP_W, half_p + TAP_W)
+
+    # stack the NMOS rows inside the p+ ring
+    y = 0.0
+    bottom_n = y
+    for row in nmos:
+        y += TIE_HI
+        lay.place_row(row, y, ring_n, tie=row is not nmos[0])
+        y = y + row.top() + 0.45
+    top_n = y + 0.4
+    lay.ring(ring_n[0], bottom_n, ring_n[1], top_n + TAP_W, PSDM, ["vss"])
+
+    # PMOS rows in their well, inside the n+ ring
+    y = top_n + TAP_W + 0.13 + 0.5 + 0.18
+    bottom_p = y
+    for row in pmos:
+        y += TIE_HI
+        lay.place_row(row, y, ring_p, tie=row is not pmos[0])
+        y = y + row.top() + 0.45
+    top_p = y + 0.4
+    lay.ring(ring_p[0], bottom_p, ring_p[1], top_p + TAP_W, NSDM, ["vdd"])
+    d.rect(NWELL, ring_p[0] - 0.18, bottom_p - 0.18, ring_p[1] + 0.18, top_p + TAP_W + 0.18)
+
+    # risers: the b side mirrors the a side about x = 0; those that reach the PMOS rows stay near its ring
+    hp = pair.x_range(matched)[1]
+    step = RISER_W + 0.4
+    inner = half_p - 0.8
+    plan = [
+        (("tail",), 0.0, 1), (("dc",), 0.0, 1), (("dd",), step, 1), (("dcp",), -step, -1),
+        (("sb", "sa"), hp + step, 1),
+        (("db", "da"), inner, -1),
+        (("out",), inner - step, -1), (("vdd",), inner - 2 * step, -1),
+        (("vbpc",), -inner + step, 1),
+        (("vbn",), -hp - step, -1), (("inp",), -hp - step, -1),
+        (("inn",), pair.x_range()[1] + step, 1), (("vbnc",), hp + step, 1),
+    ]
+    risers = lay.risers(plan)
+
+    # Cc beside the PMOS rows, clear of every riser by the MIM spacing to unrelated metal 3
+    right = max(x for x, low, high in risers.values() if high > top_n) + RISER_W / 2
+    mx0 = max(right, ring_p[1]) + 2.0
+    my0 = top_n + TAP_W + 1.0
+    cx0, cy0, cx1, cy1 = lay.mim(mx0, my0)
+    out_x, out_low, out_high = risers["out"]
+    via_y = min(max(cy0 + 2.0, out_low + 0.5), out_high - 0.5)
+    d.box(VIA3, out_x, via_y, 0.2)
+    d.rect(MET4, out_x - 0.3, via_y - 0.3, cx0 + 1.0, via_y + 0.3)
+
+    # bottom plate down to the p+ ring
+    plate_y = top_n + TAP_W / 2
+    tab_x = (cx0 + cx1) / 2
+    d.rect(MET3, tab_x - 0.5, plate_y - 0.3, tab_x + 0.5, cy0)
+    if tab_x > ring_n[1] - TAP_W:
+        d.rect(MET1, ring_n[1] - TAP_W, top_n, tab_x + 0.5, top_n + TAP_W)
+    d.via2(tab_x, plate_y)
+    d.box(MET2, tab_x, plate_y, 0.5)
+    d.via1(tab_x, plate_y)
+
+    lay.draw_lines()
+
+    # port labels
+    for net in PORTS:
+        if net in risers:
+            x, low, high = risers[net]
+            d.label(MET3, net, x, (low + high) / 2)
+    return lay.library
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-o", "--output", default="build/layout/brosca_ota.gds")
+    args = parser.parse_args()
+    library = build()
+    path = pathlib.Path(args.output)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

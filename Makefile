@@ -2,9 +2,9 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all gmid logic layout layout-plot test signoff check stage-tt offset-budget clean
+.PHONY: all gmid logic layout layout-plot test signoff check stage-tt offset-budget crossings clean
 
-all: gmid logic
+all: gmid logic layout
 
 gmid: build/gmid/summary.md
 
@@ -48,6 +48,10 @@ stage-tt: all
 # threshold part of the OTA's offset, device by device, at typical
 offset-budget:
 	$(PYTHON) -m brosca.offset_budget
+
+# each block's shortest bench at the crossings of process, supply and passives; outside CI
+crossings: all
+	$(PYTHON) -m brosca.crossings --out build/crossings
 
 clean:
 	rm -rf build

@@ -533,6 +533,22 @@ def test_otanets_groups_parallel_devices():
     assert len(otanets.side_probes(sides[0])[0]) == 9
 
 
+def test_otanets_groups_units_written_either_way_round():
+    # extraction may write a unit's source first
+    text = ota_text()
+    for name, ends in (("xm1a2", ("da", "sa")), ("xm2b1", ("sb", "tail"))):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        words = line.split()
+        assert (words[1], words[3]) == ends
+        text = text.replace(line, " ".join([words[0], words[3], words[2], words[1]] + words[4:]))
+    sides = otanets.find_sides(text)
+    assert sorted(map(sorted, [side.m1.names for side in sides])) == [["xm1a1", "xm1a2"], ["xm1b1", "xm1b2"]]
+    assert [(side.m1.drain, side.m1.source, side.m2.drain, side.m2.source) for side in sides] == [
+        ("da", "sa", "sa", "tail"), ("db", "sb", "sb", "tail")]
+    assert headroom.mirror_nodes(text.replace("xm3d1 dd db vdd", "xm3d1 vdd db dd"), sides) == (
+        "dc", ("dcp", "dd"), ("dm", "dn"))
+
+
 def test_otanets_ignores_case():
     sides = otanets.find_sides(ota_text().upper())
     assert side_names(sides) == UNITS

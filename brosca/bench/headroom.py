@@ -155,14 +155,17 @@ def mirror_nodes(text, sides):
     for line in subcircuit_lines(text, "brosca_ota"):
         words = [word.lower() for word in line.split() if "=" not in word]
         if len(words) >= 6 and words[0][0] == "x":
-            devices.append((words[1], words[2], words[3], words[5]))
+            devices.append(({words[1], words[3]}, words[2], words[4], words[5]))
     drains = {side.m1.drain for side in sides}
-    pmos = {drain for drain, gate, source, model in devices if "pfet" in model and gate in drains and drain != gate}
+    pmos = set()
+    for ends, gate, bulk, model in devices:
+        if "pfet" in model and gate in drains and gate not in ends and len(ends - {bulk}) == 1:
+            pmos |= ends - {bulk}
     if len(pmos) != 2:
         raise NetlistError(f"expected two PMOS mirror outputs from the M1 drains, found {sorted(pmos)}")
     ground = ports[-1] if ports else "vss"
-    nmos = [(drain, gate) for drain, gate, source, model in devices
-            if "nfet" in model and source == ground and gate not in ports]
+    nmos = [((ends - {ground}).pop(), gate) for ends, gate, bulk, model in devices
+            if "nfet" in model and ground in ends and len(ends) == 2 and gate not in ports]
     gates = {gate for drain, gate in nmos}
     if len(gates) != 1 or len({drain for drain, gate in nmos}) != 2:
         raise NetlistError(f"expected one NMOS mirror with two outputs, found gates {sorted(gates)} "

@@ -1,10 +1,11 @@
 """Find the input pair M1 and the cross-coupled pair M2 of brosca_ota by their nets.
 
 The benches that need alpha read whatever netlist they are given (schematic or extracted), where
-device names and finger counts can differ, so the devices are found by connectivity: M2a and M2b
-are the nfet_01v8_lvt devices whose gates sit on each other's drains and share a source, and each
-M1 is the nfet_01v8_lvt whose source is on an M2 drain. Parallel devices on the same nets are kept
-together, and their small-signal figures are summed.
+device names, finger counts and the order of drain and source can differ, so the devices are found
+by connectivity: M2a and M2b are the nfet_01v8_lvt devices whose gates sit on each other's drains
+and share a source, and each M1 is the nfet_01v8_lvt whose source is on an M2 drain. Parallel
+devices on the same nets are kept together, whichever way round extraction wrote them, and their
+small-signal figures are summed.
 """
 
 import re
@@ -49,31 +50,49 @@ def subcircuit_lines(text, name):
 
 
 def pair_groups(lines):
+    """Parallel pair-model devices, keyed by gate and the unordered drain and source."""
     groups = {}
     for line in lines:
         words = [word for word in line.split() if "=" not in word]
         if len(words) < 6 or words[0][0].lower() != "x" or words[5].lower() != PAIR_MODEL:
             continue
         name, drain, gate, source = words[0].lower(), *[word.lower() for word in words[1:4]]
-        groups.setdefault((drain, gate, source), Group(drain, gate, source)).names.append(name)
+        key = (gate, frozenset((drain, source)))
+        groups.setdefault(key, Group(drain, gate, source)).names.append(name)
     return list(groups.values())
+
+
+def oriented(group, source):
+    """The group with its source on the given net and its drain on the other."""
+    other = {group.drain, group.source} - {source}
+    if len(other) != 1:
+        raise NetlistError(f"{group.names[0]} has no terminal on {source}")
+    group.drain, group.source = other.pop(), source
+    return group
 
 
 def find_sides(text, cell="brosca_ota"):
     """Both sides of the enhanced pair, as (M1, M2) groups, side a being the inp side."""
     ports = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.sub(r"\n\+", " ", text))
     groups = pair_groups(subcircuit_lines(text, cell))
-    crossed = [(a, b) for a in groups for b in groups
-               if a is not b and a.gate == b.drain and b.gate == a.drain and a.source == b.source]
+    terminals = {id(group): {group.drain, group.source} for group in groups}
+    crossed = []
+    for a in groups:
+        for b in groups:
+            common = terminals[id(a)] & terminals[id(b)]
+            if a is b or len(common) != 1:
+                continue
+            if terminals[id(b)] - common == {a.gate} and terminals[id(a)] - common == {b.gate}:
+                crossed.append((oriented(a, next(iter(common))), b))
     if len(crossed) != 2:
         raise NetlistError(f"expected one cross-coupled {PAIR_MODEL} pair in {cell}, found {len(crossed) // 2}")
     inputs = [port.lower() for port in ports.group(1).split()[:2]] if ports else []
     sides = []
     for m2, _ in crossed:
-        m1 = [group for group in groups if group.source == m2.drain and group.gate in inputs]
+        m1 = [group for group in groups if group.gate in inputs and m2.drain in terminals[id(group)]]
         if len(m1) != 1:
             raise NetlistError(f"expected one input device on node {m2.drain}, found {len(m1)}")
-        sides.append(Side(m1[0].gate, m1[0], m2))
+        sides.append(Side(m1[0].gate, oriented(m1[0], m2.drain), m2))
     return sorted(sides, key=lambda side: inputs.index(side.label))
 
 

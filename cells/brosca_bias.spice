@@ -2,16 +2,16 @@
 .subckt brosca_bias iref vbn vbnc vbpc vdd vss
 
 * reference diode, 0.5 uA
-* two OTA units wide, so one unit carries 0.25 uA and ID1 lands near 1.1 uA after the tail's low VDS
-xmb1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W/L = 1 keeps the tail's vdsat low, so the tail stays out of triode down to vcm = 1.14 V at ss_cold
+xmb1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate line to the OTA
-* Separates the pin from the 100 um2 of tail and sink gates, so mux kickback is filtered.
+* Separates the pin from the 480 um2 of tail and sink gates, so mux kickback is filtered.
 xrb iref vbn vss sky130_fd_pr__res_high_po_0p35 l=10
 
-* PMOS cascode bias, one unit of 0.25 uA
+* PMOS cascode bias, 0.25 uA
 * The triode device under the diode adds about 0.2 V, so the mirror units under M7 keep 0.2 V of VSD.
-xmb2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp1a px vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp1b vbpc vbpc px vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

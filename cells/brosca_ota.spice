@@ -23,16 +23,16 @@ xm2b2 sb sa tail vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=2 nf=1 ad=1.523 as=1.5
 * tail 2 ID2 and sinks ID1 - ID2, units of the bias mirror
 * Eight tail units against one sink unit a side give ID1/ID2 = 5/4 as a ratio of repeated devices. A unit is
 * 3/4 of the bias diode, 0.375 uA.
-xm5a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long for matching and vdsat 0.1 V
-xm5b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm5c tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm5d tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm5e tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm5f tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm5g tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm5h tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm6a sa vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1% sink mismatch moves alpha 1%
-xm6b sb vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long for matching
+xm5b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm5c tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm5d tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm5e tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm5f tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm5g tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm5h tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm6a sa vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1% sink mismatch moves alpha 1%
+xm6b sb vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * PMOS mirrors, B = 2 as two repeated units
 * pfet_01v8_lvt: its diode takes 0.76 V at ss_cold, where pfet_01v8 takes 1.2 V and starves M1.

@@ -14,9 +14,9 @@ SIZES = {
     "m1b": (32.0, 1.0, 2),
     "m2a": (10.5, 2.0, 2),
     "m2b": (10.5, 2.0, 2),
-    "m5": (24.0, 8.0, 8),
-    "m6a": (3.0, 8.0, 1),
-    "m6b": (3.0, 8.0, 1),
+    "m5": (48.0, 8.0, 8),
+    "m6a": (6.0, 8.0, 1),
+    "m6b": (6.0, 8.0, 1),
     "m3a": (7.0, 1.6, 1),
     "m3c": (14.0, 1.6, 2),
     "m3b": (7.0, 1.6, 1),
@@ -82,6 +82,7 @@ TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 GRID = 0.005
 SD = 0.46            # contacted source/drain strip between gates
 DIFF_GAP = 0.40      # between two diffusions of one row
+PAIR_GAP = 2.00      # between diffusions of different nets in the pair rows, against coupling
 MODEL_GAP = 1.20     # between diffusions of different models (lvtn edge rules)
 CUT = 0.17           # licon and mcon
 CUT_PITCH = 0.34
@@ -261,6 +262,8 @@ def orient(units):
     for i, u in enumerate(units):
         for k, (left, right) in enumerate(options):
             prefer = 0.0 if (left == "s") == (i < n / 2) else 0.01
+            if u.get("drain_left") is not None and u["drain_left"] != (left == "d"):
+                prefer += 100.0
             if i == 0:
                 cost[i][k] = prefer
                 continue
@@ -290,9 +293,11 @@ def sharable(a, b):
 class Row:
     """Units left to right at y = 0 (bottom of the diffusion), channel above, tie below."""
 
-    def __init__(self, units, top_gates, bottom_gates, buses, share=True):
+    def __init__(self, units, top_gates, bottom_gates, buses, share=True, gap=DIFF_GAP, down=(), li_strips=False):
         self.units = orient(units)
+        self.li_strips = li_strips
         self.share = share
+        self.down = set(down)
         self.top_gates = set(top_gates)
         self.bottom_gates = set(bottom_gates)
         self.buses = buses
@@ -306,7 +311,10 @@ class Row:
                       and previous["right"] == u["left"])
             if not shared:
                 if previous is not None:
-                    x += MODEL_GAP if previous["model"] != u["model"] else DIFF_GAP
+                    if previous["model"] != u["model"]:
+                        x += MODEL_GAP
+                    else:
+                        x += DIFF_GAP if previous["right"] == u["left"] else gap
                 self.chains.append([x, x, u["w"], u["model"]])
                 self.regions.append([x, x + SD, u["left"], self.chains[-1]])
                 x += SD
@@ -318,7 +326,8 @@ class Row:
             previous = u
         self.width = x
         for net in {u["left"] for u in self.units} | {u["right"] for u in self.units}:
-            assert net in buses, f"net {net} has no bus in its row"
+            assert net in buses or net in self.down or net in self.top_gates | self.bottom_gates, \
+                f"net {net} has no bus in its row"
 
     def shift(self, dx):
         for u in self.units:
@@ -337,7 +346,14 @@ class Row:
         return self.height + CHANNEL0 + BUS_PITCH * index
 
     def top(self):
+        if not self.buses:
+            return self.gate_y("top") + BUS_W / 2 + 0.02
         return self.bus_y(None, len(self.buses) - 1) + BUS_W / 2 + 0.02
+
+    def strip_x(self, net, side):
+        """Centre of the leftmost or rightmost source/drain strip of a net."""
+        xs = [(x0 + x1) / 2 for x0, x1, name, _ in self.regions if name == net]
+        return min(xs) if side == "left" else max(xs)
 
     def gate_y(self, side):
         return self.height + (BAR_LO + BAR_HI) / 2 if side == "top" else -(BAR_LO + BAR_HI) / 2
@@ -360,7 +376,10 @@ class Layout:
 
     # devices
 
-    def place_row(self, row, y0, ring_x, tie=True):
+    def place_row(self, row, y0, ring_x, tie=True, below=None, tie_drop=0.0, split=(), untied=False):
+        """below gives, for each net in row.down, the y of the metal-2 line that its strips drop to, or
+        None to drop onto the metal-1 tie under the row. untied: neither a tie nor the ring lies under it."""
+        below = below or {}
         d = self.draw
         n_implant = NSDM if row.units[0]["model"].startswith("nfet") else PSDM
         tie_implant = PSDM if n_implant == NSDM else NSDM
@@ -385,8 +404,13 @@ class Layout:
             d.rect(POLY, u["x"], y0 + bottom, u["x"] + u["l"], y0 + top)
             yc = y0 + row.gate_y(side)
             d.cuts(LICON, CUT, CUT_PITCH, u["x"] + 0.08, yc - 0.085, u["x"] + u["l"] - 0.08, yc + 0.085, 0)
-            if u["dummy"]:
-                d.rect(LI, u["x"], y0 - TIE_LO - 0.05, u["x"] + u["l"], yc + 0.165)
+            if u["dummy"] and not untied:
+                d.rect(LI, u["x"], y0 - TIE_LO - tie_drop - 0.05, u["x"] + u["l"], yc + 0.165)
+            elif u["dummy"]:
+                # no tie or ring under the row: the gate pad joins the dummy's own left strip in li
+                strip = u["x"] - SD / 2
+                d.rect(LI, strip - 0.085, yc - 0.165, u["x"] + u["l"] - 0.08, yc + 0.165)
+                d.rect(LI, strip - 0.085, yc - 0.165, strip + 0.085, y0 + 0.4)
 
         for side in ("top", "bottom"):
             pads = [u for u in row.units if row.gate_side(u) == side]
@@ -428,15 +452,37 @@ class Layout:
             d.rect(LI, xc - 0.085, start - 0.08, xc + 0.085, start + span + 0.08)
             mcons = int((span - CUT) / MCON_PITCH + 1e-9) + 1
             first = start + span / 2 - (mcons - 1) * MCON_PITCH / 2
+            if row.li_strips:
+                # li alone along the diffusion, metal 1 from the end that leaves the row: keeps metal off
+                # the gate edges, at a few hundred ohms of li in a microamp branch
+                up = net not in row.down and (net in row.buses or net in row.top_gates)
+                first = first + (mcons - 1) * MCON_PITCH if up else first
+                mcons = 1
             for k in range(mcons):
                 d.box(MCON, xc, first + k * MCON_PITCH, CUT)
-            bus = y0 + row.bus_y(net)
-            d.rect(MET1, xc - STRIP_M1 / 2, first - CUT / 2 - 0.06, xc + STRIP_M1 / 2, bus + 0.17)
+            low, high = first - CUT / 2 - 0.06, first + (mcons - 1) * MCON_PITCH + CUT / 2 + 0.06
+            if net in row.down:
+                target = below[net]
+                if target is None:
+                    d.rect(MET1, xc - STRIP_M1 / 2, y0 - TIE_LO - tie_drop - 0.05, xc + STRIP_M1 / 2, high)
+                    continue
+                d.rect(MET1, xc - STRIP_M1 / 2, target - 0.17, xc + STRIP_M1 / 2, high)
+                bus = target
+            else:
+                if net in row.buses:
+                    bus = y0 + row.bus_y(net)
+                else:
+                    side = "top" if net in row.top_gates else "bottom"
+                    bus = y0 + row.gate_y(side)
+                if bus > y0:
+                    d.rect(MET1, xc - STRIP_M1 / 2, low, xc + STRIP_M1 / 2, bus + 0.17)
+                else:
+                    d.rect(MET1, xc - STRIP_M1 / 2, bus - 0.17, xc + STRIP_M1 / 2, high)
             d.via1(xc, bus)
-            self.add_line(net, bus, xc, xc)
+            self.add_line(net, bus, xc, xc, ("left" if xc < 0 else "right") if net in split else None)
 
         # tie under the row, unless the ring runs there
-        tie_y0, tie_y1 = y0 - TIE_HI, y0 - TIE_LO
+        tie_y0, tie_y1 = y0 - TIE_HI - tie_drop, y0 - TIE_LO - tie_drop
         x0, x1 = ring_x
         if tie:
             d.rect(TAP, x0, tie_y0, x1, tie_y1)
@@ -455,13 +501,24 @@ class Layout:
                 d.via1(x1 - TAP_W / 2, y)
         return tie_y0
 
-    def add_line(self, net, y, x0, x1):
+    def add_line(self, net, y, x0, x1, tag=None):
         y = snap(y)
         for line in self.lines.setdefault(net, []):
-            if abs(line[0] - y) < 1e-6:
+            if abs(line[0] - y) < 1e-6 and line[3] == tag:
                 line[1], line[2] = min(line[1], x0), max(line[2], x1)
                 return
-        self.lines[net].append([y, x0, x1])
+        self.lines[net].append([y, x0, x1, tag])
+
+    def column(self, net, x, ys):
+        """Metal-3 vertical at x through the given lines of its net, each extended to it."""
+        ys = [snap(y) for y in ys]
+        for line in self.lines[net]:
+            if any(abs(line[0] - y) < 1e-6 for y in ys) and (line[3] is None or (line[3] == "left") == (x < 0)):
+                line[1], line[2] = min(line[1], x), max(line[2], x)
+                self.draw.via2(x, line[0])
+        low, high = min(ys) - 0.3, max(ys) + 0.3
+        self.draw.rect(MET3, x - RISER_W / 2, low, x + RISER_W / 2, high)
+        return x, low, high
 
     def ring(self, x0, y0, x1, y1, implant, labels=()):
         """Tap ring on the outer box, with li and metal 1 over it."""
@@ -490,7 +547,7 @@ class Layout:
         low, high = min(ys) - 0.3, max(ys) + 0.3
         return low, max(high, low + 1.2)
 
-    def risers(self, plan):
+    def risers(self, plan, fixed=()):
         """Metal-3 verticals, each joining every metal-2 line of its net by a via2. A plan entry gives the
         nets, a first column and the direction to move when it is taken. Two nets in one entry stand
         mirrored about x = 0 and run the same length, so both sides of a pair carry the same riser."""
@@ -504,7 +561,7 @@ class Layout:
         def free(nets, x):
             low, high = joint(nets)
             return all(abs(ox - x) >= RISER_W + 0.3 or high + 0.3 < olow or ohigh + 0.3 < low
-                       for other, (ox, olow, ohigh) in placed.items())
+                       for ox, olow, ohigh in list(placed.values()) + list(fixed))
 
         step = RISER_W + 0.4
         for nets, x, direction in plan:
@@ -521,7 +578,7 @@ class Layout:
 
     def draw_lines(self):
         for net, lines in self.lines.items():
-            for y, x0, x1 in lines:
+            for y, x0, x1, _ in lines:
                 self.draw.rect(MET2, x0 - 0.2, y - BUS_W / 2, x1 + 0.2, y + BUS_W / 2)
 
     def mim(self, x0, y0):
@@ -543,18 +600,22 @@ def build():
 
     # rows, bottom to top
     grid = tail_array(devices)
+    for line in grid:
+        for u in line:
+            if u["name"] in ("m6a", "m6b"):
+                u["drain_left"] = u["name"] == "m6a"
     tail_rows = [Row([dummy(devices["m5"])] + line + [dummy(devices["m5"])], [], ["vbn"],
                      [net for net in ("tail", "sa", "sb", "vss") if net == "vss" or any(u["d"] == net for u in line)])
                  for line in grid]
     cross = Row([dummy(devices["m2a"])] + common_centroid(devices, "m2a", "m2b") + [dummy(devices["m2a"])],
-                ["sb"], ["sa"], ["vss", "sa", "tail", "sb", "vss"], share=False)
+                ["sb"], ["sa"], ["sa"], share=False, gap=PAIR_GAP, down=["tail", "vss"], li_strips=True)
     pair_units = [dummy(devices["m1a"])] + common_centroid(devices, "m1a", "m1b") + [dummy(devices["m1a"])]
-    pair = Row(pair_units + [unit(devices["m9"], "m9")], ["inp"], ["inn"],
-               ["vss", "sa", "da", "vdd", "db", "sb", "vss", "inn"], share=False)
+    pair = Row(pair_units + [unit(devices["m9"], "m9")], ["inn"], ["inp"], ["db", "vss", "da", "vdd"],
+               share=False, gap=PAIR_GAP, down=["sa", "sb"], li_strips=True)
     output = Row([unit(devices[name], name) for name in ("m8a", "m4a", "m4b", "m8")],
                  ["dc"], ["vbnc"], ["dc", "dm", "vss", "dn", "out"])
     mirror = Row([dummy(devices["m3a"])] + mirror_interleave(devices, "m3a", "m3c", "m3b", "m3d")
-                 + [dummy(devices["m3a"])], ["da"], ["db"], ["vdd", "da", "dcp", "dd", "db", "vdd"])
+                 + [dummy(devices["m3a"])], ["da"], ["db"], ["dd", "vdd", "dcp", "vdd"], gap=PAIR_GAP)
     cascode = Row(common_centroid(devices, "m7a", "m7"), [], ["vbpc"], ["dc", "dcp", "dd", "out"])
 
     # centre every row on x = 0; the pair row on its matched part, so m9 hangs to the right
@@ -563,6 +624,7 @@ def build():
     matched = [u["name"] for u in pair.units if u["name"] != "m9"]
     a, b = pair.x_range()[0], pair.units[len(pair_units) - 1]["x"] + pair.units[len(pair_units) - 1]["l"] + SD
     pair.shift(-(a + b) / 2)
+    assert abs(pair.strip_x("sb", "right") - cross.strip_x("sb", "right")) < 1e-6, "sb strips must line up"
 
     nmos = tail_rows + [cross, pair, output]
     pmos = [mirror, cascode]
@@ -574,10 +636,28 @@ def build():
     # stack the NMOS rows inside the p+ ring
     y = 0.0
     bottom_n = y
-    for row in nmos:
+    for row in tail_rows:
         y += TIE_HI
         lay.place_row(row, y, ring_n, tie=row is not nmos[0])
         y = y + row.top() + 0.45
+
+    # The cross pair drops its sources to a tail line under it, and shares the channel above it with the
+    # input pair: sa on two short segments, sb straight through on metal 1 to the cross pair's gate line.
+    tie_drop = 0.7
+    y += TIE_HI + tie_drop
+    y_cross = y
+    tail_y = y_cross - 1.05
+    lay.place_row(cross, y_cross, ring_n, below={"tail": tail_y, "vss": None}, tie_drop=tie_drop, split=["sa"])
+    sa_top = y_cross + cross.bus_y("sa")
+    sb_gate = y_cross + cross.gate_y("top")
+    sa_gate = y_cross + cross.gate_y("bottom")
+    y_pair = sa_top + BUS_W / 2 + 0.3 + BAR_HI
+    lay.place_row(pair, y_pair, ring_n, tie=False, below={"sa": sa_top, "sb": sb_gate}, split=["sa"],
+                  untied=True)
+    y = y_pair + pair.top() + 0.45
+    y += TIE_HI
+    lay.place_row(output, y, ring_n)
+    y = y + output.top() + 0.45
     top_n = y + 0.4
     lay.ring(ring_n[0], bottom_n, ring_n[1], top_n + TAP_W, PSDM, ["vss"])
 
@@ -592,20 +672,39 @@ def build():
     lay.ring(ring_p[0], bottom_p, ring_p[1], top_p + TAP_W, NSDM, ["vdd"])
     d.rect(NWELL, ring_p[0] - 0.18, bottom_p - 0.18, ring_p[1] + 0.18, top_p + TAP_W + 0.18)
 
-    # risers: the b side mirrors the a side about x = 0; those that reach the PMOS rows stay near its ring
+    # metal-3 columns of the pair nets; sa climbs over the outer strips of the cross pair
+    sink_row = {net: row for row in tail_rows for net in ("sa", "sb") if net in row.buses}
+    sa_left, sa_right = cross.strip_x("sa", "left"), cross.strip_x("sa", "right")
+    # sb rises between the two tail strips right of centre, where a source of m2a meets one of m2b
+    tails = sorted((x0 + x1) / 2 for x0, x1, net, _ in cross.regions if net == "tail")
+    sb_x = snap((tails[-1] + tails[-2]) / 2)
+    # da and db climb beside the output row, each over an outer mirror gate of its own net, so that
+    # neither crosses a gate of the other side
+    gated = {net: [u["x"] + u["l"] / 2 for u in mirror.units if not u["dummy"] and u["g"] == net]
+             for net in ("da", "db")}
+    da_x, db_x = snap(min(gated["da"])), snap(max(gated["db"]))
+    columns = {
+        "sa": [lay.column("sa", sa_left, [sink_row["sa"].y0 + sink_row["sa"].bus_y("sa"), sa_gate, sa_top]),
+               lay.column("sa", sa_right, [sa_gate, sa_top])],
+        "sb": [lay.column("sb", sb_x, [sink_row["sb"].y0 + sink_row["sb"].bus_y("sb"), sb_gate])],
+        "da": [lay.column("da", da_x, [y_pair + pair.bus_y("da"), mirror.y0 + mirror.gate_y("top")])],
+        "db": [lay.column("db", db_x, [y_pair + pair.bus_y("db"), mirror.y0 + mirror.gate_y("bottom")])],
+    }
+    fixed = [c for net in columns for c in columns[net]]
+
+    # other risers: the b side mirrors the a side about x = 0; those that reach the PMOS rows stay near its ring
     hp = pair.x_range(matched)[1]
     step = RISER_W + 0.4
     inner = half_p - 0.8
     plan = [
         (("tail",), 0.0, 1), (("dc",), 0.0, 1), (("dd",), step, 1), (("dcp",), -step, -1),
-        (("sb", "sa"), hp + step, 1),
-        (("db", "da"), inner, -1),
         (("out",), inner - step, -1), (("vdd",), inner - 2 * step, -1),
         (("vbpc",), -inner + step, 1),
-        (("vbn",), -hp - step, -1), (("inp",), -hp - step, -1),
-        (("inn",), pair.x_range()[1] + step, 1), (("vbnc",), hp + step, 1),
+        (("vbn",), -hp - step, -1),
+        (("inp",), pair.x_range()[1] + step, 1), (("inn",), pair.x_range()[1] + step, 1),
+        (("vbnc",), hp + step, 1),
     ]
-    risers = lay.risers(plan)
+    risers = lay.risers(plan, fixed)
 
     # Cc beside the PMOS rows, clear of every riser by the MIM spacing to unrelated metal 3
     right = max(x for x, low, high in risers.values() if high > top_n) + RISER_W / 2

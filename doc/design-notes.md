@@ -56,15 +56,88 @@ bench). This costs offset, see the next note.
 
 ## Offset sigma is above 3 mV
 
-The offset bench gives 3.54 mV over 30 samples at tt (signoff run), against the 3 mV row. `make offset-budget`
+The first cut gave 3.54 mV over 30 samples at tt (offset bench) against the 3 mV row. `make offset-budget`
 shows where it comes from: a 1 mV source on each gate of the follower in turn, times the kit's threshold
-mismatch over the root of the gate area. Its threshold part is 4.26 mV, and the largest shares are the PMOS
+mismatch over the root of the gate area. Its threshold part was 4.26 mV, and the largest shares were the PMOS
 diodes M3a and M3b (2.0 and 1.8 mV), the cross-coupled pair (1.7 mV each side), the input pair (1.0 mV each
 side) and each PMOS mirror unit (0.6 to 0.7 mV). The PMOS mirrors are pfet_01v8_lvt, whose threshold mismatch
-is 10.9 mV um against 5.9 mV um for pfet_01v8. pfet_01v8 would leave M1 with no VDS at ss_cold. Larger lvt
-mirrors, or longer ones at a lower gm/ID, lower the mirror poles or raise vdsat, and the follower margin
-(47.9 degrees at ff_hot) and the gain at out = 1.2 V (61.5 dB at ss_hot) leave little room for either. The row
-stays open.
+is 10.9 mV um against 5.9 mV um for pfet_01v8, and pfet_01v8 would leave M1 with no VDS at ss_cold. The next
+note gives the sizing that closed the row.
+
+## Offset and speed share one budget
+
+Every device that carries the offset also loads a node inside the follower loop, so area bought for matching
+is paid for in follower margin at ff_hot, and the 0.42 V left for M3d and M7 at 1.62 V and out = 1.2 V rules
+out trading inversion level for it. We swept the sizes in scratch copies of the schematic at vcm = 1.2 V with
+`signoff sim` (ota_ol at ss_hot, loop at ff_hot with `--samples 0`) and `make offset-budget`. The offset
+sigma column is the offset bench over 30 samples at tt. The aims were 2.5 mV of offset sigma, 4.4 MHz of UGF,
+50 degrees of follower margin and 62 dB of gain.
+
+| Attempt | Change | UGF ss_hot | Follower margin ff_hot | Gain ss_hot | Offset, threshold part | Offset sigma |
+|---|---|---|---|---|---|---|
+| 0 | cascoded diode branch, first-cut sizes | 4.09 MHz | 49.0 deg | 61.5 dB | 4.20 mV | |
+| 1 | mirror units 6/2 (four times the area) | 4.21 MHz | 33.0 deg | 66.4 dB | 3.23 mV | |
+| 2 | mirror units 6/1 | 4.29 MHz | 43.6 deg | 65.1 dB | 3.83 mV | |
+| 3 | B = 2 with ID1 1.5 times, mirror units 4.5/1, M1 48 um2 at L = 2 um, M2 21 um2 | 4.39 MHz | 49.0 deg | 62.1 dB | 3.53 mV | |
+| 4 | as 3 with M1 at 24/1 | 4.48 MHz | 56.5 deg | 61.8 dB | 3.84 mV | |
+| 5 | ID1 twice, B = 2 | 5.84 MHz | 43.9 deg | 61.6 dB | 2.88 mV | |
+| 6 | as 4 with mirror units 6/1.35, M1 as 2 x 12/1, each device written unit by unit | 4.65 MHz | 51.8 deg | 64.2 dB | 3.33 mV | 3.08 mV |
+| 7 | as 6 with M1 2 x 16/1 and mirror units 7/1.6 | 4.56 MHz | 48.9 deg | 64.9 dB | 3.09 mV | 2.83 mV |
+| 8 | as 7 with M2 units 6/2 | 4.64 MHz | 47.9 deg | 64.3 dB | 3.15 mV | |
+| 9 | as 7 with smaller sinks (alpha down) | 4.89 MHz | 42.2 deg | 66.9 dB | 2.94 mV | |
+| 10 | as 7 with larger sinks (alpha up) | 4.35 MHz | 53.0 deg | 63.6 dB | 3.20 mV | |
+| 11 | as 7 with mirror units 3.5/2.2 (stronger inversion) | 3.97 MHz | 51.7 deg | 58.3 dB | 2.90 mV | |
+
+Attempt 5 drew 14.9 uA at tt (stage bench), over the 12 uA row, so ID1 stops at 1.5 times. M1 at L = 1 um
+(attempt 4) is the cheapest margin there is, because M1's gate-source capacitance sits on the source node.
+Per degree of margin, area in the mirror units bought about 0.07 mV of threshold offset, area in M2 about
+0.04 mV, and moving alpha about 0.03 mV. Doubling S3 in the caps cell gave 0.7 degrees and doubled the function
+error (0.17 % to 0.34 % at tt), so S3 stays. Attempt 7 is the design: it meets the 3 mV row but not the
+2.5 mV aim, and its follower margin is under the 50 degree aim on the schematic.
+
+## Unequal mirror drains gave 5 mV of systematic offset
+
+In the first cut M3c drove the NMOS diode M4a directly, while M3d sat under the cascode M7. At tt M3c had
+0.5 V of VSD and M3d 0.2 V, and M4a and M4b differed the same way, so the two paths to the output did not
+carry equal currents: -5.0 mV of systematic offset. The diode side is now cascoded like the output side (M7a
+from dcp to dc, M8a from dc to dm, M4a's gate on dc), which brought the systematic part to -0.17 mV on the
+schematic at vcm = 1.2 V (scratch run of the offset bench), at no cost in current.
+
+## A split device is not the same transistor
+
+The drawing splits each matched device into units (M1 and M2 into two, M7 into four). In this kit the
+threshold has a term in 1/W, so two 3.5 um units of M2 are not one 7 um M2: splitting M2 alone cost 6 % of
+UGF, M7 1.4 % and M1 0.6 % (extracted netlists rerun in ngspice with devices merged back). The schematic now
+writes every device unit by unit as it is drawn, and the sizes of the table above were swept that way from
+attempt 6 on.
+
+## The tail set the low edge of the vcm window
+
+With the headroom bench judging every OTA row, the window at ss_cold was 1150 mV to 1315 mV, so vcm = 1.2 V
+had exactly the 50 mV that the row asks. Below 1.15 V the tail units leave saturation and the UGF falls fast
+(3.81 MHz at vcm = 1.13 V against 4.74 MHz at 1.2 V, ota_ol with `--at vcm=`). The bias diode and the tail and
+sink units were doubled in W at the same currents, which lowers the tail's vdsat: the window became 1140 mV
+to 1313 mV (60 mV of headroom, scratch run on the extracted OTA) and the UGF at ss_hot rose by 3.6 %. Moving
+vcm to 1.22 V instead gave 80 mV but cut the gain at out = vcm to 61.8 dB at ss_hot, so vcm stays at 1.2 V.
+
+## Extraction wrote pair units source first
+
+On the extracted OTA the alpha bench gave a mismatch sigma of 0.052 at tt against 0.015 on the schematic.
+Magic writes some units with drain and source swapped, and the pair finder grouped devices by ordered drain
+and source, so it summed the transconductance of one unit of M1 or M2 only. It now groups by gate and the
+unordered pair of channel nets and orients each group by its role (the shared net of the cross-coupled pair
+is the source of M2, an M2 drain the source of M1). The headroom bench's mirror finder got the same fix.
+tests/test_bench_scripts.py covers both with units written either way round.
+
+## The settling figure carried the droop
+
+The step bench read the output at the end of a real phase 2 against the output at the end of a 10 us
+stretch, so its figure held the drift from leakage on vm as well as the settling. The two are now apart: a
+line is fitted to the late part of each stretched phase 2, where only the drift is left, and extrapolated back
+to the nominal end. The distance from the output to that line is the settling figure (row settling), and the
+line's slope over one phase 2 of 2.81 us is the droop (project row droop, at most 0.1 % of full scale, which
+the function rows see at the strobe). At tt on the extracted OTA: settling 6.3e-6 % and droop 0.0049 % (step
+bench).
 
 ## One transmission gate had a 27 kOhm gap near mid-rail
 
@@ -73,11 +146,24 @@ With an nfet_01v8 pass device the gate reached 27 kOhm near 0.8 V at ss_cold (sw
 
 ## ngspice .pz does not converge on the phase-2 loop
 
-The pz bench runs .pz on the phase-2 loop in each of the 30 mismatch samples. In 4 samples it returns 20 to 75
-poles, all in the left half-plane: the DC-path pole near 0.4 Hz, the dominant pole near 3.9 kHz, and the rest
-from 6.5 MHz up. In 25 samples it returns about 418 poles, with 87 to 359 of them in the right half-plane at up
-to 5e8 Hz, and in one sample the same pole 16 times. In a scratch copy whose bias block had an ideal resistor
-in place of the res_high_po, no pole was in the right half-plane, but the same pair came back about 400
-times. The resistor's internal node carries no capacitance. The pole search is not converging, so the bench
-refuses a pole that repeats more than four times, and the row stays open with this reason. The loop bench's
-phase margin in every sample stands in.
+The pz bench runs .pz on the phase-2 loop in each of the 30 mismatch samples, and refuses a list that ngspice
+gave up on, a list with more poles than the matrix has rows less its source branches, and a pole that repeats.
+ngspice prints poles as s in rad/s. On the first cut, 4 samples gave 20 to 75 poles, all in the left
+half-plane (the DC-path pole near 0.4 rad/s, the dominant pole near 3.9e3 rad/s, the rest from 6.5e6 rad/s
+up); 25 gave about 418 poles with 87 to 359 in the right half-plane at up to 5e8 rad/s, and one the same pole
+16 times. On the present design (pz bench at tt, extracted OTA) 27 samples return more poles than the 541 that
+the matrix allows, 2 stop on the iteration limit, and one returns 539 poles of which 448 lie in the right
+half-plane up to 3.8e8 rad/s, the same rounding noise. Three attempts to give .pz a circuit it can solve:
+
+- Attempt 1: the loop alone, without the mux, the off switches and the bus, driven by a current into vm. In
+  30 samples 21 stopped on the iteration limit and 9 returned more poles than the matrix allows.
+- Attempt 2: the pivot and conductance options (pivrel, pivtol, gmin) changed. .pz ignores the pivot options and
+  refuses the KLU solver, and the lists did not improve.
+- Attempt 3: a scratch copy of the kit's models with rbodymod = 0, which removes the body-resistor network
+  (about four extra poles a device, from 3e11 to 5e15 rad/s). The search still failed.
+
+What defeats the root search is the spread of the poles (ten decades, from the body networks) together with
+the OTA's repeated equal units, whose poles coincide. The row stays pending with this record, and the loop
+bench's margin in every sample (row phase_margin_mismatch) is the stability evidence we have; it does not
+stand in for the row.
+

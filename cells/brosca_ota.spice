@@ -38,6 +38,7 @@ xm6b sb vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.5
 * pfet_01v8_lvt: its diode takes 0.76 V at ss_cold, where pfet_01v8 takes 1.2 V and starves M1.
 * W/L = 4.4 keeps the units near moderate inversion (gm/ID 12.4 /V), so 0.18 V of VSD holds them in
 * saturation under M7 at 1.2 V out. 11 um2 a unit: the diodes are the largest share of the offset.
+* At that VSD an output unit carries 0.9 of the diode's current, so the working ratio is near 1.8.
 xm3a da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xm3c1 dcp da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xm3c2 dcp da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58

@@ -3,8 +3,11 @@ Design review
 
 The plan of the stage was reviewed before design work by readers who had no part in it. Each finding below
 was worked through by hand, and the plan was fixed before the first circuit. A second review of the plan
-added the last two cases (B1, B2), which were then checked by simulation. The last column names the
-sign-off row, bench or test that covers each case. Rows are judged by ``signoff run signoff/brosca.toml``.
+added two cases (B1, B2), which were then checked by simulation. The cascoded diode branch and the new
+current budget were read against the specification by one reviewer who had no part in them (D1 to D5, by
+simulation on the extracted OTA and by hand). The E rows are cases that the corner, crossing and extraction
+runs found. The last column names the sign-off row, bench or test that covers each case. Rows are judged by
+``signoff run signoff/brosca.toml`` and ``signoff run signoff/brosca_ota.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +94,60 @@ sign-off row, bench or test that covers each case. Rows are judged by ``signoff 
      - risks use
      - p2 is a buffered port of brosca_stage, and out is valid at its falling edge.
      - Stage, step and offset benches sample out and vm at the falling edge of that port.
+   * - D1
+     - The follower margin at ff_hot fell to 43.4 degrees on the extracted OTA (48.7 on the schematic), under
+       the 45 degree row: wiring on sa, sb and the mirror nodes, and the drawn M1 junctions.
+     - blocks a row
+     - Pair and mirror wiring shortened and spread, sa and sb routed without parallel runs: 45.2 degrees.
+     - Loop bench on the extracted OTA, row ``phase_margin_follower`` at every corner.
+   * - D2
+     - The stage draws 11.58 uA at tt after the tail and bias diode were doubled, 0.42 uA under the row.
+     - risks a row
+     - Figure quoted as measured; no change may add current.
+     - Stage bench, row ``supply_current``.
+   * - D3
+     - The output mirror units run 0.05 V above vdsat, so the working ratio is near 1.8, not 2, at tt.
+     - minor
+     - Comment corrected; lowering vbpc raised the supply current to 11.9 uA and cut the follower margin.
+     - Rows ``ugf`` and ``dc_gain`` at every corner on the extracted OTA.
+   * - D4
+     - A bias comment claimed the tail stays out of triode down to vcm = 1.14 V at ss_cold; it has 79 mV
+       of VDS at 1.2 V.
+     - minor
+     - Comment corrected; the window's low edge is set by the UGF.
+     - Headroom bench, row ``cm_headroom`` at ss_cold.
+   * - D5
+     - The schematic's junction estimates are 35 to 40 % below the drawn units, so a schematic run reads
+       the follower margin about 0.7 degrees high.
+     - minor
+     - None: every bench simulates the extracted OTA.
+     - ``signoff/brosca.toml`` gives brosca_ota its layout, so no row is judged on the OTA schematic.
+   * - E1
+     - ngspice .pz returns no complete pole list on the phase-2 loop in any mismatch sample.
+     - blocks a row
+     - Three attempts recorded in the design notes; the row stays pending.
+     - Pz bench, row ``rhp_poles_mismatch`` (pending).
+   * - E2
+     - The step figure held the droop from leakage on vm as well as the settling.
+     - bench measures the wrong thing
+     - The step bench fits the drift line and reports settling and droop apart.
+     - Step bench, rows ``settling`` and ``droop`` at every corner.
+   * - E3
+     - Two units of M2 are not one device of twice the width in this kit: splitting M2, M7 and M1 as drawn
+       cost 8 % of UGF against the schematic.
+     - risks a row
+     - The schematic writes each device unit by unit, and the sizes were swept that way.
+     - ota_ol bench on the extracted OTA, row ``ugf`` at every corner.
+   * - E4
+     - Magic writes some pair units source first, and the alpha bench then summed one unit a side: alpha
+       mismatch sigma 0.052 on the extraction against 0.015 on the schematic.
+     - bench measures the wrong thing
+     - Pair and mirror finders group units by their unordered channel nets.
+     - ``tests/test_bench_scripts.py``; row ``alpha_mismatch`` at every corner.
+   * - E5
+     - The 30-sample offset sigma moves with the drawing, because extraction renumbers the devices that the
+       fixed seeds are dealt to: 2.33 mV on the first drawing, 2.98 mV on the committed one with the same
+       devices, 2.83 mV on the schematic.
+     - risks a row
+     - Recorded in the design notes with the expected sigma; the 2.5 mV aim is not met.
+     - Offset bench on the extracted OTA, row ``offset_sigma`` over 30 samples.

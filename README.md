@@ -4,7 +4,7 @@ BROSCA is the receive-power monitor amplifier of an optical-transceiver controll
 stage with a non-inverting gain of 4, sampled at 200 kHz, that drives the 2 pF input of the next stage with
 0.8 V of full scale about its output common mode. The amplifier is Castello's Gm-enhanced symmetrical OTA: a
 weak-inversion input pair sits on a cross-coupled pair with its own tail, which multiplies the pair's
-transconductance by K = 1/(alpha - 1), so the OTA reaches about 4 MHz into 2 pF on 8 uA. The stage runs from
+transconductance by K = 1/(alpha - 1), so the OTA reaches about 4.5 MHz into 2 pF on 10 uA. The stage runs from
 1.62 V to 1.98 V and from -40 C to 85 C, in SKY130 with 1.8 V devices.
 
 ```
@@ -33,7 +33,7 @@ the mux puts the OTA output (test_sel 01) or vbn (test_sel 10) on the analog tes
 | vddd, vssd | supply | phase logic supply, same level |
 | vin | in | signal, through up to 10 kOhm |
 | vref | in | output common mode, 0.8 V |
-| vcm | in | OTA input common mode, 1.15 V |
+| vcm | in | OTA input common mode, 1.2 V |
 | iref | in | bias reference, 0.5 uA into the pin |
 | out | out | output, 0.4 V to 1.2 V, valid at the falling edge of p2 |
 | bus | inout | analog test bus, released unless test mode selects out or vbn |
@@ -44,44 +44,52 @@ the mux puts the OTA output (test_sel 01) or vbn (test_sel 10) on the analog tes
 
 ## Results
 
-All figures are from the schematic: every block as transistors, with junction areas and estimated wire loads,
-since no block is drawn yet. They come from `signoff run signoff/brosca.toml`, run by `.ci/run` in a fresh
-clone on 2026-12-25. Each is the worst over the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C;
-ss 1.62 V 85 C; ff 1.98 V 85 C) and, where a row has samples, 30 mismatch samples.
+The OTA core is drawn (`layout/brosca_ota.py`, 6904 um2) and every bench that contains it simulates its
+extraction (capacitance only); the bias mirror, the switches, the capacitor array, the mux and the phase logic
+are simulated from their schematics, with junction areas and estimated wire loads. The figures below come from
+`signoff run signoff/brosca.toml`, run on 2026-12-25 on the tree of this commit, and the OTA rows of the drawn
+block from `signoff run signoff/brosca_ota.toml`; `.ci/run` repeats both in a fresh clone. Each is the worst
+over the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 85 C; ff 1.98 V 85 C) and, where a row
+has samples, 30 mismatch samples. The source column says what the OTA was in the run.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| OTA DC gain, lowest of out = 0.4 V, vref, 1.2 V, vcm | at least 60 dB | 61.5 dB | ss_hot, out = 1.2 V |
-| OTA unity-gain frequency into 2 pF | at least 4 MHz | 4.01 MHz | ss_cold |
-| Unity-gain frequency at typical (stretch) | at least 6 MHz | 4.84 MHz, missed | tt |
-| alpha, both sides | 1.2 to 2 | 1.53 to 1.70 | ss_cold, ff_hot |
-| alpha in 30 mismatch samples at each corner | 1.2 to 2 | 1.50 to 1.85 | ss_cold |
-| vcm headroom | at least 50 mV | 70 mV | ss_cold |
-| Phase margin, gain-of-4 loop | at least 55 degrees | 76.7 degrees | ff_hot |
-| Phase margin, gain-of-4 loop, 30 samples | at least 45 degrees | 77.4 degrees | tt |
-| Phase margin, phase-1 follower | at least 45 degrees | 47.9 degrees | ff_hot |
-| Phase margin, test-mode follower | at least 45 degrees | 82.7 degrees | ff_hot |
-| Right-half-plane poles by .pz, 30 samples | none | not measured: ngspice .pz does not converge | tt |
-| Settling of a full-scale step at the end of phase 2 | at most 0.1% | 0.027% | ss_hot |
-| Output error against vref + 4 (vin - vref), typical | at most 1% | 0.16% | tt |
-| Output error, every corner | at most 1% | 0.45% | ff_hot |
-| Start-up from the supply ramp | at most 25 us | 10.7 us | every corner |
-| Start-up in test mode, from 0 V | at most 25 us | 10.2 us | ss_cold |
-| Supply current, both supplies | at most 12 uA | 9.97 uA (9.38 analog, 0.59 logic) | tt |
-| Offset sigma, 30 samples | at most 3 mV | 3.54 mV, missed | tt |
-| Offset sigma (stretch) | at most 2 mV | 3.54 mV, missed | tt |
-| Bus reading against the gain-loop offset | at most 0.3 mV | 0.13 mV | tt |
-| S3 on-resistance at vcm | at most 2 kOhm | 1.55 kOhm | ss_cold |
-| One switch, 0.4 V to 1.2 V | at most 20 kOhm | 12.4 kOhm | ss_cold |
+| Row | Limit | Worst | Where | OTA |
+|---|---|---|---|---|
+| OTA DC gain, lowest of out = 0.4 V, vref, 1.2 V, vcm | at least 60 dB | 64.4 dB | ss_hot | extraction |
+| OTA unity-gain frequency into 2 pF | at least 4 MHz | 4.56 MHz | ss_hot | extraction |
+| Unity-gain frequency at typical (stretch) | at least 6 MHz | 4.91 MHz, missed | tt | extraction |
+| alpha, both sides | 1.2 to 2 | 1.64 to 1.74 | ss_cold | extraction |
+| alpha in 30 mismatch samples at each corner | 1.2 to 2 | 1.61 to 1.81 | ss_cold | extraction |
+| vcm headroom | at least 50 mV | 61 mV | ss_cold | extraction |
+| Phase margin, gain-of-4 loop | at least 55 degrees | 76.9 degrees | ff_hot | extraction |
+| Phase margin, gain-of-4 loop, 30 samples | at least 45 degrees | 78.1 degrees | tt | extraction |
+| Phase margin, phase-1 follower | at least 45 degrees | 45.2 degrees | ff_hot | extraction |
+| Phase margin, test-mode follower | at least 45 degrees | 83.0 degrees | ff_hot | extraction |
+| Right-half-plane poles by .pz, 30 samples | none | not measured: ngspice .pz gives no complete pole list | tt | extraction |
+| Settling of a full-scale step at the end of phase 2 | at most 0.1% | 0.00027% | tt | extraction |
+| Droop over one phase 2 (project row) | at most 0.1% | 0.0088% | ss_hot | extraction |
+| Output error against vref + 4 (vin - vref), typical | at most 1% | 0.16% | tt | extraction |
+| Output error, every corner | at most 1% | 0.49% | ff_hot | extraction |
+| Start-up from the supply ramp | at most 25 us | 10.7 us | every corner | extraction |
+| Start-up in test mode, from 0 V | at most 25 us | 8.9 us | ss_cold | extraction |
+| Supply current, both supplies | at most 12 uA | 11.58 uA | tt | extraction |
+| Offset sigma, 30 samples | at most 3 mV | 2.98 mV | tt | extraction |
+| Offset sigma (stretch) | at most 2 mV | 2.98 mV, missed | tt | extraction |
+| Bus reading against the gain-loop offset | at most 0.3 mV | 0.12 mV | tt | extraction |
+| S3 on-resistance at vcm | at most 2 kOhm | 1.38 kOhm | ss_cold | not in the bench |
+| One switch, 0.4 V to 1.2 V | at most 20 kOhm | 12.4 kOhm | ss_cold | not in the bench |
+| OTA alone: DC gain, UGF (brosca_ota configuration) | 60 dB, 4 MHz | 64.4 dB, 4.56 MHz | ss_hot | extraction |
 
-The model, logic-bench and flow rows have no bench yet.
-
-Rows not met stand in `signoff/pending` with their reasons.
+The drawn OTA passes DRC in KLayout and Magic and LVS in netgen. The follower margin and the offset sigma
+meet their rows by 0.2 degrees and 0.02 mV. The design notes explain both: the wiring of the pair costs about
+3.5 degrees against the schematic, and the 30-sample offset sigma of this design moves by about 0.5 mV
+between drawings of the same devices. The model, logic-bench and flow rows have no bench yet. Rows not met
+stand in `signoff/pending` with their reasons.
 
 ## Running it
 
-The project needs the SKY130 kit under `$PDK_ROOT` (`sky130A`), ngspice, Yosys, Icarus Verilog, Python 3
-with numpy and pytest, and `signoff`, the sign-off command installed on the design machines. `signoff` judges
+The project needs the SKY130 kit under `$PDK_ROOT` (`sky130A`), ngspice, Yosys, Icarus Verilog, Magic,
+Netgen, KLayout, Python 3 with numpy, gdstk and pytest, and `signoff`, the sign-off command installed on the
+design machines. `signoff` judges
 every row of the specification on the project's benches. Only its last line SIGNOFF PASS means signed off;
 SIGNOFF OPEN means that everything that failed stands on the pending list.
 
@@ -94,8 +102,12 @@ pending list):
 
     make check
 
-`make gmid` writes the gm/ID tables that the OTA was sized from (`build/gmid/summary.md`), and `make logic`
-maps the phase logic to kit cells and writes it as a SPICE subcircuit.
+`make gmid` writes the gm/ID tables that the OTA was sized from (`build/gmid/summary.md`), `make logic`
+maps the phase logic to kit cells and writes it as a SPICE subcircuit, and `make layout` draws the OTA
+(`build/layout/brosca_ota.gds`) from `layout/brosca_ota.py`; `make layout-plot` renders it to
+`doc/brosca_ota_layout.png`. `make offset-budget` splits the OTA's offset device by device, and `make
+crossings` runs each block's shortest bench at the crossings of process, supply and passives
+(`build/crossings/table.md`), outside CI.
 
 ## Layout of the repository
 
@@ -103,8 +115,9 @@ maps the phase logic to kit cells and writes it as a SPICE subcircuit.
 |---|---|
 | cells/ | one SPICE subcircuit a block: brosca_ota, brosca_bias, brosca_tg, brosca_caps, brosca_mux, brosca_stage |
 | rtl/ | phase logic (SystemVerilog) and its Yosys script |
-| benches/ | ngspice decks of the sign-off benches |
-| brosca/ | measurements, bench figure scripts, gm/ID tables, the logic netlist writer |
+| layout/ | gdstk drawing of the OTA and its PNG renderer |
+| benches/ | ngspice decks of the sign-off benches, and the crossings configuration |
+| brosca/ | measurements, bench figure scripts, gm/ID tables, offset budget, crossings runner, the logic netlist writer |
 | tests/ | pytest tests; tests/cases holds inputs the project made, tests/faults the planted faults |
-| signoff/ | sign-off configuration, the locked limits, and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | sign-off configurations (the stage, and the drawn OTA), the locked limits, and the pending list |
+| doc/ | design review table, design notes, and the picture of the drawn OTA |

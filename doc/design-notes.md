@@ -1,7 +1,8 @@
 # Design notes
 
-Failures met while building the first cut of the stage, with their cause and the fix. Figures come from
-`signoff sim signoff/brosca.toml BENCH --corner C` runs on the schematic, or from the scratch sweeps named.
+Failures met while building the stage, with their cause and the fix. Figures come from `signoff sim
+signoff/brosca.toml BENCH --corner C` runs, or from the scratch sweeps named. Since the OTA was drawn, those
+runs simulate its extraction, and each figure says whether it is from the schematic or the extraction.
 
 ## Cascode bias left the output devices in triode
 
@@ -95,6 +96,19 @@ Per degree of margin, area in the mirror units bought about 0.07 mV of threshold
 error (0.17 % to 0.34 % at tt), so S3 stays. Attempt 7 is the design: it meets the 3 mV row but not the
 2.5 mV aim, and its follower margin is under the 50 degree aim on the schematic.
 
+## The offset figure moves with the drawing
+
+The offset bench deals its fixed seeds to the devices of the netlist, and the extracted netlist lists them in
+the order that Magic writes, which follows the drawing, so moving devices deals the same seeds to other
+devices. For the design of attempt 7 with the doubled tail (see the vcm window note), the 30-sample sigma at
+tt read 2.83 mV on the schematic, 2.33 mV on the first drawing, and 2.98 mV on the committed drawing, which
+has the same devices placed and wired differently (offset bench, extracted OTA). A drawing that differs from
+the committed one only in the size of Cc read the same 2.98 mV to the last digit. Near relatives read 2.89 mV
+(mirror units 6/1.35), 3.07 mV (sinks 6.5 um) and 2.92 mV (M1 at L = 0.8 um). The spread is the 13 % that a
+30-sample sigma carries, and the sigma we expect of the design is near 2.8 mV: under the 3 mV row, but not at
+the 2.5 mV aim. The row is met on the committed drawing by 0.02 mV, and a change that moves devices can move
+it by 0.5 mV either way.
+
 ## Unequal mirror drains gave 5 mV of systematic offset
 
 In the first cut M3c drove the NMOS diode M4a directly, while M3d sat under the cascode M7. At tt M3c had
@@ -110,6 +124,21 @@ threshold has a term in 1/W, so two 3.5 um units of M2 are not one 7 um M2: spli
 UGF, M7 1.4 % and M1 0.6 % (extracted netlists rerun in ngspice with devices merged back). The schematic now
 writes every device unit by unit as it is drawn, and the sizes of the table above were swept that way from
 attempt 6 on.
+
+## Wiring took the follower margin under its row
+
+The first drawing passed DRC and LVS, but on its extraction the follower margin at ff_hot was 43.7 degrees,
+against 48.9 on the schematic and the 45 degree row (loop bench, `--samples 0`). Removing capacitors from
+the extracted netlist in a scratch copy split the loss: device geometry 0.9 degrees, capacitance to the rails
+1.4, couplings between signal nets 2.7. Per fF, sb to ground cost 0.08 degrees, sa to ground 0.03, sa to sb
+0.21, sb to da 0.19 and da to db 0.11. The drawing was changed so that the pair's sources and drains leave
+the rows on short li strips, sb rises straight to the cross pair's gate line, sa and sb and da and db never
+run side by side, and the diffusions of different nets in the pair, cross pair and mirror rows are 2 um apart.
+sa fell from 28.9 fF to 13.6 fF, sb from 23.3 fF to 10.4 fF, da-db from 5.1 fF to 1.5 fF, and the margin
+rose to 45.2 degrees at ff_hot (extracted, with the doubled tail). The li strips add resistance that a
+capacitance-only extraction does not see. Raising Cc to 26 um gave 46.0 degrees but cut the UGF to 4.44 MHz
+and the vcm headroom to 55 mV, and M1 at L = 0.8 um gave 46.9 degrees at the cost of offset, so both were
+left out.
 
 ## The tail set the low edge of the vcm window
 

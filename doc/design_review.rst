@@ -151,3 +151,20 @@ runs found. The last column names the sign-off row, bench or test that covers ea
      - risks a row
      - Recorded in the design notes with the expected sigma; the 2.5 mV aim is not met.
      - Offset bench on the extracted OTA, row ``offset_sigma`` over 30 samples.
+   * - E6
+     - At ff_hot and 1.62 V the vcm window is 885 mV to 1209 mV, 9 mV above vcm: the gain with out = vcm
+       falls once M3d and M7 share less than 0.42 V. The ss_cold and ff_hot windows overlap by 69 mV only.
+     - misses a project row
+     - None found: moving vbpc either way costs gain or current (design notes). Listed as pending.
+     - Headroom bench, project row ``cm_headroom_fast_low_supply`` (pending).
+   * - E7
+     - The stage draws 12.1 uA at ff_hot and 1.62 V and 12.6 uA at ff_hot with high resistance and
+       capacitance, over 12 uA, with the 0.5 uA reference held fixed.
+     - minor
+     - None: the specification sets the supply current at typical, where it is 11.58 uA.
+     - Stage bench, row ``supply_current`` at tt; ``make crossings`` for the fast crossings.
+   * - E8
+     - The droop at ff_hot and 1.62 V is 0.0995 % against its 0.1 % row.
+     - risks a row
+     - None yet; the figure is recorded.
+     - Step bench, project row ``droop`` at every corner; ``make crossings``.

@@ -158,6 +158,40 @@ unordered pair of channel nets and orients each group by its role (the shared ne
 is the source of M2, an M2 drain the source of M1). The headroom bench's mirror finder got the same fix.
 tests/test_bench_scripts.py covers both with units written either way round.
 
+## Crossings of process, supply and passives
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow
+and the locked corners do not hold: slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives set
+against the transistors (slow devices with low resistance and capacitance, fast devices with high). `make
+crossings` runs them (`brosca/crossings.py`, configuration `benches/crossings.toml` for the passives) and
+writes `build/crossings/table.md`. The figures below are from that run on 2026-12-25, on the extracted OTA
+with the other blocks as schematics, without mismatch samples.
+
+| Crossing | Gain | UGF | Follower margin | vcm headroom | Droop | Output error | Supply current |
+|---|---|---|---|---|---|---|---|
+| ss_cold at 1.98 V | 72.7 dB | 4.84 MHz | 56.8 deg | not measured | 0.0035 % | 0.078 % | 10.69 uA |
+| ff_hot at 1.62 V | 61.0 dB | 4.82 MHz | 45.4 deg | 9 mV, missed | 0.0995 % | 0.46 % | 12.11 uA |
+| ss_cold, res and cap low | 69.7 dB | 5.15 MHz | 52.9 deg | 76 mV | 0.0067 % | 0.14 % | 10.48 uA |
+| ff_hot, res and cap high | 67.6 dB | 4.54 MHz | 51.0 deg | 291 mV | 0.0064 % | 0.47 % | 12.55 uA |
+
+Every other row held at every crossing: the gain-of-4 margin (77.4 degrees or more), the test-mode margin
+(83.0 or more), settling (0.0002 % or less), S3 (1.47 kOhm or less), one switch (12.4 kOhm or less), start-up
+(10.7 us) and test-mode start-up (8.8 us or less).
+
+- At ss_cold and 1.98 V the headroom bench gives no figure: every point from 1200 mV to the end of its
+  1650 mV search span meets the rows, so the window's high edge is not known. The window is wider than the
+  span there, not narrower.
+- At ff_hot and 1.62 V the window is 885 mV to 1209 mV, so vcm = 1.2 V sits 9 mV under its high edge. The edge
+  is the DC gain with out = vcm: above 1.2 V out, M3d and M7 share less than 0.42 V and the gain falls from
+  61.0 dB to 58.2 dB by 1.225 V. Moving vbpc does not help: with the triode device of the vbpc stack at
+  L = 1.6 um (vbpc higher) the gain at out = 1.2 V fell to 60.0 dB and the window closed, and at L = 2.6 um
+  (vbpc lower, in a scratch variant with M1 at L = 0.8 um) the supply current at tt rose to 11.9 uA. The ss_cold window (1140 mV to 1313 mV) and this one
+  overlap only from 1140 mV to 1209 mV, so no vcm gives 50 mV at both. The case is a project row,
+  cm_headroom_fast_low_supply, and stands in signoff/pending with its figure.
+- The droop at ff_hot and 1.62 V is 0.0995 %, under its 0.1 % row by a hair.
+- The supply current row holds at typical only, where it is 11.58 uA. At the fast, hot crossings the stage
+  draws 12.1 uA and 12.6 uA with the same 0.5 uA reference.
+
 ## The settling figure carried the droop
 
 The step bench read the output at the end of a real phase 2 against the output at the end of a 10 us

@@ -77,14 +77,14 @@ sigma column is the offset bench over 30 samples at tt. The aims were 2.5 mV of 
 | Attempt | Change | UGF ss_hot | Follower margin ff_hot | Gain ss_hot | Offset, threshold part | Offset sigma |
 |---|---|---|---|---|---|---|
 | 0 | cascoded diode branch, first-cut sizes | 4.09 MHz | 49.0 deg | 61.5 dB | 4.20 mV | |
-| 1 | mirror units 6/2 (four times the area) | 4.21 MHz | 33.0 deg | 66.4 dB | 3.23 mV | |
-| 2 | mirror units 6/1 | 4.29 MHz | 43.6 deg | 65.1 dB | 3.83 mV | |
+| 1 | as 0 with mirror units 6/2 (four times the area) | 4.21 MHz | 33.0 deg | 66.4 dB | 3.23 mV | |
+| 2 | as 0 with mirror units 6/1 | 4.29 MHz | 43.6 deg | 65.1 dB | 3.83 mV | |
 | 3 | B = 2 with ID1 1.5 times, mirror units 4.5/1, M1 48 um2 at L = 2 um, M2 21 um2 | 4.39 MHz | 49.0 deg | 62.1 dB | 3.53 mV | |
 | 4 | as 3 with M1 at 24/1 | 4.48 MHz | 56.5 deg | 61.8 dB | 3.84 mV | |
-| 5 | ID1 twice, B = 2 | 5.84 MHz | 43.9 deg | 61.6 dB | 2.88 mV | |
+| 5 | ID1 twice, B = 2, mirror units 8/1.35, M1 48/1, M2 28 um2 | 5.84 MHz | 43.9 deg | 61.6 dB | 2.88 mV | |
 | 6 | as 4 with mirror units 6/1.35, M1 as 2 x 12/1, each device written unit by unit | 4.65 MHz | 51.8 deg | 64.2 dB | 3.33 mV | 3.08 mV |
 | 7 | as 6 with M1 2 x 16/1 and mirror units 7/1.6 | 4.56 MHz | 48.9 deg | 64.9 dB | 3.09 mV | 2.83 mV |
-| 8 | as 7 with M2 units 6/2 | 4.64 MHz | 47.9 deg | 64.3 dB | 3.15 mV | |
+| 8 | as 6 with M1 2 x 16/1 and M2 units 6/2 | 4.64 MHz | 47.9 deg | 64.3 dB | 3.15 mV | |
 | 9 | as 7 with smaller sinks (alpha down) | 4.89 MHz | 42.2 deg | 66.9 dB | 2.94 mV | |
 | 10 | as 7 with larger sinks (alpha up) | 4.35 MHz | 53.0 deg | 63.6 dB | 3.20 mV | |
 | 11 | as 7 with mirror units 3.5/2.2 (stronger inversion) | 3.97 MHz | 51.7 deg | 58.3 dB | 2.90 mV | |

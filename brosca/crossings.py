@@ -26,7 +26,8 @@ def run(bench, config, corner, extra, log):
     rows = [ROW.match(line) for line in done.stdout.splitlines()]
     rows = [(found.group(1), found.group(2), found.group(3)) for found in rows if found]
     if not rows:
-        rows = [("(bench)", "failed", (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"])]
+        last = (done.stdout + done.stderr).strip().splitlines()
+        rows = [("(bench)", "failed", last[-1] if last else "no output")]
     return rows
 
 
@@ -44,8 +45,7 @@ def main():
                 for name, verdict, text in run(bench, config, corner, extra, log):
                     if name.endswith("_stretch"):
                         continue
-                    figure = text if isinstance(text, str) else text[0]
-                    lines.append(f"| {label} | {bench} | {name} | {verdict} | {figure} |")
+                    lines.append(f"| {label} | {bench} | {name} | {verdict} | {text} |")
                     print(lines[-1], flush=True)
     (out / "table.md").write_text("\n".join(lines) + "\n")
 

@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from brosca.bench.otanets import find_sides, printed, run_ngspice, side_probes
+from brosca.bench.otanets import find_sides, run_ngspice, side_alpha, side_probes
 from brosca.measure import emit
 
 VCM = 1.2
@@ -32,8 +32,7 @@ def alphas(netlist, header, folder, vcm=VCM):
     probes = [side_probes(side) for side in sides]
     every = [probe for gms1, gm2 in probes for probe in gms1 + gm2]
     output = run_ngspice(DECK.format(header=header, netlist=netlist, vcm=vcm, probes=" ".join(every)), folder)
-    return [(sum(printed(output, p) for p in gms1) / sum(printed(output, p) for p in gm2), side.label)
-            for side, (gms1, gm2) in zip(sides, probes)]
+    return [(side_alpha(output, side), side.label) for side in sides]
 
 
 def main():

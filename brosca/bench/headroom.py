@@ -13,7 +13,8 @@ from pathlib import Path
 
 from brosca.bench import loop, ota_ol
 from brosca.bench.common import report
-from brosca.bench.otanets import NetlistError, find_sides, printed, run_ngspice, side_probes, subcircuit_lines
+from brosca.bench.otanets import (NetlistError, find_sides, run_ngspice, side_alpha, side_probes, subcircuit_lines,
+                                  subcircuit_ports)
 from brosca.measure import MeasureError, dc_gain_db, read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -149,8 +150,7 @@ def mirror_nodes(text, sides):
     """(NMOS mirror gate, PMOS cascode sources, NMOS cascode sources) of the mirrors from the M1 drains to the
     output, found by their nets: the PMOS mirrors from the M1 drains drive the PMOS cascode sources, and the NMOS
     mirror on the ground port, its gate an inner net, drives the NMOS cascode sources."""
-    ports = re.search(r"(?im)^\.subckt\s+brosca_ota\s+(.*)$", re.sub(r"\n\+", " ", text))
-    ports = [port.lower() for port in ports.group(1).split()] if ports else []
+    ports = subcircuit_ports(text, "brosca_ota")
     devices = []
     for line in subcircuit_lines(text, "brosca_ota"):
         words = [word.lower() for word in line.split() if "=" not in word]
@@ -251,11 +251,7 @@ def point_values(open_loop_plots, loop_plots, blocks, sides):
     if loops is None:
         notes.append(f"loops not measured ({reason})")
 
-    alphas = []
-    for block in blocks:
-        for side in sides:
-            gms1, gm2 = side_probes(side)
-            alphas.append(sum(printed(block, probe) for probe in gms1) / sum(printed(block, probe) for probe in gm2))
+    alphas = [side_alpha(block, side) for block in blocks for side in sides]
 
     values = {"alpha": alphas}
     for row in ROWS:

@@ -49,6 +49,12 @@ def subcircuit_lines(text, name):
     return [line.strip() for line in found.group(1).split("\n") if line.strip() and line.strip()[0] not in "*."]
 
 
+def subcircuit_ports(text, name):
+    """The port names of one .subckt, in order; none where the netlist lacks it."""
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", re.sub(r"\n\+", " ", text))
+    return [port.lower() for port in found.group(1).split()] if found else []
+
+
 def pair_groups(lines):
     """Parallel pair-model devices, keyed by gate and the unordered drain and source."""
     groups = {}
@@ -73,7 +79,6 @@ def oriented(group, source):
 
 def find_sides(text, cell="brosca_ota"):
     """Both sides of the enhanced pair, as (M1, M2) groups, side a being the inp side."""
-    ports = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.sub(r"\n\+", " ", text))
     groups = pair_groups(subcircuit_lines(text, cell))
     terminals = {id(group): {group.drain, group.source} for group in groups}
     crossed = []
@@ -86,7 +91,7 @@ def find_sides(text, cell="brosca_ota"):
                 crossed.append((oriented(a, next(iter(common))), b))
     if len(crossed) != 2:
         raise NetlistError(f"expected one cross-coupled {PAIR_MODEL} pair in {cell}, found {len(crossed) // 2}")
-    inputs = [port.lower() for port in ports.group(1).split()[:2]] if ports else []
+    inputs = subcircuit_ports(text, cell)[:2]
     sides = []
     for m2, _ in crossed:
         m1 = [group for group in groups if group.gate in inputs and m2.drain in terminals[id(group)]]
@@ -120,3 +125,9 @@ def printed(output, probe):
     if not found:
         raise NetlistError(f"ngspice printed no value for {probe}")
     return float(found[-1])
+
+
+def side_alpha(output, side, path="xdut"):
+    """alpha of one side, gms1 over gm2, from the operating point that ngspice printed."""
+    gms1, gm2 = side_probes(side, path)
+    return sum(printed(output, probe) for probe in gms1) / sum(printed(output, probe) for probe in gm2)

@@ -161,8 +161,9 @@ runs found. The last column names the sign-off row, bench or test that covers ea
      - The stage draws 12.1 uA at ff_hot and 1.62 V and 12.6 uA at ff_hot with high resistance and
        capacitance, over 12 uA, with the 0.5 uA reference held fixed.
      - minor
-     - None: the specification sets the supply current at typical, where it is 11.58 uA.
-     - Stage bench, row ``supply_current`` at tt; ``make crossings`` for the fast crossings.
+     - None: the specification sets the supply current at typical, where it is 11.58 uA. Listed in
+       ``signoff/pending``.
+     - Stage bench, row ``supply_current`` at tt; ``make crossings`` (stage bench at the fast crossings).
    * - E8
      - The droop at ff_hot and 1.62 V is 0.0995 % against its 0.1 % row.
      - risks a row

@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all gmid logic layout layout-plot test signoff check stage-tt offset-budget crossings clean
+.PHONY: all gmid logic layout layout-plot test signoff check stage-tt offset-budget crossings flow plots clean
 
 all: gmid logic layout
 
@@ -52,6 +52,15 @@ offset-budget:
 # each block's shortest bench at the crossings of process, supply and passives; outside CI
 crossings: all
 	$(PYTHON) -m brosca.crossings --out build/crossings
+
+# the phase logic through the stock OpenROAD flow, as the flow bench runs it; outputs in build/flow
+flow:
+	$(PYTHON) flow/run.py
+
+# the datasheet's plots, from the sign-off runs at typical (run `make signoff` first)
+MODEL_RUN = build/signoff/brosca/spec/model/tt
+plots:
+	$(PYTHON) -m brosca.plots --out doc --transfer $(MODEL_RUN)/levels.csv --ramp $(MODEL_RUN)/ramp.samples
 
 clean:
 	rm -rf build

@@ -29,6 +29,7 @@ INPUTS = {
     "stage": "stage.raw",
     "offset": "offset.raw",
     "powerup": "powerup.raw",
+    "noise": "noise.raw",
 }
 
 

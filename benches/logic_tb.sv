@@ -1,13 +1,14 @@
-// Self-checking testbench for brosca_phases (RTL or the gate-level netlist)
+// Self-checking testbench of brosca_phases (RTL or gate level), and of the stage model it clocks when STAGE_MODEL is defined
 `timescale 1ns / 1ps
 
-module phases_tb;
+module logic_tb;
 
   localparam realtime HALF_PERIOD = 156.25;
   localparam realtime PERIOD = 2 * HALF_PERIOD;
   localparam realtime EDGE_TOLERANCE = 5.0;
   localparam int FRAME_TICKS = 16;
   localparam int MAX_CYCLES = 2000;
+  localparam int LEVEL_COUNT = 17;
   // Settling time after an asynchronous reset, room for the unit delays of the cell models
   localparam realtime RESET_SETTLE = 5.0;
 
@@ -81,18 +82,9 @@ module phases_tb;
     end
   end
 
-  // Unknown outputs at every clock edge after the first reset
-  always @(clk) begin
-    if (armed && (^{p1, p1e, p2, en_out, en_vbn}) === 1'bx) begin
-      unknown_outputs++;
-      expect_true(1'b0, "unknown output at a clock edge");
-    end
-  end
-
   // Outputs against the model, mid-tick
   always @(negedge clk) begin
     if (armed && rst_n) begin
-      cycles++;
       expect_true(p1 === (model_test || pattern_bit(P1_PATTERN, model_tick)), "p1 follows the model");
       expect_true(p1e === (model_test || pattern_bit(P1E_PATTERN, model_tick)), "p1e follows the model");
       expect_true(p2 === (!model_test && pattern_bit(P2_PATTERN, model_tick)), "p2 follows the model");
@@ -127,6 +119,124 @@ module phases_tb;
                   $realtime - p1e_fall_time < PERIOD + EDGE_TOLERANCE,
                   "p1e falls one tick before p1");
     end
+  end
+
+`ifdef STAGE_MODEL
+  // Stage model
+  // Each phase 2 sets the next input level, which the following phase 1 samples; the levels step
+  // from -FS to +FS at the output and then start again.
+  localparam real VREF = 0.8;
+  localparam real VCM = 1.2;
+  localparam real GAIN = 4.0;
+  localparam real FULL_SCALE = 0.8;
+  localparam real OUTPUT_TOLERANCE = 0.01 * FULL_SCALE;
+  localparam real FOLLOWER_TOLERANCE = 0.003;
+  localparam int  FOLLOWER_SETTLE_TICKS = 4;
+
+  real vin = VREF;
+  real vref = VREF;
+  real vcm = VCM;
+  real out;
+  real vin_sampled = VREF;
+  int  level_index = 0;
+  int  frames_since_reset = 0;
+  int  test_ticks = 0;
+  int  model_samples = 0;
+  int  follower_checks = 0;
+  real worst_error = 0.0;
+  real worst_follower = 0.0;
+
+  brosca_stage_model stage (
+    .vin(vin), .vref(vref), .vcm(vcm), .p1(p1), .p1e(p1e), .p2(p2), .out(out)
+  );
+
+  function automatic bit finite(input real value);
+    logic [63:0] bits;
+    bits = $realtobits(value);
+    return bits[62:52] != 11'h7ff;
+  endfunction
+
+  function automatic real level_at(input int index);
+    return VREF + FULL_SCALE / GAIN * (real'(index % LEVEL_COUNT) / (LEVEL_COUNT - 1) - 0.5);
+  endfunction
+
+  always @(posedge p2) begin
+    if (rst_n) begin
+      vin = level_at(level_index);
+      level_index++;
+    end
+  end
+
+  always @(negedge p1) begin
+    if (rst_n) vin_sampled = vin;
+  end
+
+  always @(negedge rst_n) frames_since_reset = 0;
+
+  // Settled output at each p2 fall
+  // The first frame after a reset is left out. Reset opens every switch and the model's OTA then
+  // runs open loop (from time zero vm does not start at vcm), so out can drift far from vcm and
+  // the first phase 1 spends most of its time slewing back.
+  always @(negedge p2) begin
+    if (armed && rst_n) begin
+      if (frames_since_reset > 0) check_output();
+      frames_since_reset++;
+    end
+  end
+
+  task automatic check_output;
+    real error;
+    error = out - (VREF + GAIN * (vin_sampled - VREF));
+    model_samples++;
+    if (error > worst_error) worst_error = error;
+    if (-error > worst_error) worst_error = -error;
+    expect_true(error <= OUTPUT_TOLERANCE && error >= -OUTPUT_TOLERANCE,
+                $sformatf("model out %.4g V at vin %.4f V", out, vin_sampled));
+  endtask
+
+  // Follower at vcm in test mode, once the first ticks have settled it
+  always @(negedge clk) begin
+    if (armed && rst_n && model_test) begin
+      test_ticks++;
+      if (test_ticks > FOLLOWER_SETTLE_TICKS) check_follower();
+    end else begin
+      test_ticks = 0;
+    end
+  end
+
+  task automatic check_follower;
+    real error;
+    error = out - vcm;
+    follower_checks++;
+    if (error > worst_follower) worst_follower = error;
+    if (-error > worst_follower) worst_follower = -error;
+    expect_true(error <= FOLLOWER_TOLERANCE && error >= -FOLLOWER_TOLERANCE,
+                $sformatf("model out %.4g V at vcm in test mode", out));
+  endtask
+`endif
+
+  // Unknown outputs
+  // Checked at every clock edge once reset has been asserted, and right after each assertion.
+  task automatic check_known(input string when);
+    if ((^{p1, p1e, p2, en_out, en_vbn}) === 1'bx) begin
+      unknown_outputs++;
+      expect_true(1'b0, {"unknown output ", when});
+    end
+`ifdef STAGE_MODEL
+    if (!finite(out)) begin
+      unknown_outputs++;
+      expect_true(1'b0, {"model out not a finite number ", when});
+    end
+`endif
+  endtask
+
+  always @(clk) begin
+    if (armed) check_known("at a clock edge");
+  end
+
+  always @(negedge rst_n) begin
+    #(RESET_SETTLE);
+    check_known("right after reset");
   end
 
   // Stimulus helpers
@@ -218,6 +328,33 @@ module phases_tb;
     check_frame_pattern("normal frame 2");
   endtask
 
+  // One frame a level, each level once
+  task automatic run_levels;
+    repeat (LEVEL_COUNT) @(negedge p2);
+  endtask
+
+  // Asynchronous reset in mid-tick, inputs cleared while it is held
+  task automatic pulse_reset(input string label, input int tick);
+    wait_tick(tick);
+    #(HALF_PERIOD / 2);
+    rst_n = 1'b0;
+    #(RESET_SETTLE);
+    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0 && en_out === 1'b0 && en_vbn === 1'b0,
+                {label, ": outputs low at once"});
+    test_en = 1'b0;
+    test_sel = 2'b00;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    @(negedge clk);
+    expect_true(model_tick == 0 && p1 === 1'b1 && p1e === 1'b1 && p2 === 1'b0,
+                {label, ": tick 0 one clock after release"});
+    check_frame_pattern({label, ": next frame"});
+  endtask
+
+  task automatic run_reset_in_phase_2;
+    pulse_reset("reset in phase 2", 10);
+  endtask
+
   task automatic run_midframe_request;
     int falls_before;
 
@@ -298,31 +435,14 @@ module phases_tb;
     test_sel = 2'b10;
     wait_frame_end;
     check_static_test_frame("vbn before reset", 1'b0, 1'b1);
-
-    // Asynchronous reset in mid-tick
-    wait_tick(8);
-    #(HALF_PERIOD / 2);
-    rst_n = 1'b0;
-    #(RESET_SETTLE);
-    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0 && en_out === 1'b0 && en_vbn === 1'b0,
-                "reset in test mode: outputs low at once");
-    test_en = 1'b0;
-    test_sel = 2'b00;
-    repeat (2) @(negedge clk);
-    rst_n = 1'b1;
-    @(negedge clk);
-    expect_true(model_tick == 0 && p1 === 1'b1 && p1e === 1'b1 && p2 === 1'b0,
-                "reset in test mode: tick 0 one clock after release");
-    check_frame_pattern("normal after reset");
+    pulse_reset("reset in test mode", 8);
   endtask
 
   // Watchdog in clock cycles
+  // A hang ends the run without a summary, so it cannot be read as a count of failed checks.
   always @(posedge clk) begin
-    if (cycles > MAX_CYCLES) begin
-      failures++;
-      $display("FAIL watchdog: more than %0d cycles", MAX_CYCLES);
-      finish_run();
-    end
+    cycles++;
+    if (cycles > MAX_CYCLES) $fatal(1, "watchdog: more than %0d cycles", MAX_CYCLES);
   end
 
   // Summary one step later, so that checks on the last edge are counted
@@ -331,6 +451,12 @@ module phases_tb;
     armed = 1'b0;
     $display("scenario %s", scenario);
     $display("checks %0d", checks);
+`ifdef STAGE_MODEL
+    $display("model_samples %0d", model_samples);
+    $display("worst_error_mv %.3f", worst_error * 1e3);
+    $display("follower_checks %0d", follower_checks);
+    $display("worst_follower_mv %.3f", worst_follower * 1e3);
+`endif
     $display("unknown_outputs %0d", unknown_outputs);
     $display("failures %0d", failures);
     $finish;
@@ -342,9 +468,12 @@ module phases_tb;
     run_reset;
     if (scenario == "all") begin
       run_pattern;
+      run_levels;
       run_midframe_request;
       run_bus_select;
+      run_reset_in_phase_2;
       run_reset_in_test_mode;
+      run_levels;
     end else if (scenario == "midframe_request") begin
       run_midframe_request;
     end else begin

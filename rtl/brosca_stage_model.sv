@@ -106,13 +106,14 @@ module brosca_stage_model #(
       $fatal(1, "model: parameters out of range in %s", path);
   endtask
 
+  // Start as at the end of phase 1, with vm at vcm
   initial begin
     read_parameters();
     out = vcm;
     vm = vcm;
     plate_s = vref;
     plate_f = vref;
-    charge = 0.0;
+    charge = ratio_t * vm - ratio_s * plate_s - plate_f;
     s3_before = 1'b0;
   end
 
@@ -137,7 +138,10 @@ module brosca_stage_model #(
     end
     s3_before = p1e;
 
+    // The output is held inside the levels of the simulated transfer, which stand in for the rails.
     out = out + output_rate(vcm - vm, out) * STEP_NS * 1.0e-9;
+    if (out < level[0]) out = level[0];
+    if (out > level[points - 1]) out = level[points - 1];
   end
 
 endmodule

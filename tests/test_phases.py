@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "brosca_phases.sv"
 SCRIPT = ROOT / "rtl" / "brosca_phases.ys"
-BENCH = ROOT / "tests" / "phases_tb.sv"
+BENCH = ROOT / "benches" / "logic_tb.sv"
 CONVERTER = ROOT / "brosca" / "logic_netlist.py"
 SUMMARY = ("scenario", "checks", "unknown_outputs", "failures")
 HANG_GUARD = 120

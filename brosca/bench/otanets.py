@@ -14,6 +14,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 PAIR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+# a hung simulation, not a slow one: the longest deck here takes about four minutes
+RUN_GUARD_S = 1800
 
 
 class NetlistError(RuntimeError):
@@ -111,7 +113,11 @@ def run_ngspice(deck, folder):
     """Run a deck in the folder and return its output; any failure raises."""
     folder = Path(folder)
     (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_GUARD_S)
+    except subprocess.TimeoutExpired:
+        raise NetlistError(f"ngspice ran past {RUN_GUARD_S} s in {folder}") from None
     output = done.stdout + done.stderr
     (folder / "deck.log").write_text(output)
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", output):

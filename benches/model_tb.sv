@@ -39,12 +39,13 @@ module model_tb;
   int    samples_file;
   real   levels [$];
 
-  // Input sampled where p1 falls, output where p2 falls
+  // Input sampled where p1e falls, output where p2 falls
+  // The charge on vm is frozen when S3 opens, so a moving input counts at p1e's fall, not p1's.
   real vin_sampled;
   int  frame = 0;
   int  written = 0;
 
-  always @(negedge p1) if (rst_n) vin_sampled = vin;
+  always @(negedge p1e) if (rst_n) vin_sampled = vin;
 
   always @(negedge p2) begin
     if (rst_n) begin
@@ -57,7 +58,7 @@ module model_tb;
   end
 
   // Input for the present frame
-  // A ramp moves vin every step of the model's clock, so the value sampled at p1's fall lies
+  // A ramp moves vin every step of the model's clock, so the value sampled at p1e's fall lies
   // between levels; listed levels change at the start of each phase 2, well before the next sample.
   function automatic real ramp_at(input realtime now, input realtime start, input realtime span);
     real share;

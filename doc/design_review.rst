@@ -6,7 +6,7 @@ was worked through by hand, and the plan was fixed before the first circuit. A s
 added two cases (B1, B2), which were then checked by simulation. The cascoded diode branch and the new
 current budget were read against the specification by one reviewer who had no part in them (D1 to D5, by
 simulation on the extracted OTA and by hand). The E rows are cases that the corner, crossing and extraction
-runs found. The last column names the sign-off row, bench or test that covers each case. Rows are judged by
+runs found, and the F rows cases that the model, the logic bench, the flow and the noise estimate found. The last column names the sign-off row, bench or test that covers each case. Rows are judged by
 ``signoff run signoff/brosca.toml`` and ``signoff run signoff/brosca_ota.toml``.
 
 .. list-table::
@@ -169,3 +169,44 @@ runs found. The last column names the sign-off row, bench or test that covers ea
      - risks a row
      - None yet; the figure is recorded.
      - Step bench, project row ``droop`` at every corner; ``make crossings``.
+   * - F1
+     - The model took the charge that S3 leaves on vm from the capacitor block with a source on out: 1.16 mV
+       on the output scale where the stage shows 0.33 mV, so model and transistors sat 0.8 mV (0.10 % of
+       full scale) apart at tt.
+     - risks a row
+     - The injection run has the OTA and its bias on out, clocked by the phase logic (design notes).
+     - Model bench, row ``model_agreement`` at tt (0.0067 %).
+   * - F2
+     - A slip in an output cascode's bias moves the model's nonlinearity to 0.22 % at most, under the 0.3 %
+       row: a lost cascode still leaves about 49 dB at the bad end.
+     - gap in a check
+     - None in the design. The DC gain row, held at out = 0.4 V and 1.2 V, sees such a slip. The planted
+       model fault is a slip in the bias diode's width instead.
+     - Row ``dc_gain`` (ota_ol bench); fault ``bias_diode_width`` on row ``nonlinearity``.
+   * - F3
+     - The first noise estimate added the phase-2 loop's noise to a kT/C formula and left out the OTA's
+       noise that the phase-1 follower leaves on vm, so it read 137 uV at the input where the sampled part
+       alone is 243 uV (tt).
+     - wrong datasheet figure
+     - A second .noise in phase 1, read across the capacitors, with Ct measured; the formula is printed as a
+       cross-check only.
+     - Noise bench (no row; datasheet estimate).
+   * - F4
+     - The model started with no charge on vm, so vm sat at 0.76 V and out ran to 2.7 V while reset held
+       every switch open, and the first phase 1 spent most of its time slewing back.
+     - minor
+     - The model starts as at the end of phase 1 and holds out inside the levels of its simulated transfer.
+     - Logic bench (out checked at every p2 fall but the first after each reset).
+   * - F5
+     - p1e decoded one tick late merges the p1 and p1e registers in synthesis, and the netlist writer then
+       refuses the gate netlist, so the slip stops ``make logic`` before any bench runs.
+     - minor
+     - None needed. The planted logic fault is judged on the RTL by the logic bench.
+     - Fault ``p1e_late`` on row ``logic_bench``; ``make logic``.
+   * - F6
+     - The flow bench times both corners with the platform's one set of parasitics, where sign-off's own
+       timing would take maximum RC at the slow corner and minimum RC at the fast one.
+     - minor
+     - None: the slacks are 251 ns for setup and 0.24 ns for hold (flow bench), and the stage simulates
+       the Yosys netlist of the logic, not the routed one.
+     - Flow bench, rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack``.

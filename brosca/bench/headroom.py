@@ -14,7 +14,7 @@ from pathlib import Path
 from brosca.bench import loop, ota_ol
 from brosca.bench.common import report
 from brosca.bench.otanets import (NetlistError, find_sides, run_ngspice, side_alpha, side_probes, subcircuit_lines,
-                                  subcircuit_ports)
+                                  servo_circuit, subcircuit_ports)
 from brosca.measure import MeasureError, dc_gain_db, read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -117,17 +117,7 @@ OPEN_LOOP = """* headroom: OTA open loop into 2 pF at four output levels, agains
 .include "{header}"
 .include "{netlist}"
 .param vcm={vcm} level={vref}
-vdd vdd 0 {{vdd}}
-iref vdd iref 0.5u
-xbias iref vbn vbnc vbpc vdd 0 brosca_bias
-vcm cm 0 {{vcm}}
-vin inp cm dc 0 ac 1
-xdut inp inn out vbn vbnc vbpc vdd 0 brosca_ota
-lservo out fb 1e12
-vshift inn fb {{vcm - level}}
-cservo inn 0 1
-cload out 0 2p
-.nodeset v(out)={{level}} v(fb)={{level}} v(inn)={{vcm}} {nodesets}
+{servo}
 .control
 set num_threads=1
 set appendwrite
@@ -193,7 +183,7 @@ def open_loop_deck(values, header, netlist, sides):
                                  probes=probes)
             for mv in values for index, level in enumerate(LEVELS)]
     return OPEN_LOOP.format(header=header, netlist=netlist, vcm=VCM_MV / 1e3, vref=VREF,
-                            nodesets=branch_nodesets(text, sides, "xdut"), runs="\n".join(runs))
+                            servo=servo_circuit(branch_nodesets(text, sides, "xdut")), runs="\n".join(runs))
 
 
 def loop_deck(values, header, netlist, sides):

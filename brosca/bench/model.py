@@ -12,7 +12,7 @@ import numpy as np
 from brosca.bench import stage
 from brosca.bench.common import FULL_SCALE, GAIN, report
 from brosca.bench.headroom import branch_nodesets
-from brosca.bench.otanets import NetlistError, find_sides, run_ngspice
+from brosca.bench.otanets import NetlistError, find_sides, run_ngspice, servo_circuit
 from brosca.measure import MeasureError, edges, read_raw, value_at
 from brosca.measure.linearity import agreement_pct, best_line, nonlinearity_pct
 from brosca.measure.response import unity_gain_frequency
@@ -43,22 +43,12 @@ FRAME = 5e-6
 
 # OTA alone: DC transfer, small-signal response and slew
 
+# The sweep of vshift sets the output level.
 OTA_DECK = """* model: OTA and bias, output held by a DC servo, for the transfer, the response and the slew
 .include "{header}"
 .include "{netlist}"
 .param vcm={vcm} level={level}
-vdd vdd 0 {{vdd}}
-iref vdd iref 0.5u
-xbias iref vbn vbnc vbpc vdd 0 brosca_bias
-vcm cm 0 {{vcm}}
-vin inp cm dc 0 ac 1 pwl(0 0 100n 0 101n {drive} 5.1u {drive} 5.101u {minus_drive})
-xdut inp inn out vbn vbnc vbpc vdd 0 brosca_ota
-* the inductor closes the loop at DC only, so the sweep of vshift sets the output level
-lservo out fb 1e12
-vshift inn fb {{vcm - level}}
-cservo inn 0 1
-cload out 0 2p
-.nodeset v(out)={{level}} v(fb)={{level}} v(inn)={{vcm}} {nodesets}
+{servo}
 .control
 set num_threads=1
 option reltol=1e-6
@@ -81,10 +71,10 @@ def ota_deck(header, netlist):
     text = Path(netlist).read_text()
     sides = find_sides(text)
     # the sweep runs from the lowest output level up; vshift = vcm - level
+    drive = f"pwl(0 0 100n 0 101n {SLEW_DRIVE} 5.1u {SLEW_DRIVE} 5.101u {-SLEW_DRIVE})"
     return OTA_DECK.format(header=header, netlist=netlist, vcm=VCM, vref=VREF, level=TRANSFER_LOW, slew_start=0.4,
-                           drive=SLEW_DRIVE, minus_drive=-SLEW_DRIVE,
-                           nodesets=branch_nodesets(text, sides, "xdut"),
-                           sweep_start=VCM - TRANSFER_LOW, sweep_stop=VCM - TRANSFER_HIGH,
+                           servo=servo_circuit(branch_nodesets(text, sides, "xdut"), drive),
+                           sweep_start=round(VCM - TRANSFER_LOW, 6), sweep_stop=round(VCM - TRANSFER_HIGH, 6),
                            sweep_step=-TRANSFER_STEP)
 
 

@@ -109,6 +109,24 @@ def side_probes(side, path="xdut"):
     return gms1, side.m2.probes(path, "gm")
 
 
+def servo_circuit(nodesets, drive=""):
+    """OTA and bias with inp about vcm, and the output held at .param level by a DC servo: the inductor closes
+    the loop at DC only, and vshift sets the level. drive adds a transient source to inp (a pwl(...) term)."""
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 0.5u",
+        "xbias iref vbn vbnc vbpc vdd 0 brosca_bias",
+        "vcm cm 0 {vcm}",
+        f"vin inp cm dc 0 ac 1 {drive}".rstrip(),
+        "xdut inp inn out vbn vbnc vbpc vdd 0 brosca_ota",
+        "lservo out fb 1e12",
+        "vshift inn fb {vcm - level}",
+        "cservo inn 0 1",
+        "cload out 0 2p",
+        f".nodeset v(out)={{level}} v(fb)={{level}} v(inn)={{vcm}} {nodesets}",
+    ])
+
+
 def run_ngspice(deck, folder):
     """Run a deck in the folder and return its output; any failure raises."""
     folder = Path(folder)

@@ -46,7 +46,11 @@ the mux puts the OTA output (test_sel 01) or vbn (test_sel 10) on the analog tes
 
 The OTA core is drawn (`layout/brosca_ota.py`, 6904 um2) and every bench that contains it simulates its
 extraction (capacitance only); the bias mirror, the switches, the capacitor array, the mux and the phase logic
-are simulated from their schematics, with junction areas and estimated wire loads. The figures below come from
+are simulated from their schematics, with junction areas and estimated wire loads. The real-number model
+(`rtl/brosca_stage_model.sv`) takes its parameters from block runs made by its own bench at each corner, the
+logic bench runs the phase logic's RTL around it in Icarus, and the flow bench takes the phase logic through
+the stock OpenROAD flow. `doc/datasheet.md` gives every figure with its condition and source, with the
+closed-loop gain, the noise estimate and the area. The figures below come from
 `signoff run signoff/brosca.toml`, run on 2026-12-25 on the tree of this commit, and the OTA rows of the drawn
 block from `signoff run signoff/brosca_ota.toml`; `.ci/run` repeats both in a fresh clone. Each is the worst
 over the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 85 C; ff 1.98 V 85 C) and, where a row
@@ -78,18 +82,24 @@ has samples, 30 mismatch samples. The source column says what the OTA was in the
 | S3 on-resistance at vcm | at most 2 kOhm | 1.38 kOhm | ss_cold | not in the bench |
 | One switch, 0.4 V to 1.2 V | at most 20 kOhm | 12.4 kOhm | ss_cold | not in the bench |
 | OTA alone: DC gain, UGF (brosca_ota configuration) | 60 dB, 4 MHz | 64.4 dB, 4.56 MHz | ss_hot | extraction |
+| Nonlinearity after gain and offset correction, full-scale ramp | at most 0.3% | NL_WORST | NL_WHERE | model |
+| Model against the transistor stage, six levels | at most 0.3% | AGREE | tt | model and extraction |
+| Failed checks of the logic testbench | none | 0 | tt | RTL and model |
+| Unknown outputs after reset | none | 0 | tt | RTL |
+| Routing violations of the phase logic | none | 0 | slow and fast | routed logic |
+| Worst setup and hold slack, 5% derate | at least 0 | SETUP ns, HOLD ns | slow and fast | routed logic |
 
 The drawn OTA passes DRC in KLayout and Magic and LVS in netgen. The follower margin and the offset sigma
 meet their rows by 0.2 degrees and 0.02 mV. The design notes explain both: the wiring of the pair costs about
 3.5 degrees against the schematic, and the 30-sample offset sigma of this design moves by about 0.5 mV
-between drawings of the same devices. The model, logic-bench and flow rows have no bench yet. Rows not met
-stand in `signoff/pending` with their reasons.
+between drawings of the same devices. Rows not met stand in `signoff/pending` with their reasons.
 
 ## Running it
 
 The project needs the SKY130 kit under `$PDK_ROOT` (`sky130A`), ngspice, Yosys, Icarus Verilog, Magic,
-Netgen, KLayout, Python 3 with numpy, gdstk and pytest, and `signoff`, the sign-off command installed on the
-design machines. `signoff` judges
+Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`, whose
+scripts need the system Python's yaml module), Python 3 with numpy, gdstk and pytest (matplotlib for `make
+plots`), and `signoff`, the sign-off command installed on the design machines. `signoff` judges
 every row of the specification on the project's benches. Only its last line SIGNOFF PASS means signed off;
 SIGNOFF OPEN means that everything that failed stands on the pending list.
 
@@ -107,17 +117,21 @@ maps the phase logic to kit cells and writes it as a SPICE subcircuit, and `make
 (`build/layout/brosca_ota.gds`) from `layout/brosca_ota.py`; `make layout-plot` renders it to
 `doc/brosca_ota_layout.png`. `make offset-budget` splits the OTA's offset device by device, and `make
 crossings` runs each block's shortest bench at the crossings of process, supply and passives
-(`build/crossings/table.md`), outside CI.
+(`build/crossings/table.md`), outside CI. `make flow` runs the phase logic through the OpenROAD flow as the
+flow bench does (`build/flow`). The noise estimate has no row, so `signoff run` leaves its bench out: `signoff
+sim signoff/brosca.toml noise --corner tt` runs it. `make plots` draws the datasheet's plots from the last
+`signoff run`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: brosca_ota, brosca_bias, brosca_tg, brosca_caps, brosca_mux, brosca_stage |
-| rtl/ | phase logic (SystemVerilog) and its Yosys script |
+| rtl/ | phase logic (SystemVerilog) and its Yosys script, and the real-number model of the stage |
 | layout/ | gdstk drawing of the OTA and its PNG renderer |
-| benches/ | ngspice decks of the sign-off benches, and the crossings configuration |
-| brosca/ | measurements, bench figure scripts, gm/ID tables, offset budget, crossings runner, the logic netlist writer |
+| benches/ | ngspice decks of the sign-off benches, the Icarus testbenches of the model and the logic, and the crossings configuration |
+| flow/ | OpenROAD flow configuration, constraints and the script of the flow bench |
+| brosca/ | measurements, bench figure scripts, gm/ID tables, offset budget, crossings runner, the logic netlist writer, the plot script |
 | tests/ | pytest tests; tests/cases holds inputs the project made, tests/faults the planted faults |
 | signoff/ | sign-off configurations (the stage, and the drawn OTA), the locked limits, and the pending list |
-| doc/ | design review table, design notes, and the picture of the drawn OTA |
+| doc/ | datasheet and its plots, design review table, design notes, and the picture of the drawn OTA |

@@ -230,3 +230,47 @@ the OTA's repeated equal units, whose poles coincide. The row stays pending with
 bench's margin in every sample (row phase_margin_mismatch) is the stability evidence we have; it does not
 stand in for the row.
 
+
+## The model read a third of the charge that S3 leaves on vm
+
+The model bench first took the charge of S3 and its dummy from the capacitor block alone, with out held at vcm
+by a source. That gave -1.16 mV on the output scale, and the model's settled output then sat a constant 0.8 mV
+above the transistors' at all six levels (agreement 0.10 % of full scale at tt, model bench). With the OTA on
+out, as in the stage, the same step of vm is -62 uV, or -0.33 mV on the output scale, because a source takes
+the channel charge of the out side in a way that the OTA's output does not. The injection run now has the OTA
+and its bias on out and the phase logic on the switches, and the ratios come from small signals on the
+capacitor block alone. Agreement at tt is 0.0067 % (model bench, extracted OTA).
+
+The rest of the error between the two came out as the model predicts: the finite gain of the OTA moves vm by
+93 uV between out = 1.2 V and out = 0.8 V in both the transistors and the DC transfer, which is 0.49 mV on the
+output through Ct/Cf = 5.23.
+
+## Cascode bias slips stay under the nonlinearity row
+
+The planted fault of the model bench was meant to be a slip in an output cascode's bias that cuts the gain at
+one end of the range. We ran these slips through the model bench's OTA transfer and the model's ramp, outside
+the sign-off command, on the extracted OTA:
+
+| Slip | Corners run | Worst nonlinearity |
+|---|---|---|
+| PMOS copy into the NMOS cascode stack 4.2 um wide (ten times its current) | ss_cold, ss_hot, ff_hot | 0.21 % |
+| bottom device of the NMOS cascode stack diode-connected | ss_cold, ss_hot, ff_hot | 0.22 % |
+| PMOS cascode bias sink 40 um wide | ss_cold, ff_hot | 0.18 % |
+| PMOS cascode bias stack as pfet_01v8 | ss_cold (ff_hot did not simulate) | 0.07 % |
+| M8 gated from vbpc | ss_cold, ss_hot, ff_hot | 0.20 % |
+
+None reaches the 0.3 % row. Losing a cascode leaves the mirror device's own output resistance, so the gain
+at the bad end falls from about 70 dB to about 49 dB and no further, and the best-fit line takes up most of
+the bend. The DC transfer of the diode-connected stack has 49 dB at out = 0.4 V, under the dc_gain row, which
+is held at that level; this was read from the transfer and not run on the ota_ol bench. The planted model
+fault is therefore a decimal slip in the width of the bias diode (80 um for 8 um), which starves the OTA so
+that it neither slews nor settles in phase 2. The model then reads 39 % at ss_hot (model bench in a patched
+copy).
+
+## The ramp sampled its input a tick late
+
+The model testbench first took each frame's input where p1 falls. The charge on vm is frozen one tick
+earlier, where p1e falls and S3 opens, so on a ramp the recorded input was 0.125 mV ahead of the one the
+output follows, and the frame after the ramp's end, where the input stops, stood 0.5 mV off the line. The
+model bench read 0.060 % nonlinearity at tt from that one frame. The input is now taken where p1e falls, and
+the same parameters give 0.003 % (model testbench run by hand on the tt parameters of a sign-off run).

@@ -235,8 +235,8 @@ def plot_transfer(levels_csv, out_png, title="Stage transfer, model and transist
     if ramp is not None:
         ramp_vin, ramp_out = read_ramp(ramp)
         ramp_ideal = VREF + GAIN * (ramp_vin - VREF)
-        error_axes.plot(ramp_vin, (ramp_out - ramp_ideal) / FULL_SCALE * 100, color="0.5", linewidth=0.8,
-                        label="model, ramp")
+        error_axes.plot(ramp_vin, (ramp_out - ramp_ideal) / FULL_SCALE * 100, color="0.2", linewidth=0.8,
+                        linestyle="--", zorder=3, label="model, ramp of 101 frames")
     out_axes.plot(vin, ideal, color="0.6", linewidth=0.8, label="vref + 4 (vin - vref)")
     for values, label, marker in ((model, "model", "o"), (transistors, "transistors", "s")):
         out_axes.plot(vin, values, marker=marker, markersize=3, linewidth=1, label=label)

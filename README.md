@@ -82,12 +82,12 @@ has samples, 30 mismatch samples. The source column says what the OTA was in the
 | S3 on-resistance at vcm | at most 2 kOhm | 1.38 kOhm | ss_cold | not in the bench |
 | One switch, 0.4 V to 1.2 V | at most 20 kOhm | 12.4 kOhm | ss_cold | not in the bench |
 | OTA alone: DC gain, UGF (brosca_ota configuration) | 60 dB, 4 MHz | 64.4 dB, 4.56 MHz | ss_hot | extraction |
-| Nonlinearity after gain and offset correction, full-scale ramp | at most 0.3% | NL_WORST | NL_WHERE | model |
-| Model against the transistor stage, six levels | at most 0.3% | AGREE | tt | model and extraction |
+| Nonlinearity after gain and offset correction, full-scale ramp | at most 0.3% | 0.011% | ss_hot | model |
+| Model against the transistor stage, six levels | at most 0.3% | 0.0067% | tt | model and extraction |
 | Failed checks of the logic testbench | none | 0 | tt | RTL and model |
 | Unknown outputs after reset | none | 0 | tt | RTL |
 | Routing violations of the phase logic | none | 0 | slow and fast | routed logic |
-| Worst setup and hold slack, 5% derate | at least 0 | SETUP ns, HOLD ns | slow and fast | routed logic |
+| Worst setup and hold slack, 5% derate | at least 0 | 251 ns, 0.24 ns | slow and fast | routed logic |
 
 The drawn OTA passes DRC in KLayout and Magic and LVS in netgen. The follower margin and the offset sigma
 meet their rows by 0.2 degrees and 0.02 mV. The design notes explain both: the wiring of the pair costs about

@@ -61,10 +61,10 @@ the OTA alone), which CI repeats on every landing. "Noise runs" are `signoff sim
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
 | Closed-loop gain | six levels from -FS to +FS | | 3.9953 (-0.12 %) | | extraction, sign-off (model bench's transistor stage) |
-| Closed-loop gain | best line over a full-scale ramp | | 3.9953 (-0.12 %) | 3.9945 (-0.14 %) at ff_hot | model, sign-off (model bench) |
+| Closed-loop gain | best line over a full-scale ramp | | 3.9951 (-0.12 %) | 3.9944 (-0.14 %) at ff_hot | model, sign-off (model bench) |
 | Output at vin = vref | six levels, interpolated | | 0.8008 V (+0.84 mV) | | extraction, sign-off (model bench) |
 | Output error against vref + 4 (vin - vref) | five levels, after a warm-up frame | at most 1 % of 0.8 V | 0.16 % | 0.49 % at ff_hot | extraction, sign-off (stage bench) |
-| Nonlinearity after gain and offset correction | full-scale ramp, 101 frames | at most 0.3 % of 0.8 V | 0.060 % | 0.062 % at ff_hot | model, sign-off (model bench) |
+| Nonlinearity after gain and offset correction | full-scale ramp, 101 frames | at most 0.3 % of 0.8 V | 0.0030 % | 0.011 % at ss_hot | model, sign-off (model bench) |
 | Model against transistors, settled output | six levels from -FS to +FS | at most 0.3 % of 0.8 V | 0.0067 % | | model and extraction, sign-off (model bench) |
 | Settling of a full-scale step at the end of phase 2 | from vcm to -FS and to +FS | at most 0.1 % | 0.00027 % | 0.00027 % at tt | extraction, sign-off (step bench) |
 | Droop over one phase 2 | leakage on vm | at most 0.1 % | 0.0049 % | 0.0088 % at ss_hot | extraction, sign-off (step bench) |

@@ -254,18 +254,18 @@ the sign-off command, on the extracted OTA:
 | Slip | Corners run | Worst nonlinearity |
 |---|---|---|
 | PMOS copy into the NMOS cascode stack 4.2 um wide (ten times its current) | ss_cold, ss_hot, ff_hot | 0.21 % |
-| bottom device of the NMOS cascode stack diode-connected | ss_cold, ss_hot, ff_hot | 0.22 % |
-| PMOS cascode bias sink 40 um wide | ss_cold, ff_hot | 0.18 % |
-| PMOS cascode bias stack as pfet_01v8 | ss_cold (ff_hot did not simulate) | 0.07 % |
+| bottom device of the NMOS cascode stack diode-connected | ss_cold, ss_hot, ff_hot | 0.21 % |
+| PMOS cascode bias sink 40 um wide | ss_cold, ss_hot (ff_hot stopped on its time step) | 0.19 % |
+| PMOS cascode bias stack as pfet_01v8 | ss_cold, ss_hot (ff_hot did not simulate) | 0.12 % |
 | M8 gated from vbpc | ss_cold, ss_hot, ff_hot | 0.20 % |
 
-None reaches the 0.3 % row. Losing a cascode leaves the mirror device's own output resistance, so the gain
+The same runs without a slip give 0.004 % to 0.011 %. None reaches the 0.3 % row. Losing a cascode leaves the mirror device's own output resistance, so the gain
 at the bad end falls from about 70 dB to about 49 dB and no further, and the best-fit line takes up most of
 the bend. The DC transfer of the diode-connected stack has 49 dB at out = 0.4 V, under the dc_gain row, which
 is held at that level; this was read from the transfer and not run on the ota_ol bench. The planted model
 fault is therefore a decimal slip in the width of the bias diode (80 um for 8 um), which starves the OTA so
-that it neither slews nor settles in phase 2. The model then reads 39 % at ss_hot (model bench in a patched
-copy).
+that it neither slews nor settles in phase 2. The model then reads 32 % to 35 % at the four corners (fault
+bias_diode_width of the sign-off run).
 
 ## The ramp sampled its input a tick late
 

@@ -155,7 +155,8 @@ runs found, and the F rows cases that the model, the logic bench, the flow and t
      - At ff_hot and 1.62 V the vcm window is 885 mV to 1209 mV, 9 mV above vcm: the gain with out = vcm
        falls once M3d and M7 share less than 0.42 V. The ss_cold and ff_hot windows overlap by 69 mV only.
      - misses a project row
-     - None found: moving vbpc either way costs gain or current (design notes). Listed as pending.
+     - None found in three attempts: moving vbpc either way costs gain or current, and shorter PMOS
+       cascodes leave the high edge where it is (design notes). Listed as pending.
      - Headroom bench, project row ``cm_headroom_fast_low_supply`` (pending).
    * - E7
      - The stage draws 12.1 uA at ff_hot and 1.62 V and 12.6 uA at ff_hot with high resistance and

@@ -186,8 +186,12 @@ Every other row held at every crossing: the gain-of-4 margin (77.4 degrees or mo
   61.0 dB to 58.2 dB by 1.225 V. Moving vbpc does not help: with the triode device of the vbpc stack at
   L = 1.6 um (vbpc higher) the gain at out = 1.2 V fell to 60.0 dB and the window closed, and at L = 2.6 um
   (vbpc lower, in a scratch variant with M1 at L = 0.8 um) the supply current at tt rose to 11.9 uA. The ss_cold window (1140 mV to 1313 mV) and this one
-  overlap only from 1140 mV to 1209 mV, so no vcm gives 50 mV at both. The case is a project row,
-  cm_headroom_fast_low_supply, and stands in signoff/pending with its figure.
+  overlap only from 1140 mV to 1209 mV, so no vcm gives 50 mV at both. A third attempt shortened the PMOS
+  cascodes M7 and M7a to L = 1 um, which halves their saturation voltage: on the schematic at ff_hot and
+  1.62 V the window went from 873 mV to 1209 mV to 857 mV to 1210 mV (headroom bench, `signoff sim
+  signoff/brosca.toml headroom --corner ff_hot --at vdd=1.62 --schematic --samples 0` in a scratch copy),
+  so the high edge is set by the mirror output M3d under vbpc and not by the cascode. The case is a project
+  row, cm_headroom_fast_low_supply, and stands in signoff/pending with its figure.
 - The droop at ff_hot and 1.62 V is 0.0995 %, under its 0.1 % row by a hair.
 - The supply current row holds at typical only, where it is 11.58 uA. At the fast, hot crossings the stage
   draws 12.1 uA and 12.6 uA with the same 0.5 uA reference.

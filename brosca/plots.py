@@ -10,11 +10,10 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from brosca.bench.common import FULL_SCALE, GAIN, PHASE2, TICK, strobes
+from brosca.bench.common import FULL_SCALE, GAIN, PHASE2, TICK, VREF, strobes
 from brosca.measure import MeasureError, RawError, read_raw, unity_gain_frequency
 
 SIGNOFF = Path("build/signoff")
-VREF = 0.8
 
 # output levels of the ota_ol deck, in the order of its runs
 OTA_LEVELS = (0.4, 0.8, 1.2, 1.2)

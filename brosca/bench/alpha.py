@@ -3,10 +3,9 @@
 import os
 from pathlib import Path
 
+from brosca.bench.common import VCM
 from brosca.bench.otanets import find_sides, run_ngspice, side_alpha, side_probes
 from brosca.measure import emit
-
-VCM = 1.2
 
 DECK = """* alpha: OTA follower at vcm
 .include "{header}"

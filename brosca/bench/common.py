@@ -1,11 +1,12 @@
 """Shared plumbing of the bench scripts."""
 
 import io
+import math
 import os
 import sys
 from pathlib import Path
 
-from brosca.measure import RawError, edges, emit, read_raw
+from brosca.measure import MeasureError, RawError, edges, emit, read_raw
 
 
 def run_folder():
@@ -38,6 +39,10 @@ def report(lines):
     sys.stdout.flush()
 
 
+# bench pins: output and input common mode
+VREF = 0.8
+VCM = 1.2
+
 FULL_SCALE = 0.8
 GAIN = 4
 TICK = 312.5e-9
@@ -52,3 +57,24 @@ def strobes(plot):
     if threshold <= 0:
         raise RawError(f"{plot.path}: p2 never rises")
     return edges(time, strobe, threshold, rising=True), edges(time, strobe, threshold, rising=False)
+
+
+def single_point(plot):
+    """Angular frequency of a one-point AC plot."""
+    frequency = plot.scale.real
+    if frequency.size != 1:
+        raise MeasureError(f"expected one frequency in the AC plot, found {frequency.size}")
+    if not (math.isfinite(frequency[0]) and frequency[0] > 0):
+        raise MeasureError(f"AC frequency {frequency[0]} Hz is not a positive number")
+    return 2 * math.pi * frequency[0]
+
+
+def unit_capacitance(plot):
+    """Cu from the current of vunit, which drives one unit with 1 V of AC."""
+    omega = single_point(plot)
+    current = plot.get("i(vunit)")
+    # the current into the source's + terminal is -j w C
+    value = -current[0].imag / omega
+    if not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"unit capacitance {value} F is not a positive number")
+    return float(value)

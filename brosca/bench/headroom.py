@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from brosca.bench import loop, ota_ol
-from brosca.bench.common import report
+from brosca.bench.common import VCM, VREF, report
 from brosca.bench.otanets import (NetlistError, find_sides, run_ngspice, side_alpha, side_probes, subcircuit_lines,
                                   servo_circuit, subcircuit_ports)
 from brosca.measure import MeasureError, dc_gain_db, read_raw
@@ -21,8 +21,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 CELLS = ROOT / "cells"
 
-VCM_MV = 1200
-VREF = 0.8
+VCM_MV = round(VCM * 1e3)
 # output levels of the open-loop bench, in the order of ota_ol.LEVELS; None is the swept vcm itself
 LEVELS = (0.4, VREF, 1.2, None)
 

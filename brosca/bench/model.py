@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from brosca.bench import stage
-from brosca.bench.common import FULL_SCALE, GAIN, report
+from brosca.bench.common import FULL_SCALE, GAIN, VCM, VREF, report, unit_capacitance
 from brosca.bench.headroom import branch_nodesets
 from brosca.bench.otanets import NetlistError, find_sides, run_ngspice, servo_circuit
 from brosca.measure import MeasureError, edges, read_raw, value_at
@@ -24,8 +24,6 @@ MODEL_SOURCES = [ROOT / "benches" / "model_tb.sv", ROOT / "rtl" / "brosca_stage_
 HARNESS = ROOT / "benches" / "harness.spice"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-VCM = 1.2
-VREF = 0.8
 TRANSFER_LOW, TRANSFER_HIGH, TRANSFER_STEP = 0.3, 1.35, 0.025
 CAP_PROBE_HZ = 1e5
 RAMP_FRAMES = 101
@@ -93,7 +91,7 @@ def transfer(folder):
 
 
 def response(folder):
-    """(unity-gain frequency in Hz, input capacitance in F) from the AC run at the lowest output level."""
+    """(unity-gain frequency in Hz, input capacitance in F) from the AC run at out = vref."""
     (plot,) = read_raw(Path(folder) / "response.raw")
     freq = plot.scale.real
     ugf = unity_gain_frequency(freq, plot.get("v(out)") / plot.get("v(inp)"))
@@ -170,7 +168,7 @@ def ratios(folder):
     (plate_run,) = read_raw(Path(folder) / "ratio_plate.raw")
     feedback = abs(out_run.get("v(vm)")[0])
     sample = abs(plate_run.get("v(vm)")[0])
-    unit = abs(out_run.get("i(vunit)")[0].imag) / (2 * np.pi * CAP_PROBE_HZ)
+    unit = unit_capacitance(out_run)
     if not (0.05 < feedback < 0.5 and 0.3 < sample < 1.0):
         raise MeasureError(f"vm moves {feedback:.4g} with out and {sample:.4g} with Cs's plate: not a gain-of-4 array")
     if not 50e-15 < unit < 1e-12:

@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 
-from brosca.bench.common import GAIN, plots, report
+from brosca.bench.common import GAIN, plots, report, single_point, unit_capacitance
 from brosca.measure import MeasureError, RawError, find_plot
 
 BOLTZMANN = 1.380649e-23
@@ -97,27 +97,6 @@ def ktc_noise(node, sampling, temperature):
     if not kelvin > 0:
         raise MeasureError(f"temperature {temperature} C is below absolute zero")
     return math.sqrt(BOLTZMANN * kelvin * node) / sampling
-
-
-def single_point(plot):
-    """Angular frequency of a one-point AC plot."""
-    frequency = plot.scale.real
-    if frequency.size != 1:
-        raise MeasureError(f"expected one frequency in the AC plot, found {frequency.size}")
-    if not (math.isfinite(frequency[0]) and frequency[0] > 0):
-        raise MeasureError(f"AC frequency {frequency[0]} Hz is not a positive number")
-    return 2 * math.pi * frequency[0]
-
-
-def unit_capacitance(plot):
-    """Cu from the current of vunit, which drives one unit with 1 V of AC."""
-    omega = single_point(plot)
-    current = plot.get("i(vunit)")
-    # the current into the source's + terminal is -j w C
-    value = -current[0].imag / omega
-    if not (math.isfinite(value) and value > 0):
-        raise MeasureError(f"unit capacitance {value} F is not a positive number")
-    return float(value)
 
 
 def node_capacitance(plot):

@@ -2,9 +2,17 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all gmid logic layout layout-plot test signoff check stage-tt offset-budget crossings flow plots clean
+.PHONY: deps all gmid logic layout layout-plot test signoff check stage-tt offset-budget crossings flow plots clean
 
-all: gmid logic layout
+all: deps gmid logic layout
+
+# Python packages, once per change of the list; every target that runs Python comes after it in all
+deps: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build
+	touch $@
 
 gmid: build/gmid/summary.md
 
@@ -30,7 +38,7 @@ build/layout/brosca_ota.gds: layout/brosca_ota.py
 layout-plot: build/layout/brosca_ota.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/brosca_ota_layout.png
 
-test:
+test: deps
 	$(PYTHON) -m pytest tests -q
 
 # every configuration in signoff/, whole, then the list of what is still open

@@ -10,17 +10,17 @@ import gdstk
 # drawn as that many units of W/units each.
 #         W      L    units
 SIZES = {
-    "m1a": (32.0, 1.0, 2),
-    "m1b": (32.0, 1.0, 2),
-    "m2a": (10.5, 2.0, 2),
-    "m2b": (10.5, 2.0, 2),
-    "m5": (48.0, 8.0, 8),
-    "m6a": (6.0, 8.0, 1),
-    "m6b": (6.0, 8.0, 1),
-    "m3a": (7.0, 1.6, 1),
-    "m3c": (14.0, 1.6, 2),
-    "m3b": (7.0, 1.6, 1),
-    "m3d": (14.0, 1.6, 2),
+    "m1a": (48.0, 1.0, 4),
+    "m1b": (48.0, 1.0, 4),
+    "m2a": (14.0, 2.0, 2),
+    "m2b": (14.0, 2.0, 2),
+    "m5": (37.6, 8.0, 8),
+    "m6a": (4.7, 8.0, 1),
+    "m6b": (4.7, 8.0, 1),
+    "m3a": (10.0, 2.27, 1),
+    "m3c": (30.0, 2.27, 3),
+    "m3b": (10.0, 2.27, 1),
+    "m3d": (30.0, 2.27, 3),
     "m4a": (6.0, 2.0, 1),
     "m4b": (6.0, 2.0, 1),
     "m7": (32.0, 2.0, 4),
@@ -618,13 +618,12 @@ def build():
                  + [dummy(devices["m3a"])], ["da"], ["db"], ["dd", "vdd", "dcp", "vdd"], gap=PAIR_GAP)
     cascode = Row(common_centroid(devices, "m7a", "m7"), [], ["vbpc"], ["dc", "dcp", "dd", "out"])
 
-    # centre every row on x = 0; the pair row on its matched part, so m9 hangs to the right
+    # centre every row on x = 0; the pair row so that its rightmost sb strip sits over the cross pair's, for a
+    # straight sb riser, which leaves m9 hanging to the right
     for row in tail_rows + [cross, output, mirror, cascode]:
         row.shift(-row.width / 2)
     matched = [u["name"] for u in pair.units if u["name"] != "m9"]
-    a, b = pair.x_range()[0], pair.units[len(pair_units) - 1]["x"] + pair.units[len(pair_units) - 1]["l"] + SD
-    pair.shift(-(a + b) / 2)
-    assert abs(pair.strip_x("sb", "right") - cross.strip_x("sb", "right")) < 1e-6, "sb strips must line up"
+    pair.shift(cross.strip_x("sb", "right") - pair.strip_x("sb", "right"))
 
     nmos = tail_rows + [cross, pair, output]
     pmos = [mirror, cascode]

@@ -506,7 +506,8 @@ def ota_text():
 
 
 # the enhanced pair of the cell as it is drawn, two units a device
-UNITS = [("inp", ["xm1a1", "xm1a2"], ["xm2a1", "xm2a2"]), ("inn", ["xm1b1", "xm1b2"], ["xm2b1", "xm2b2"])]
+UNITS = [("inp", ["xm1a1", "xm1a2", "xm1a3", "xm1a4"], ["xm2a1", "xm2a2"]),
+         ("inn", ["xm1b1", "xm1b2", "xm1b3", "xm1b4"], ["xm2b1", "xm2b2"])]
 
 
 def side_names(sides):
@@ -520,18 +521,18 @@ def test_otanets_finds_the_enhanced_pair():
 
     gms1, gm2 = otanets.side_probes(sides[1])
     assert gms1 == [f"@m.xdut.xm1b{unit}.msky130_fd_pr__nfet_01v8_lvt[{quantity}]"
-                    for quantity in ("gm", "gmbs", "gds") for unit in (1, 2)]
+                    for quantity in ("gm", "gmbs", "gds") for unit in (1, 2, 3, 4)]
     assert gm2 == [f"@m.xdut.xm2b{unit}.msky130_fd_pr__nfet_01v8_lvt[gm]" for unit in (1, 2)]
 
 
 def test_otanets_groups_parallel_devices():
     text = ota_text()
-    line = next(line for line in text.splitlines() if line.startswith("xm1a2 "))
-    split = ("xm1a2 da inp sa vss sky130_fd_pr__nfet_01v8_lvt\n+ w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58\n"
-             "xm1a3 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58")
+    line = next(line for line in text.splitlines() if line.startswith("xm1a4 "))
+    split = ("xm1a4 da inp sa vss sky130_fd_pr__nfet_01v8_lvt\n+ w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58\n"
+             "xm1a5 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58")
     sides = otanets.find_sides(text.replace(line, split))
-    assert side_names(sides) == [("inp", ["xm1a1", "xm1a2", "xm1a3"], ["xm2a1", "xm2a2"])] + UNITS[1:]
-    assert len(otanets.side_probes(sides[0])[0]) == 9
+    assert side_names(sides) == [("inp", ["xm1a1", "xm1a2", "xm1a3", "xm1a4", "xm1a5"], ["xm2a1", "xm2a2"])] + UNITS[1:]
+    assert len(otanets.side_probes(sides[0])[0]) == 15
 
 
 def test_otanets_groups_units_written_either_way_round():
@@ -543,7 +544,7 @@ def test_otanets_groups_units_written_either_way_round():
         assert (words[1], words[3]) == ends
         text = text.replace(line, " ".join([words[0], words[3], words[2], words[1]] + words[4:]))
     sides = otanets.find_sides(text)
-    assert sorted(map(sorted, [side.m1.names for side in sides])) == [["xm1a1", "xm1a2"], ["xm1b1", "xm1b2"]]
+    assert sorted(map(sorted, [side.m1.names for side in sides])) == [UNITS[0][1], UNITS[1][1]]
     assert [(side.m1.drain, side.m1.source, side.m2.drain, side.m2.source) for side in sides] == [
         ("da", "sa", "sa", "tail"), ("db", "sb", "sb", "tail")]
     assert headroom.mirror_nodes(text.replace("xm3d1 dd db vdd", "xm3d1 vdd db dd"), sides) == (

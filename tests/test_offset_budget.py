@@ -20,12 +20,13 @@ def test_split_gates_puts_a_source_on_each_gate():
 
 def test_input_pair_moves_the_follower_one_for_one(tmp_path):
     rows = {name: (sensitivity, sigma) for _, name, sensitivity, sigma in offset_budget.budget(tmp_path)}
-    # inp-side M1 counts against the output, inn-side M1 with it, each side by one over its two units
-    assert rows["xm1a1"][0] + rows["xm1a2"][0] == pytest.approx(-1.0, abs=0.03)
-    assert rows["xm1b1"][0] + rows["xm1b2"][0] == pytest.approx(1.0, abs=0.03)
-    assert rows["xm1a1"][0] == pytest.approx(rows["xm1a2"][0], rel=0.02)
-    # 5.456 mV um over the square root of 16 um2
-    assert rows["xm1a1"][1] == pytest.approx(1.364, rel=1e-3)
+    # inp-side M1 counts against the output, inn-side M1 with it, each side by one over its four units
+    units = range(1, 5)
+    assert sum(rows[f"xm1a{unit}"][0] for unit in units) == pytest.approx(-1.0, abs=0.03)
+    assert sum(rows[f"xm1b{unit}"][0] for unit in units) == pytest.approx(1.0, abs=0.03)
+    assert rows["xm1a1"][0] == pytest.approx(rows["xm1a4"][0], rel=0.02)
+    # 5.456 mV um over the square root of 12 um2
+    assert rows["xm1a1"][1] == pytest.approx(1.575, rel=1e-3)
 
 
 def test_a_missing_output_fails(tmp_path, monkeypatch):

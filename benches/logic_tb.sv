@@ -126,7 +126,7 @@ module logic_tb;
   // Each phase 2 sets the next input level, which the following phase 1 samples; the levels step
   // from -FS to +FS at the output and then start again.
   localparam real VREF = 0.8;
-  localparam real VCM = 1.2;
+  localparam real VCM = 1.165;
   localparam real GAIN = 4.0;
   localparam real FULL_SCALE = 0.8;
   localparam real OUTPUT_TOLERANCE = 0.01 * FULL_SCALE;

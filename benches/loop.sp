@@ -5,7 +5,7 @@
 .include ../cells/brosca_caps.spice
 .include ../cells/brosca_mux.spice
 
-.param vdd=1.8 vcm=1.2 vref=0.8 phase1=0 bus_on=0 vac=1 iac=0
+.param vdd=1.8 vcm=1.165 vref=0.8 phase1=0 bus_on=0 vac=1 iac=0
 
 * supply, bias and the bench pins
 vdd vdd 0 {vdd}

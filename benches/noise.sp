@@ -5,7 +5,7 @@
 .include ../cells/brosca_caps.spice
 .include ../cells/brosca_mux.spice
 
-.param vdd=1.8 vcm=1.2 vref=0.8 phase1=0 frozen=0
+.param vdd=1.8 vcm=1.165 vref=0.8 phase1=0 frozen=0
 
 * ngspice refuses a noise analysis under KLU, so the sparse solver is named here
 .option sparse

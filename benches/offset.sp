@@ -1,7 +1,7 @@
 * BROSCA offset: test-mode bus reading, then one gain frame with vin at vref
 .include harness.spice
 
-.param vdd=1.8 vref=0.8 vcm=1.2 ramp=2u
+.param vdd=1.8 vref=0.8 vcm=1.165 ramp=2u
 
 vinsource insource 0 pwl(0 0 {ramp} {vref})
 vclockgate clockgate 0 1

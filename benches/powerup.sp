@@ -1,7 +1,7 @@
 * BROSCA power-up in test mode from out, vm and bus at 0 V
 .include harness.spice
 
-.param vdd=1.8 vref=0.8 vcm=1.2 ramp=5u
+.param vdd=1.8 vref=0.8 vcm=1.165 ramp=5u
 
 vinsource insource 0 pwl(0 0 {ramp} {vref})
 vclockgate clockgate 0 1

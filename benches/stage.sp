@@ -1,7 +1,7 @@
 * BROSCA whole stage from a supply ramp, a warm-up frame then five input levels
 .include harness.spice
 
-.param vdd=1.8 vref=0.8 vcm=1.2 ramp=5u
+.param vdd=1.8 vref=0.8 vcm=1.165 ramp=5u
 
 * Frame k starts at 6.0375 us + 5k us. Each level is applied in the phase 2 before its frame.
 vinsource insource 0 pwl(0 0 {ramp} 0.8 9.5u 0.8 9.501u 0.7 14.5u 0.7 14.501u 0.75 19.5u 0.75 19.501u 0.8

@@ -1,7 +1,7 @@
 * BROSCA switch on-resistance: S3 at vm = vcm, and one transmission gate over the output range
 .include ../cells/brosca_tg.spice
 
-.param vdd=1.8 vcm=1.2
+.param vdd=1.8 vcm=1.165
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -13,6 +13,7 @@ import re
 import tempfile
 from pathlib import Path
 
+from brosca.bench.common import VCM
 from brosca.bench.otanets import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,10 +54,10 @@ def deck(ota, devices, kit):
 vdd vdd 0 1.8
 iref vdd iref 0.5u
 xbias iref vbn vbnc vbpc vdd 0 brosca_bias
-vcm inp 0 1.2
+vcm inp 0 {VCM}
 xdut inp out out vbn vbnc vbpc vdd 0 brosca_ota
 cload out 0 2p
-.nodeset v(out)=1.2
+.nodeset v(out)={VCM}
 .control
 set num_threads=1
 op

@@ -51,7 +51,7 @@ def test_headroom_search_finds_known_windows(ranges, window, margin, rows):
 def test_headroom_search_runs_a_fixed_count_of_batches():
     calls = []
     search(evaluator({"alpha": (1083, 1391)}, calls))
-    assert len(calls[0]) == 17 and calls[0][0] == 1150 and min(calls[0]) == 850 and max(calls[0]) == 1650
+    assert len(calls[0]) == 21 and calls[0][0] == 1150 and min(calls[0]) == 650 and max(calls[0]) == 1650
     assert len(calls) <= 1 + headroom.FINE_STEPS
     assert all(len(batch) <= 2 for batch in calls[1:])
     assert 2 ** headroom.FINE_STEPS >= headroom.COARSE_MV
@@ -89,7 +89,7 @@ def test_headroom_codes_of_every_row_missed_at_an_edge():
 
 
 @pytest.mark.parametrize("ranges", [
-    {"alpha": (850, 1300)}, {"alpha": (1000, 1650)}, {"alpha": (700, 1900)}, {"ugf": (851, 1651)},
+    {"alpha": (650, 1300)}, {"alpha": (1000, 1650)}, {"alpha": (600, 1900)}, {"ugf": (651, 1651)},
 ])
 def test_headroom_window_at_the_span_end_fails(ranges):
     with pytest.raises(MeasureError, match="end of the search span"):

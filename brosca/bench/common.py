@@ -41,7 +41,7 @@ def report(lines):
 
 # bench pins: output and input common mode
 VREF = 0.8
-VCM = 1.2
+VCM = 1.165
 
 FULL_SCALE = 0.8
 GAIN = 4

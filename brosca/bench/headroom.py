@@ -25,7 +25,7 @@ VCM_MV = round(VCM * 1e3)
 # output levels of the open-loop bench, in the order of ota_ol.LEVELS; None is the swept vcm itself
 LEVELS = (0.4, VREF, 1.2, None)
 
-SPAN_MV = (850, 1650)
+SPAN_MV = (650, 1650)
 COARSE_MV = 50
 FINE_STEPS = math.ceil(math.log2(COARSE_MV))
 

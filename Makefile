@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: deps all gmid logic layout layout-plot test signoff check stage-tt offset-budget crossings flow plots clean
+.PHONY: deps all gmid logic layout layout-plot test signoff check stage-tt offset-budget offset-stat crossings flow plots clean
 
 all: deps gmid logic layout
 
@@ -56,6 +56,13 @@ stage-tt: all
 # threshold part of the OTA's offset, device by device, at typical
 offset-budget:
 	$(PYTHON) -m brosca.offset_budget
+
+# offset sigma over 300 mismatch samples at tt, extracted OTA, with its 95 % interval written into the design
+# notes; outside CI, about three CPU hours
+OFFSET_RUNS = build/offset-stat
+offset-stat: all
+	signoff sim signoff/brosca.toml offset --corner tt --samples 300 -j 5 --out $(OFFSET_RUNS)
+	$(PYTHON) -m brosca.offset_stat $(OFFSET_RUNS)/spec/offset --count 300 --source "extracted OTA" --notes doc/design-notes.md
 
 # each block's shortest bench at the crossings of process, supply and passives; outside CI
 crossings: all

@@ -35,7 +35,7 @@ xs3d vm vm p1e_n vdd vss brosca_tg
 xmdn p1e_n p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdp p1e_n p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* phase-1 compensation, 8.6 pF on out through S6
+* phase-1 compensation, 8.3 pF on out through S6 (2.07 pF a unit at tt)
 * The follower of phase 1 needs a lower crossover than the gain-of-4 loop, so this capacitor is switched onto
 * out in phase 1 only and the OTA's own Cc serves phase 2. It keeps vcm from one phase 1 to the next, so out
 * starts each phase 1 near vcm. S6 is four gates for about 0.7 kOhm on the PMOS alone at vcm, ss_cold, which

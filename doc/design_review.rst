@@ -6,7 +6,10 @@ was worked through by hand, and the plan was fixed before the first circuit. A s
 added two cases (B1, B2), which were then checked by simulation. The cascoded diode branch and the new
 current budget were read against the specification by one reviewer who had no part in them (D1 to D5, by
 simulation on the extracted OTA and by hand). The E rows are cases that the corner, crossing and extraction
-runs found, and the F rows cases that the model, the logic bench, the flow and the noise estimate found. The last column names the sign-off row, bench or test that covers each case. Rows are judged by
+runs found, and the F rows cases that the model, the logic bench, the flow and the noise estimate found.
+The G rows come from a review of the B = 3 design, its phase-1 compensation and its budgets, given only the
+specification and the plan. Several of its estimates were by hand and were then set against the runs that
+the last column names. The last column names the sign-off row, bench or test that covers each case. Rows are judged by
 ``signoff run signoff/brosca.toml`` and ``signoff run signoff/brosca_ota.toml``.
 
 .. list-table::
@@ -155,9 +158,10 @@ runs found, and the F rows cases that the model, the logic bench, the flow and t
      - At ff_hot and 1.62 V the vcm window is 885 mV to 1209 mV, 9 mV above vcm: the gain with out = vcm
        falls once M3d and M7 share less than 0.42 V. The ss_cold and ff_hot windows overlap by 69 mV only.
      - misses a project row
-     - None found in three attempts: moving vbpc either way costs gain or current, and shorter PMOS
-       cascodes leave the high edge where it is (design notes). Listed as pending.
-     - Headroom bench, project row ``cm_headroom_fast_low_supply`` (pending).
+     - Three attempts on the bias failed: moving vbpc either way costs gain or current, and shorter PMOS
+       cascodes leave the high edge where it is. The fourth, the wider input pair of the B = 3 design with
+       vcm at 1.165 V, leaves 60 mV at ff_hot and 1.62 V and 85 mV at ss_cold (design notes).
+     - Headroom bench, project row ``cm_headroom_fast_low_supply``.
    * - E7
      - The stage draws 12.1 uA at ff_hot and 1.62 V and 12.6 uA at ff_hot with high resistance and
        capacitance, over 12 uA, with the 0.5 uA reference held fixed.
@@ -211,3 +215,57 @@ runs found, and the F rows cases that the model, the logic bench, the flow and t
      - None: the slacks are 251 ns for setup and 0.24 ns for hold (flow bench), and the stage simulates
        the Yosys netlist of the logic, not the routed one.
      - Flow bench, rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack``.
+   * - G1
+     - The phase-1 follower may not settle from the previous frame's output within p1e, leaving 1.1 to
+       6.8 mV of the last sample on out (hand estimate of the review).
+     - risks a row
+     - None needed: a one-off stage run at ff_hot on the extracted OTA read at most 0.25 mV (0.031 % of
+       full scale) between the same input after -FS, +FS and mid-scale frames (design notes).
+     - Stage bench, rows ``function_error`` at every corner; its input sequence puts a frame right after
+       the -FS frame.
+   * - G2
+     - alpha from the weak-inversion formula with the chosen ID1/ID2 comes to about 2.0, which would cut the
+       phase margin more than the plan budgets.
+     - risks a row
+     - None needed: the alpha bench reads gms1/gm2 from the operating point (gm, gmbs and gds of M1 over
+       the gm of M2) as 1.66 at tt and 1.74 at ss_cold.
+     - Alpha bench, rows ``alpha`` at every corner and ``alpha_mismatch`` over 30 samples.
+   * - G3
+     - The offset budget understates the pair and the cross pair (about 1.1 mV from M1 and 1.7 to 1.9 mV
+       from M2), so the 30-sample sigma may sit near the 3 mV row.
+     - risks a row
+     - M1 as four units of 12/1 and M2 as two of 7/2 a side. The threshold part is 2.43 mV
+       (``make offset-budget``) and the sigma over 300 samples stands in the design notes.
+     - Offset bench, row ``offset_sigma`` over 30 samples; ``make offset-stat`` (300 samples, outside CI).
+   * - G4
+     - With B = 3 the mirror pole on da falls to about 5.7 MHz (hand estimate), close to the gain-of-4
+       crossover.
+     - risks a row
+     - Mirror units 10/2.27 in lvt; pfet_01v8 would leave M1 too little VDS at ss_cold (design notes).
+     - Loop bench, rows ``phase_margin`` at every corner and ``phase_margin_mismatch``; pz bench.
+   * - G5
+     - The bus reads the offset with out at vcm, while the gain loop holds it at vref, so the two can
+       disagree.
+     - bench measures the wrong thing
+     - None needed: the two readings sit 0.07 to 0.11 mV apart.
+     - Offset bench, row ``offset_agreement``.
+   * - G6
+     - The supply margin relies on the current units running about 8 % below nominal.
+     - risks a row
+     - None needed: the stage draws 11.65 uA at tt with every block as transistors.
+     - Stage bench, row ``supply_current`` at tt.
+   * - G7
+     - Reset leaves Ccs empty, so the first frame after reset slews for about 2.3 us against 1.25 us of
+       p1e and its output is wrong.
+     - minor
+     - The start-up figure counts from the second frame (15.7 us at tt, under 25 us). The step bench spends
+       one test-mode frame after reset, where p1 is held high, before its first sample (design notes).
+     - Stage bench, row ``startup`` at every corner; step bench, rows ``settling`` and ``droop``.
+   * - G8
+     - The capacitor cell's comment gave Ccs as 8.6 pF, and the review's own estimate put the gain-of-4
+       crossover near 0.9 MHz.
+     - wrong datasheet figure
+     - Ccs is 8.3 pF from the kit's MIM model at tt (four 32/32 units at 2.07 pF), and the crossover is
+       1.26 MHz at tt. The cell's comment and the datasheet carry these figures.
+     - Loop bench at tt (crossover printed in its log); the stage's function rows with Ccs as drawn in
+       the schematic.

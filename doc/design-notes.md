@@ -120,7 +120,7 @@ sink units are 4.7/8 (ID1 1.34 uA at tt), M1 is 2 x 16/1 a side, M2 2 x 5.25/2, 
 | 17 | as 14 with Cc 0.8 pF | 5.69 MHz | 54.9 deg | 38.3 deg | 2.51 mV |
 | 18 | Cc 1.25 pF, Ccs 5 pF, M1 2 x 24/1, M2 2 x 7/2, mirror units 8.5/1.93 | 4.98 MHz | 63.6 deg | 47.3 deg | 2.55 mV |
 | 19 | as 18 with Ccs 7.3 pF, M1 as 4 x 12/1, drawn | 4.73 MHz | 61.5 deg | 51.2 deg | 2.54 mV |
-| 20 | as 19 with mirror units 10/2.27 and Ccs 8.6 pF, drawn | 4.55 MHz | 58.4 deg | 50.2 deg | 2.43 mV |
+| 20 | as 19 with mirror units 10/2.27 and Ccs 8.3 pF, drawn | 4.55 MHz | 58.4 deg | 50.2 deg | 2.43 mV |
 
 Attempts 19 and 20 were run on the extracted OTA, and their offset sigma over 30 samples at tt (offset bench)
 read 2.77 mV and 2.86 mV. The second holds one sample at 8.8 mV, and without it the same set reads 2.55 mV.
@@ -128,7 +128,7 @@ A 24-point grid between attempts 13 and 18 (Cc 1.1 or 1.25 pF, M2 5.25 or 7 um, 
 24 um) gave the trade that the table shows. Per degree of gain-of-4 margin, area in M2 bought about 0.06 mV of
 threshold offset, in M1 0.05 mV and in the mirror units 0.04 mV. The gain-of-4 margin is now the limit. It is
 set by the source-node pole and its zero (equations 2.9 and 2.10 of the reference, section 2.1) and by the
-mirror pole on da, both near 10 MHz at 1.34 uA. Ccs does not touch it, because S6 is open in phase 2.
+mirror pole on da, both near 10 MHz at 1.34 uA by a hand estimate. Ccs does not touch it, because S6 is open in phase 2.
 Attempt 20 is the design. Its extracted margins, UGF and gain meet every row with room, and its offset sits
 near the aim of 2.6 mV. The 300-sample figure below gives its expected sigma.
 
@@ -147,7 +147,8 @@ writes the result below with its 95 % interval. The aim for this design is 2.7 m
 ## The first frame after reset is lost
 
 Reset opens every switch, so Ccs starts from 0 V. In the first phase 1 the follower must charge out, Ccs and
-vm from the supply ramp's levels to vcm, which takes about 2.3 us of slewing against the 1.25 us of p1e. That
+vm from the supply ramp's levels to vcm, which by a hand estimate of the slew takes about 2.3 us against the
+1.25 us of p1e. That
 frame's output is wrong, and the stage settles from the second frame on: start-up reads 15.7 us where it read
 10.7 us (stage bench, tt and ff_hot, under the 25 us row). The step bench took its -FS sample from the first
 frame after reset, ran to the rail at ss_hot, and its drift fit refused the record. It now spends one frame

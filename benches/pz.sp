@@ -1,4 +1,4 @@
-* BROSCA phase-2 loop, poles by pole-zero analysis
+* BROSCA phase-2 loop, poles by pole-zero analysis of driving-point impedances
 .include ../cells/brosca_ota.spice
 .include ../cells/brosca_bias.spice
 .include ../cells/brosca_tg.spice
@@ -36,16 +36,33 @@ cload out 0 2p
 rbus bus busload 1k
 cbus busload 0 10p
 
+* 1 A of AC into one node at a time, so each sweep gives that node's driving-point impedance in ohms
+iout 0 out dc 0 ac 0
+isa 0 xota.sa dc 0 ac 0
+isb 0 xota.sb dc 0 ac 0
+
+* node sets on the branch where both sides of the cross-coupled pair conduct (design notes, "Operating points on
+* the wrong branch")
 .nodeset v(out)={vcm} v(vm)={vcm}
++ v(xota.sa)={vcm - 0.5} v(xota.sb)={vcm - 0.5} v(xota.tail)={vcm - 1.05} v(xota.da)={vdd - 0.6} v(xota.db)={vdd - 0.6}
++ v(xota.dc)=0.7 v(xota.dcp)={vdd - 0.2} v(xota.dd)={vdd - 0.2} v(xota.dm)=0.2 v(xota.dn)=0.2
 
 .control
+set filetype=binary
+set appendwrite
 op
-* operating point kept for comparison with the loop bench, and its vector list for the source branches
-print all > op.txt
-display
-pz vin 0 out 0 vol pol
-print all
-* the equation count, less the branches, bounds how many poles the circuit can have
-rusage equations
+print v(out) v(xota.sa) v(xota.sb)
+* one sweep for each node, the other two sources at zero
+alter @iout[acmag] = 1
+ac dec 40 0.1 10g
+write pz.raw v(out)
+alter @iout[acmag] = 0
+alter @isa[acmag] = 1
+ac dec 40 0.1 10g
+write pz.raw v(xota.sa)
+alter @isa[acmag] = 0
+alter @isb[acmag] = 1
+ac dec 40 0.1 10g
+write pz.raw v(xota.sb)
 .endc
 .end

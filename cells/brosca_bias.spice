@@ -2,8 +2,9 @@
 .subckt brosca_bias iref vbn vbnc vbpc vdd vss
 
 * reference diode, 0.5 uA
-* W/L = 1 for a low vdsat in the tail units. At ss_cold the tail still sits near triode (VDS 79 mV at
-* vcm = 1.2 V), and the vcm window's low edge there is set by the UGF.
+* W/L = 1 for a low vdsat in the tail units. At ss_cold the tail still sits near triode (VDS 93 mV at
+* vcm = 1.165 V and 1.62 V, operating point of the pz bench), and the vcm window's low edge there is set by
+* the UGF.
 xmb1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate line to the OTA

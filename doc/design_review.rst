@@ -128,8 +128,11 @@ the last column names. The last column names the sign-off row, bench or test tha
    * - E1
      - ngspice .pz returns no complete pole list on the phase-2 loop in any mismatch sample.
      - blocks a row
-     - Three attempts recorded in the design notes; the row stays pending.
-     - Pz bench, row ``rhp_poles_mismatch`` (pending).
+     - Three attempts with .pz recorded in the design notes. The pz bench now fits poles to the
+       driving-point impedances of out, sa and sb (AAA) and counts a pole that two nodes place; no
+       right-half-plane pole in 30 samples at tt, and the planted fault finds two in every sample.
+     - Pz bench, row ``rhp_poles_mismatch``; fault ``alpha_below_one`` on that row; known-answer cases in
+       ``tests/test_bench_pz.py``.
    * - E2
      - The step figure held the droop from leakage on vm as well as the settling.
      - bench measures the wrong thing
@@ -163,17 +166,26 @@ the last column names. The last column names the sign-off row, bench or test tha
        vcm at 1.165 V, leaves 60 mV at ff_hot and 1.62 V and 85 mV at ss_cold (design notes).
      - Headroom bench, project row ``cm_headroom_fast_low_supply``.
    * - E7
-     - The stage draws 12.1 uA at ff_hot and 1.62 V and 12.6 uA at ff_hot with high resistance and
-       capacitance, over 12 uA, with the 0.5 uA reference held fixed.
+     - The stage draws 12.35 uA at ff_hot and 1.62 V and 12.86 uA at ff_hot with high resistance and
+       capacitance, over 12 uA, with the 0.5 uA reference held fixed (crossings run of the B = 3 design).
      - minor
-     - None: the specification sets the supply current at typical, where it is 11.58 uA. Listed in
+     - None: the specification sets the supply current at typical, where it is 11.65 uA. Listed in
        ``signoff/pending``.
      - Stage bench, row ``supply_current`` at tt; ``make crossings`` (stage bench at the fast crossings).
    * - E8
-     - The droop at ff_hot and 1.62 V is 0.0995 % against its 0.1 % row.
+     - The droop at ff_hot and 1.62 V was 0.0995 % against its 0.1 % row before B = 3.
      - risks a row
-     - None yet; the figure is recorded.
+     - None in the design for this case; on the B = 3 design the crossings run gives 0.044 %.
      - Step bench, project row ``droop`` at every corner; ``make crossings``.
+   * - E9
+     - The headroom bench gives no figure at two crossings at 1.98 V: at ss_cold the window reaches past
+       its 1615 mV grid, and at ff_hot with high resistance and capacitance the operating point fails at
+       that last point and voids the batch.
+     - gap in a check
+     - None yet; listed in ``signoff/pending`` as ``crossing_headroom``. At ss_cold and 1.98 V every grid
+       point from vcm up meets the rows; the high-passive crossing reads 60 mV at 1.62 V. No locked corner
+       is affected.
+     - ``make crossings`` (headroom bench at the crossings).
    * - F1
      - The model took the charge that S3 leaves on vm from the capacitor block with a source on out: 1.16 mV
        on the output scale where the stage shows 0.33 mV, so model and transistors sat 0.8 mV (0.10 % of
@@ -235,7 +247,8 @@ the last column names. The last column names the sign-off row, bench or test tha
        from M2), so the 30-sample sigma may sit near the 3 mV row.
      - risks a row
      - M1 as four units of 12/1 and M2 as two of 7/2 a side. The threshold part is 2.43 mV
-       (``make offset-budget``) and the sigma over 300 samples stands in the design notes.
+       (``make offset-budget``). Over 300 samples at tt the sigma is 2.36 mV, 95 % interval 2.18 to
+       2.56 mV (``make offset-stat``, extracted OTA); the row's own 30 samples give 2.86 mV.
      - Offset bench, row ``offset_sigma`` over 30 samples; ``make offset-stat`` (300 samples, outside CI).
    * - G4
      - With B = 3 the mirror pole on da falls to about 5.7 MHz (hand estimate), close to the gain-of-4

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from brosca.bench import common, headroom, loop, offset, ota_ol, otanets, powerup, pz, stage, step
+from brosca.bench import common, headroom, loop, offset, ota_ol, otanets, powerup, stage, step
 from brosca.measure import MeasureError, Plot, RawError, VectorNotFound
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,7 @@ FULL_SCALE = 0.8
 INPUTS = {
     "ota_ol": "ota_ol.raw",
     "loop": "loop.raw",
-    "pz": "run.log",
+    "pz": "pz.raw",
     "step": "step.raw",
     "stage": "stage.raw",
     "offset": "offset.raw",
@@ -217,87 +217,6 @@ def test_loop_refuses_an_inverted_loop():
     runs[2].vectors["v(vm)"] = -runs[2].vectors["v(vm)"]
     with pytest.raises(MeasureError):
         loop.figures(runs)
-
-
-# pz: pole lines as ngspice prints them
-
-PZ_LOG = """Circuit: * brosca phase-2 loop
-
-No. of Data Rows : 1
-pole(1) = -7.539279490e+06,8.4483219147e+04
-pole(2) = -7.539279490e+06,-8.448321915e+04
-{unstable}pole(5) = -3.000000000e+03,0.0000000000e+00
-Note: Simulation executed from .control section
-"""
-UNSTABLE = "pole(3) = 2.500000000e+05,1.0000000000e+06\npole(4) = 2.500000000e+05,-1.000000000e+06\n"
-
-
-def test_pz_parses_poles():
-    found = pz.poles(PZ_LOG.format(unstable=UNSTABLE))
-    assert found == [complex(-7.53927949e6, 8.4483219147e4), complex(-7.53927949e6, -8.448321915e4),
-                     complex(2.5e5, 1e6), complex(2.5e5, -1e6), complex(-3e3, 0)]
-
-
-def test_pz_counts_right_half_plane_poles():
-    text = PZ_LOG.format(unstable=UNSTABLE) + "vdd#branch : current, real, 1 long\nCircuit Equations = 40\n"
-    assert figures(pz.figures(text))[1] == {"rhp_poles": 2, "max_pole_re": 2.5e5}
-
-
-def test_pz_stable_loop_keeps_the_sign():
-    text = PZ_LOG.format(unstable="") + "vdd#branch : current, real, 1 long\nCircuit Equations = 40\n"
-    assert figures(pz.figures(text))[1] == {"rhp_poles": 0, "max_pole_re": -3e3}
-
-
-def test_pz_rightmost_pole_first_or_last():
-    lines = ["pole(1) = 4.0e+02,0.0e+00", "pole(2) = -1.0e+05,0.0e+00", "pole(3) = 1.0e+02,0.0e+00"]
-    for order in (lines, lines[::-1]):
-        text = "\n".join(order + ["vdd#branch : current, real, 1 long", "Circuit Equations = 12"])
-        assert figures(pz.figures(text))[1] == {"rhp_poles": 2, "max_pole_re": 400.0}
-
-
-def test_pz_main_reads_run_log(tmp_path, monkeypatch, capsys):
-    text = PZ_LOG.format(unstable=UNSTABLE) + "vdd#branch : current, real, 1 long\nCircuit Equations = 40\n"
-    (tmp_path / "run.log").write_text(text)
-    assert run_main(pz, tmp_path, monkeypatch, capsys) == ["rhp_poles = 2", "max_pole_re = 250000.0"]
-
-
-def test_pz_repeated_pole_means_no_convergence():
-    repeated = "".join(f"pole({index}) = -7.51734e+06,{sign}1.000000e+08\n" for index in range(3, 13) for sign in "-+"[index % 2])
-    with pytest.raises(MeasureError, match="did not converge"):
-        pz.figures(PZ_LOG.format(unstable=repeated)
-                   + "vdd#branch : current, real, 1 long\nCircuit Equations = 40\n")
-
-
-def test_pz_a_double_pole_is_accepted():
-    double = "pole(3) = -2.0e+06,0.0e+00\npole(4) = -2.0e+06,0.0e+00\n"
-    text = PZ_LOG.format(unstable=double) + "vdd#branch : current, real, 1 long\nCircuit Equations = 40\n"
-    assert figures(pz.figures(text))[1] == {"rhp_poles": 0, "max_pole_re": -3e3}
-
-
-@pytest.mark.parametrize("text", [PZ_LOG.format(unstable=""), ""], ids=["rows", "empty"])
-def test_pz_without_poles_fails(text):
-    text = "\n".join(line for line in text.splitlines() if not line.startswith("pole"))
-    with pytest.raises(MeasureError, match="no poles"):
-        pz.figures(text)
-
-
-@pytest.mark.parametrize("line", ["pole(3) = nan,0.0e+00", "pole(3) = 1.2.3e+04,0.0e+00", "pole(3) = -1.0e+04"])
-def test_pz_unreadable_pole_line_fails(line):
-    with pytest.raises(MeasureError, match="unreadable pole line"):
-        pz.poles(PZ_LOG.format(unstable=line + "\n"))
-
-
-def test_pz_reads_real_ngspice_output(tmp_path):
-    # two equal RC sections of 1 us: poles at -(3 +- sqrt 5)/2 per microsecond
-    (tmp_path / "ladder.sp").write_text(
-        "* two-section RC ladder, pole-zero analysis\n"
-        "vin in 0 dc 0 ac 1\nr1 in a 1k\nc1 a 0 1n\nr2 a out 1k\nc2 out 0 1n\n"
-        ".control\nset num_threads=1\nop\ndisplay\npz in 0 out 0 vol pol\nprint all\nrusage equations\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    found = sorted(pz.poles(done.stdout), key=lambda pole: pole.real)
-    assert found == pytest.approx([-(3 + math.sqrt(5)) / 2 * 1e6, -(3 - math.sqrt(5)) / 2 * 1e6], rel=1e-5)
-    assert figures(pz.figures(done.stdout))[1]["rhp_poles"] == 0
 
 
 # step: two stretched phases 2 with first-order settling

@@ -142,7 +142,12 @@ has, so `make offset-stat` runs the offset bench over 300 samples at tt on the e
 writes the result below with its 95 % interval. The aim for this design is 2.7 mV.
 
 <!-- offset-stat: begin (written by make offset-stat) -->
+Offset bench at tt, 300 mismatch samples (extracted OTA): sigma 2.36 mV, 95 % interval 2.18 mV to 2.56 mV, mean -0.00 mV, largest +8.83 mV.
 <!-- offset-stat: end -->
+
+The run above (make offset-stat, 2026-12-25) meets the aim. Its samples 1 to 30 are the offset row's own, and
+give 2.87 mV, as the row reads 2.86 mV: the row's 30 seeds sit about 1.6 standard errors above the 300-sample
+sigma, so the row's margin under 3 mV is smaller than the design's.
 
 ## The first frame after reset is lost
 
@@ -239,37 +244,34 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 and the locked corners do not hold: slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives set
 against the transistors (slow devices with low resistance and capacitance, fast devices with high). `make
 crossings` runs them (`brosca/crossings.py`, configuration `benches/crossings.toml` for the passives) and
-writes `build/crossings/table.md`. The figures below are from that run on 2026-12-25, on the extracted OTA
-with the other blocks as schematics, without mismatch samples.
+writes `build/crossings/table.md`. The figures below are from that run on 2026-12-25 on the design of B = 3
+and vcm = 1.165 V, on the extracted OTA with the other blocks as schematics, without mismatch samples.
 
 | Crossing | Gain | UGF | Follower margin | vcm headroom | Droop | Output error | Supply current |
 |---|---|---|---|---|---|---|---|
-| ss_cold at 1.98 V | 72.7 dB | 4.84 MHz | 56.8 deg | not measured | 0.0035 % | 0.078 % | 10.69 uA |
-| ff_hot at 1.62 V | 61.0 dB | 4.82 MHz | 45.4 deg | 9 mV, missed | 0.0995 % | 0.46 % | 12.11 uA |
-| ss_cold, res and cap low | 69.7 dB | 5.15 MHz | 52.9 deg | 76 mV | 0.0067 % | 0.14 % | 10.48 uA |
-| ff_hot, res and cap high | 67.6 dB | 4.54 MHz | 51.0 deg | 291 mV | 0.0064 % | 0.47 % | 12.55 uA |
+| ss_cold at 1.98 V | 73.3 dB | 4.90 MHz | 65.3 deg | not measured | 0.0031 % | 0.065 % | 10.59 uA |
+| ff_hot at 1.62 V | 62.7 dB | 4.72 MHz | 50.7 deg | 60 mV | 0.044 % | 0.29 % | 12.35 uA, over |
+| ss_cold, res and cap low | 71.1 dB | 5.15 MHz | 59.5 deg | 97 mV | 0.0062 % | 0.10 % | 10.39 uA |
+| ff_hot, res and cap high | 67.1 dB | 4.52 MHz | 57.0 deg | not measured at 1.98 V, 60 mV at 1.62 V | 0.0060 % | 0.44 % | 12.86 uA, over |
 
-Every other row held at every crossing: the gain-of-4 margin (77.4 degrees or more), the test-mode margin
-(83.0 or more), settling (0.0002 % or less), S3 (1.47 kOhm or less), one switch (12.4 kOhm or less), start-up
-(10.7 us) and test-mode start-up (8.8 us or less).
+Every other row held at every crossing: the gain-of-4 margin (58.9 degrees or more), the test-mode margin
+(72.4 or more), settling (0.00025 % or less), S3 (1.55 kOhm or less), one switch (12.4 kOhm or less), start-up
+(15.7 us) and test-mode start-up (9.9 us or less).
 
-- At ss_cold and 1.98 V the headroom bench gives no figure: every point from 1200 mV to the end of its
-  1650 mV search span meets the rows, so the window's high edge is not known. The window is wider than the
-  span there, not narrower.
-- At ff_hot and 1.62 V the window is 885 mV to 1209 mV, so vcm = 1.2 V sits 9 mV under its high edge. The edge
-  is the DC gain with out = vcm: above 1.2 V out, M3d and M7 share less than 0.42 V and the gain falls from
-  61.0 dB to 58.2 dB by 1.225 V. Moving vbpc does not help: with the triode device of the vbpc stack at
-  L = 1.6 um (vbpc higher) the gain at out = 1.2 V fell to 60.0 dB and the window closed, and at L = 2.6 um
-  (vbpc lower, in a scratch variant with M1 at L = 0.8 um) the supply current at tt rose to 11.9 uA. The ss_cold window (1140 mV to 1313 mV) and this one
-  overlap only from 1140 mV to 1209 mV, so no vcm gives 50 mV at both. A third attempt shortened the PMOS
-  cascodes M7 and M7a to L = 1 um, which halves their saturation voltage: on the schematic at ff_hot and
-  1.62 V the window went from 873 mV to 1209 mV to 857 mV to 1210 mV (headroom bench, `signoff sim
-  signoff/brosca.toml headroom --corner ff_hot --at vdd=1.62 --schematic --samples 0` in a scratch copy),
-  so the high edge is set by the mirror output M3d under vbpc and not by the cascode. The case is a project
-  row, cm_headroom_fast_low_supply, and stands in signoff/pending with its figure.
-- The droop at ff_hot and 1.62 V is 0.0995 %, under its 0.1 % row by a hair.
-- The supply current row holds at typical only, where it is 11.58 uA. At the fast, hot crossings the stage
-  draws 12.1 uA and 12.6 uA with the same 0.5 uA reference.
+- At ss_cold and 1.98 V the headroom bench gives no figure: every point from 1165 mV to the end of its
+  1615 mV search grid meets the rows, so the window's high edge is not known. The window is wider than the
+  search there, not narrower.
+- At ff_hot with high resistance and capacitance, at 1.98 V, the headroom bench gives no figure either: the
+  operating point of the open-loop deck fails at the last point of the grid, vcm and out at 1.615 V (gmin
+  stepping, source stepping and the transient operating point all fail), and a failed run voids the batch.
+  The same crossing at 1.62 V gives 60 mV. Neither case is fixed; both stand in signoff/pending as
+  crossing_headroom.
+- At ff_hot and 1.62 V the window used to close on vcm = 1.2 V (9 mV, before B = 3). It is now 60 mV about
+  vcm = 1.165 V, and the project row cm_headroom_fast_low_supply holds it ("The vcm window at ff_hot and
+  1.62 V").
+- The supply current row holds at typical only, where it is 11.65 uA (stage bench at tt). At the fast, hot
+  crossings the stage draws 12.35 uA and 12.86 uA with the same 0.5 uA reference; this stands in
+  signoff/pending as crossing_supply_current.
 
 ## The settling figure carried the droop
 
@@ -288,13 +290,13 @@ With an nfet_01v8 pass device the gate reached 27 kOhm near 0.8 V at ss_cold (sw
 
 ## ngspice .pz does not converge on the phase-2 loop
 
-The pz bench runs .pz on the phase-2 loop in each of the 30 mismatch samples, and refuses a list that ngspice
+The pz bench ran .pz on the phase-2 loop in each of the 30 mismatch samples, and refused a list that ngspice
 gave up on, a list with more poles than the matrix has rows less its source branches, and a pole that repeats.
 ngspice prints poles as s in rad/s. On the first cut, 4 samples gave 20 to 75 poles, all in the left
 half-plane (the DC-path pole near 0.4 rad/s, the dominant pole near 3.9e3 rad/s, the rest from 6.5e6 rad/s
 up); 25 gave about 418 poles with 87 to 359 in the right half-plane at up to 5e8 rad/s, and one the same pole
-16 times. On the present design (pz bench at tt, extracted OTA) 27 samples return more poles than the 541 that
-the matrix allows, 2 stop on the iteration limit, and one returns 539 poles of which 448 lie in the right
+16 times. On the design before B = 3 (pz bench at tt, extracted OTA) 27 samples returned more poles than the 541
+that the matrix allows, 2 stopped on the iteration limit, and one returned 539 poles of which 448 lie in the right
 half-plane up to 3.8e8 rad/s, the same rounding noise. Three attempts to give .pz a circuit it can solve:
 
 - Attempt 1: the loop alone, without the mux, the off switches and the bus, driven by a current into vm. In
@@ -305,9 +307,49 @@ half-plane up to 3.8e8 rad/s, the same rounding noise. Three attempts to give .p
   (about four extra poles a device, from 3e11 to 5e15 rad/s). The search still failed.
 
 What defeats the root search is the spread of the poles (ten decades, from the body networks) together with
-the OTA's repeated equal units, whose poles coincide. The row stays pending with this record, and the loop
-bench's margin in every sample (row phase_margin_mismatch) is the stability evidence we have; it does not
-stand in for the row.
+the OTA's repeated equal units, whose poles coincide.
+
+Fix: the pz bench no longer asks ngspice for the poles. It writes three AC sweeps to a binary raw file, 1 A of
+AC into out, then into the source nodes sa and sb, each the driving-point impedance of that node from 0.1 Hz to
+10 GHz at 40 points a decade, and brosca/measure/poles.py fits a rational function to each with the AAA
+algorithm (Nakatsukasa, Sete and Trefethen, "The AAA algorithm for rational approximation"). The poles of a
+driving-point impedance are the network's natural frequencies, so the three fits must agree. The rules, and
+why:
+
+- The response and its mirror at negative frequency are fitted together, so the fit is close to real and its
+  complex poles come in pairs. The weight of a pole is read at both signs of frequency: read at positive
+  frequencies only, the lower pole of a weak right-half-plane pair in a test case looked unresolved and the
+  pair counted once.
+- The loosest AAA tolerance whose largest pointwise error is under 1e-4 is taken. The tightest tolerance that
+  converged was tried first: on out, the fit then reaches the rounding of the AC solution and places tens of
+  poles near the axis between 0.1 and 700 Hz, some with weights well above the fit's error.
+- A pole counts inside the swept band only, and only where its own term reaches 100 times the fit's error.
+- A pole counts when two of the three nodes place it within 2 %. A pole that one node alone places is printed
+  with its node and not counted. In the 30 samples at tt (pz bench, --samples 30, extracted OTA) 41 such poles
+  were printed, every one from the out fit, between 60 and 4300 rad/s with real parts under 220 rad/s, most
+  without their conjugate: the rounding that the rule is there for.
+
+Results, pz bench at tt on the extracted OTA: sample 0 has no right-half-plane pole; the closed-loop pair sits at
+-1.08e7 +- 1.05e7j rad/s, agreed by all three nodes. Over the 30 mismatch samples the pair is agreed in every
+sample, its real part -1.11e7 to -1.06e7 rad/s and its damping 0.70 to 0.74; rhp_poles is 0 in all 30, and
+the row is met.
+
+The fit was checked against the physics with DC current forced into both source nodes, which lowers ID1 and
+with it alpha (alpha from an operating-point print of gms1 and gm2 in the same loop). Runs at tt, sample 0:
+
+| forced current | alpha | right-half-plane poles | rightmost pole, rad/s |
+|---|---|---|---|
+| 0 | 1.66 | 0 | -3.9e3 (the DC path across Cf) |
+| 0.2 uA | 1.43 | 0 | -3.8e6 |
+| 0.35 uA | 1.25 | 0 | -1.5e6 |
+| 0.45 uA | 1.13 | 2 | 1.7e6 +- 1.38e7j |
+| 0.6 uA | 0.95 | 2 | 6.9e6 +- 1.12e7j |
+| 0.8 uA | 0.71 | 2 | 6.0e6 and 2.3e7, both real |
+
+The closed-loop pair walks right as alpha falls and crosses the axis between alpha 1.25 and 1.13, above 1: the
+source-node pole, (alpha - 1) gm2 / Cp, drops into the loop's band before it crosses zero itself. This is the
+margin behind the specification's lower bound of 1.2 on alpha. The 0.8 uA case is the planted fault
+alpha_below_one (a patch of the bench deck), which the pole fit must catch on row rhp_poles_mismatch.
 
 
 ## The model read a third of the charge that S3 leaves on vm

@@ -10,13 +10,13 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from brosca.bench.common import FULL_SCALE, GAIN, PHASE2, TICK, VREF, strobes
+from brosca.bench.common import FULL_SCALE, GAIN, PHASE2, TICK, VCM, VREF, strobes
 from brosca.measure import MeasureError, RawError, read_raw, unity_gain_frequency
 
 SIGNOFF = Path("build/signoff")
 
-# output levels of the ota_ol deck, in the order of its runs
-OTA_LEVELS = (0.4, 0.8, 1.2, 1.2)
+# output levels of the ota_ol deck, in the order of its runs; the fourth follows the vcm pin
+OTA_LEVELS = (0.4, VREF, 1.2, VCM)
 SPAN = (1.0, 1e8)
 
 SIZE = (6.4, 4.0)
@@ -108,7 +108,7 @@ def save(figure, title, path):
 def ota_response(run):
     """(frequency, [(level, gain in dB, phase in degrees)], lowest UGF, phase there) of the ota_ol run.
 
-    The deck's last two levels are both 1.2 V, so a repeated level is drawn once.
+    A level that repeats another is drawn once.
     """
     runs = run.plots("ota_ol.raw", len(OTA_LEVELS))
     frequency = runs[0].scale.real

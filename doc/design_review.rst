@@ -227,6 +227,15 @@ the last column names. The last column names the sign-off row, bench or test tha
      - None: the slacks are 251 ns for setup and 0.24 ns for hold (flow bench), and the stage simulates
        the Yosys netlist of the logic, not the routed one.
      - Flow bench, rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack``.
+   * - F7
+     - With B = 3 the model bench's slew transient stopped on 'timestep too small' with the OTA starved
+       at ss_hot, so the fault ``bias_diode_width`` left the nonlinearity row without a value instead of
+       failing it.
+     - gap in a check
+     - The slew transient runs with Gear integration (design notes); the design's own figures at tt did
+       not move.
+     - Fault ``bias_diode_width`` on row ``nonlinearity``; model bench, rows ``nonlinearity`` and
+       ``model_agreement``.
    * - G1
      - The phase-1 follower may not settle from the previous frame's output within p1e, leaving 1.1 to
        6.8 mV of the last sample on out (hand estimate of the review).
@@ -248,7 +257,7 @@ the last column names. The last column names the sign-off row, bench or test tha
      - risks a row
      - M1 as four units of 12/1 and M2 as two of 7/2 a side. The threshold part is 2.43 mV
        (``make offset-budget``). Over 300 samples at tt the sigma is 2.36 mV, 95 % interval 2.18 to
-       2.56 mV (``make offset-stat``, extracted OTA); the row's own 30 samples give 2.86 mV.
+       2.56 mV (``make offset-stat``, extracted OTA); the row's own 30 samples give 2.87 mV.
      - Offset bench, row ``offset_sigma`` over 30 samples; ``make offset-stat`` (300 samples, outside CI).
    * - G4
      - With B = 3 the mirror pole on da falls to about 5.7 MHz (hand estimate), close to the gain-of-4

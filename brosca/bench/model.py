@@ -58,6 +58,9 @@ ac dec 50 1e3 1g
 write response.raw v(out) v(inp) i(vin)
 alterparam level = {slew_start}
 reset
+* Gear integration: with the trapezoidal rule the 1 ns input edge stopped the transient on 'timestep too small'
+* with the OTA starved (fault bias_diode_width, ss_hot), at reltol 1e-6 and at 1e-4 alike
+option method=gear
 tran 2n 10.1u
 write slew.raw v(out)
 .endc

@@ -4,8 +4,8 @@ BROSCA is the receive-power monitor amplifier of an optical-transceiver controll
 stage with a non-inverting gain of 4, sampled at 200 kHz, that drives the 2 pF input of the next stage with
 0.8 V of full scale about its output common mode. The amplifier is Castello's Gm-enhanced symmetrical OTA: a
 weak-inversion input pair sits on a cross-coupled pair with its own tail, which multiplies the pair's
-transconductance by K = 1/(alpha - 1), so the OTA reaches about 4.5 MHz into 2 pF on 10 uA. The stage runs from
-1.62 V to 1.98 V and from -40 C to 85 C, in SKY130 with 1.8 V devices.
+transconductance by K = 1/(alpha - 1), so the OTA reaches about 4.9 MHz into 2 pF at typical while the whole
+stage draws 11.7 uA. The stage runs from 1.62 V to 1.98 V and from -40 C to 85 C, in SKY130 with 1.8 V devices.
 
 ```
  vin --[S1 p1]--+                       +--[S4 p1]-- vref
@@ -14,13 +14,15 @@ transconductance by K = 1/(alpha - 1), so the OTA reaches about 4.5 MHz into 2 p
                                     |                                   |
                                     +---------[S3 p1e]------------------+
                                     |   +------+                        |
-                                    +---| -    |                        |
+                                    +---| -    |                        +--[S6 p1]--||-- Ccs (8.3 pF) -- vss
                             vcm --------| + OTA|------------------------+--- out (2 pF next stage)
                                         +------+  vbn vbnc vbpc <- bias mirror <- iref
  clk (3.2 MHz) -> phase logic -> p1, p1e, p2 (also a port), mux enables      bus <-[TG mux]-- out, vbn
 ```
 
-During phase 1 the OTA is a unity follower, so vm holds vcm plus the OTA offset while Cs samples vin. During
+During phase 1 the OTA is a unity follower, so vm holds vcm plus the OTA offset while Cs samples vin; S6 puts
+Ccs on out in phase 1 only, which gives the follower its margin without slowing the OTA in phase 2 (S6 and Ccs
+are an addition to the plan's capacitor block, design notes "B = 3 and a compensation for phase 1 alone"). During
 phase 2 Cs is switched to vref and Cf closes around the OTA, which gives out = vref + 4 (vin - vref) with the
 offset cancelled. out is valid at the falling edge of the p2 port. In test mode the logic holds phase 1 and
 the mux puts the OTA output (test_sel 01) or vbn (test_sel 10) on the analog test bus.
@@ -33,7 +35,7 @@ the mux puts the OTA output (test_sel 01) or vbn (test_sel 10) on the analog tes
 | vddd, vssd | supply | phase logic supply, same level |
 | vin | in | signal, through up to 10 kOhm |
 | vref | in | output common mode, 0.8 V |
-| vcm | in | OTA input common mode, 1.2 V |
+| vcm | in | OTA input common mode, 1.165 V |
 | iref | in | bias reference, 0.5 uA into the pin |
 | out | out | output, 0.4 V to 1.2 V, valid at the falling edge of p2 |
 | bus | inout | analog test bus, released unless test mode selects out or vbn |
@@ -44,7 +46,7 @@ the mux puts the OTA output (test_sel 01) or vbn (test_sel 10) on the analog tes
 
 ## Results
 
-The OTA core is drawn (`layout/brosca_ota.py`, 6904 um2) and every bench that contains it simulates its
+The OTA core is drawn (`layout/brosca_ota.py`, 7427 um2) and every bench that contains it simulates its
 extraction (capacitance only); the bias mirror, the switches, the capacitor array, the mux and the phase logic
 are simulated from their schematics, with junction areas and estimated wire loads. The real-number model
 (`rtl/brosca_stage_model.sv`) takes its parameters from block runs made by its own bench at each corner, the
@@ -58,50 +60,54 @@ has samples, 30 mismatch samples. The source column says what the OTA was in the
 
 | Row | Limit | Worst | Where | OTA |
 |---|---|---|---|---|
-| OTA DC gain, lowest of out = 0.4 V, vref, 1.2 V, vcm | at least 60 dB | 64.4 dB | ss_hot | extraction |
-| OTA unity-gain frequency into 2 pF | at least 4 MHz | 4.56 MHz | ss_hot | extraction |
+| OTA DC gain, lowest of out = 0.4 V, vref, 1.2 V, vcm | at least 60 dB | 66.8 dB | ss_hot | extraction |
+| OTA unity-gain frequency into 2 pF | at least 4 MHz | 4.53 MHz | ss_hot | extraction |
 | Unity-gain frequency at typical (stretch) | at least 6 MHz | 4.91 MHz, missed | tt | extraction |
-| alpha, both sides | 1.2 to 2 | 1.64 to 1.74 | ss_cold | extraction |
-| alpha in 30 mismatch samples at each corner | 1.2 to 2 | 1.61 to 1.81 | ss_cold | extraction |
-| vcm headroom | at least 50 mV | 61 mV | ss_cold | extraction |
-| Phase margin, gain-of-4 loop | at least 55 degrees | 76.9 degrees | ff_hot | extraction |
-| Phase margin, gain-of-4 loop, 30 samples | at least 45 degrees | 78.1 degrees | tt | extraction |
-| Phase margin, phase-1 follower | at least 45 degrees | 45.2 degrees | ff_hot | extraction |
-| Phase margin, test-mode follower | at least 45 degrees | 83.0 degrees | ff_hot | extraction |
-| Right-half-plane poles by .pz, 30 samples | none | not measured: ngspice .pz gives no complete pole list | tt | extraction |
-| Settling of a full-scale step at the end of phase 2 | at most 0.1% | 0.00027% | tt | extraction |
-| Droop over one phase 2 (project row) | at most 0.1% | 0.0088% | ss_hot | extraction |
-| Output error against vref + 4 (vin - vref), typical | at most 1% | 0.16% | tt | extraction |
-| Output error, every corner | at most 1% | 0.49% | ff_hot | extraction |
-| Start-up from the supply ramp | at most 25 us | 10.7 us | every corner | extraction |
-| Start-up in test mode, from 0 V | at most 25 us | 8.9 us | ss_cold | extraction |
-| Supply current, both supplies | at most 12 uA | 11.58 uA | tt | extraction |
-| Offset sigma, 30 samples | at most 3 mV | 2.98 mV | tt | extraction |
-| Offset sigma (stretch) | at most 2 mV | 2.98 mV, missed | tt | extraction |
-| Bus reading against the gain-loop offset | at most 0.3 mV | 0.12 mV | tt | extraction |
-| S3 on-resistance at vcm | at most 2 kOhm | 1.38 kOhm | ss_cold | not in the bench |
-| One switch, 0.4 V to 1.2 V | at most 20 kOhm | 12.4 kOhm | ss_cold | not in the bench |
-| OTA alone: DC gain, UGF (brosca_ota configuration) | 60 dB, 4 MHz | 64.4 dB, 4.56 MHz | ss_hot | extraction |
-| Nonlinearity after gain and offset correction, full-scale ramp | at most 0.3% | 0.011% | ss_hot | model |
-| Model against the transistor stage, six levels | at most 0.3% | 0.0067% | tt | model and extraction |
+| alpha, both sides | 1.2 to 2 | 1.60 to 1.74 | ss_cold | extraction |
+| alpha in 30 mismatch samples at each corner | 1.2 to 2 | 1.59 to 1.77 | ss_cold | extraction |
+| vcm headroom | at least 50 mV | 85 mV | ss_cold | extraction |
+| vcm headroom against every OTA row (project row) | at least 50 mV | 60 mV | ff_hot, 1.62 V | extraction |
+| Phase margin, gain-of-4 loop | at least 55 degrees | 58.5 degrees | ff_hot | extraction |
+| Phase margin, gain-of-4 loop, 30 samples | at least 45 degrees | 62.3 degrees | tt | extraction |
+| Phase margin, phase-1 follower | at least 45 degrees | 50.3 degrees | ff_hot | extraction |
+| Phase margin, test-mode follower | at least 45 degrees | 71.1 degrees | ff_hot | extraction |
+| Right-half-plane poles, 30 samples (poles fitted to AC responses) | none | 0 | tt | extraction |
+| Settling of a full-scale step at the end of phase 2 | at most 0.1% | 0.00025% | ss_cold | extraction |
+| Droop over one phase 2 (project row) | at most 0.1% | 0.0083% | ss_hot | extraction |
+| Output error against vref + 4 (vin - vref), typical | at most 1% | 0.12% | tt | extraction |
+| Output error, every corner | at most 1% | 0.45% | ff_hot | extraction |
+| Start-up from the supply ramp | at most 25 us | 15.7 us | every corner | extraction |
+| Start-up in test mode, from 0 V (project row) | at most 25 us | 10.0 us | ss_cold | extraction |
+| Supply current, both supplies | at most 12 uA | 11.65 uA | tt | extraction |
+| Offset sigma, 30 samples | at most 3 mV | 2.87 mV | tt | extraction |
+| Offset sigma (stretch) | at most 2 mV | 2.87 mV, missed | tt | extraction |
+| Bus reading against the gain-loop offset | at most 0.3 mV | 0.10 mV | tt | extraction |
+| S3 on-resistance at vcm (project row) | at most 2 kOhm | 1.50 kOhm | ss_cold | not in the bench |
+| One switch, 0.4 V to 1.2 V (project row) | at most 20 kOhm | 12.4 kOhm | ss_cold | not in the bench |
+| OTA alone: DC gain, UGF (brosca_ota configuration) | 60 dB, 4 MHz | 66.8 dB, 4.53 MHz | ss_hot | extraction |
+| Nonlinearity after gain and offset correction, full-scale ramp | at most 0.3% | 0.0078% | ff_hot | model |
+| Model against the transistor stage, six levels | at most 0.3% | 0.0042% | tt | model and extraction |
 | Failed checks of the logic testbench | none | 0 | tt | RTL and model |
 | Unknown outputs after reset | none | 0 | tt | RTL |
 | Routing violations of the phase logic | none | 0 | slow and fast | routed logic |
 | Worst setup and hold slack, 5% derate | at least 0 | 251 ns, 0.24 ns | slow and fast | routed logic |
 
-The drawn OTA passes DRC in KLayout and Magic and LVS in netgen. The follower margin and the offset sigma
-meet their rows by 0.2 degrees and 0.02 mV. The design notes explain both: the wiring of the pair costs about
-3.5 degrees against the schematic, and the 30-sample offset sigma of this design moves by about 0.5 mV
-between drawings of the same devices. Rows not met stand in `signoff/pending` with their reasons.
+The drawn OTA passes DRC in KLayout and Magic and LVS in netgen. The narrowest margins are the gain-of-4
+loop's phase margin at ff_hot (3.5 degrees over its row), the supply current at typical (0.35 uA under), the
+offset sigma (0.13 mV under 3 mV on the row's 30 samples; over 300 samples, `make offset-stat`, it is 2.36 mV
+with a 95 % interval of 2.18 to 2.56 mV) and the vcm headroom at ff_hot and 1.62 V (10 mV over). The design
+notes give the reasons for each. Rows not met, and figures outside the rows that miss (`make crossings`),
+stand in `signoff/pending` with their reasons.
 
 ## Running it
 
 The project needs the SKY130 kit under `$PDK_ROOT` (`sky130A`), ngspice, Yosys, Icarus Verilog, Magic,
 Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`, whose
-scripts need the system Python's yaml module), Python 3 with numpy, gdstk and pytest (matplotlib for `make
-plots`), and `signoff`, the sign-off command installed on the design machines. `signoff` judges
-every row of the specification on the project's benches. Only its last line SIGNOFF PASS means signed off;
-SIGNOFF OPEN means that everything that failed stands on the pending list.
+scripts need the system Python's yaml module), Python 3 with the packages of `requirements.txt` (numpy, scipy
+for the pole fit of the pz bench, gdstk, matplotlib for `make plots`, pytest), which `make deps` installs and
+every make target that runs Python depends on, and `signoff`, the sign-off command installed on the design
+machines. `signoff` judges every row of the specification on the project's benches. Only its last line SIGNOFF
+PASS means signed off; SIGNOFF OPEN means that everything that failed stands on the pending list.
 
 On a fresh machine, the stage at typical, with its figures:
 
@@ -115,7 +121,9 @@ pending list):
 `make gmid` writes the gm/ID tables that the OTA was sized from (`build/gmid/summary.md`), `make logic`
 maps the phase logic to kit cells and writes it as a SPICE subcircuit, and `make layout` draws the OTA
 (`build/layout/brosca_ota.gds`) from `layout/brosca_ota.py`; `make layout-plot` renders it to
-`doc/brosca_ota_layout.png`. `make offset-budget` splits the OTA's offset device by device, and `make
+`doc/brosca_ota_layout.png`. `make offset-budget` splits the OTA's offset device by device, `make offset-stat`
+runs the offset bench over 300 mismatch samples and writes the sigma with its 95 % interval into the design
+notes (about three CPU hours), and `make
 crossings` runs each block's shortest bench at the crossings of process, supply and passives
 (`build/crossings/table.md`), outside CI. `make flow` runs the phase logic through the OpenROAD flow as the
 flow bench does (`build/flow`). The noise estimate has no row, so `signoff run` leaves its bench out: `signoff

@@ -4,7 +4,7 @@ BROSCA is a switched-capacitor amplifier with a non-inverting gain of 4 for the 
 optical-transceiver controller, in SKY130 with 1.8 V devices. It samples vin against vref once a frame at
 200 kHz and gives out = vref + 4 (vin - vref), valid at the falling edge of p2, into the 2 pF input of the next
 stage. The OTA's offset is cancelled in every frame. Its amplifier is Castello's Gm-enhanced symmetrical OTA,
-which reaches about 4.9 MHz into 2 pF at typical on a supply current of 11.6 uA for the whole stage.
+which reaches about 4.9 MHz into 2 pF at typical on a supply current of 11.7 uA for the whole stage.
 
 ![Stage transfer and error](stage_transfer.png)
 
@@ -16,7 +16,7 @@ which reaches about 4.9 MHz into 2 pF at typical on a supply current of 11.6 uA 
 | vddd, vssd | supply | phase logic supply, at the level of vdda |
 | vin | input | signal, 0.7 V to 0.9 V for the full output range, from a source of up to 10 kOhm |
 | vref | input | output common mode, 0.8 V |
-| vcm | input | OTA input common mode, 1.2 V |
+| vcm | input | OTA input common mode, 1.165 V |
 | iref | input | bias reference current, 0.5 uA into the pin |
 | out | output | 0.4 V to 1.2 V, valid at the falling edge of p2 |
 | p2 | output | phase-2 strobe, buffered |
@@ -60,16 +60,16 @@ the OTA alone), which CI repeats on every landing. "Noise runs" are `signoff sim
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Closed-loop gain | six levels from -FS to +FS | | 3.9953 (-0.12 %) | | extraction, sign-off (model bench's transistor stage) |
-| Closed-loop gain | best line over a full-scale ramp | | 3.9951 (-0.12 %) | 3.9944 (-0.14 %) at ff_hot | model, sign-off (model bench) |
-| Output at vin = vref | six levels, interpolated | | 0.8008 V (+0.84 mV) | | extraction, sign-off (model bench) |
-| Output error against vref + 4 (vin - vref) | five levels, after a warm-up frame | at most 1 % of 0.8 V | 0.16 % | 0.49 % at ff_hot | extraction, sign-off (stage bench) |
-| Nonlinearity after gain and offset correction | full-scale ramp, 101 frames | at most 0.3 % of 0.8 V | 0.0030 % | 0.011 % at ss_hot | model, sign-off (model bench) |
-| Model against transistors, settled output | six levels from -FS to +FS | at most 0.3 % of 0.8 V | 0.0067 % | | model and extraction, sign-off (model bench) |
-| Settling of a full-scale step at the end of phase 2 | from vcm to -FS and to +FS | at most 0.1 % | 0.00027 % | 0.00027 % at tt | extraction, sign-off (step bench) |
-| Droop over one phase 2 | leakage on vm | at most 0.1 % | 0.0049 % | 0.0088 % at ss_hot | extraction, sign-off (step bench) |
-| Start-up, supply ramp to the first correct output | 5 us ramp | at most 25 us | 10.7 us | 10.7 us | extraction, sign-off (stage bench) |
-| Start-up in test mode from 0 V | | at most 25 us | 8.3 us | 8.9 us at ss_cold | extraction, sign-off (powerup bench) |
+| Closed-loop gain | six levels from -FS to +FS | | 3.9959 (-0.10 %) | | extraction, sign-off (model bench's transistor stage) |
+| Closed-loop gain | best line over a full-scale ramp | | 3.9956 (-0.11 %) | 3.9946 (-0.14 %) at ff_hot | model, sign-off (model bench) |
+| Output at vin = vref | six levels, interpolated | | 0.8006 V (+0.57 mV) | | extraction, sign-off (model bench) |
+| Output error against vref + 4 (vin - vref) | five levels, after a warm-up frame | at most 1 % of 0.8 V | 0.12 % | 0.45 % at ff_hot | extraction, sign-off (stage bench) |
+| Nonlinearity after gain and offset correction | full-scale ramp, 101 frames | at most 0.3 % of 0.8 V | 0.0037 % | 0.0078 % at ff_hot | model, sign-off (model bench) |
+| Model against transistors, settled output | six levels from -FS to +FS | at most 0.3 % of 0.8 V | 0.0042 % | | model and extraction, sign-off (model bench) |
+| Settling of a full-scale step at the end of phase 2 | from vcm to -FS and to +FS | at most 0.1 % | 0.000021 % | 0.00025 % at ss_cold | extraction, sign-off (step bench) |
+| Droop over one phase 2 | leakage on vm | at most 0.1 % | 0.0045 % | 0.0083 % at ss_hot | extraction, sign-off (step bench) |
+| Start-up, supply ramp to the first correct output | 5 us ramp, one test-mode frame after reset | at most 25 us | 15.7 us | 15.7 us | extraction, sign-off (stage bench) |
+| Start-up in test mode from 0 V | | at most 25 us | 9.1 us | 10.0 us at ss_cold | extraction, sign-off (powerup bench) |
 
 ### Noise (estimate)
 
@@ -81,38 +81,41 @@ cross-check and is part of the phase-1 figure.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Input-referred noise, rms | 270 uV | 191 uV | 294 uV | 332 uV | extraction, noise runs |
-| Phase-2 loop part | 116 uV | 92 uV | 129 uV | 137 uV | extraction, noise runs |
-| Phase-1 sampled part | 243 uV | 167 uV | 264 uV | 302 uV | extraction, noise runs |
-| kT/C formula alone | 71 uV | 59 uV | 72 uV | 82 uV | extraction, noise runs |
-| Output noise, rms | 1.08 mV | 0.76 mV | 1.18 mV | 1.33 mV | extraction, noise runs |
+| Input-referred noise, rms | 228 uV | 167 uV | 251 uV | 282 uV | extraction, noise runs |
+| Phase-2 loop part | 152 uV | 114 uV | 171 uV | 185 uV | extraction, noise runs |
+| Phase-1 sampled part | 170 uV | 122 uV | 184 uV | 212 uV | extraction, noise runs |
+| kT/C formula alone | 70 uV | 58 uV | 72 uV | 81 uV | extraction, noise runs |
+| Output noise, rms | 0.91 mV | 0.67 mV | 1.01 mV | 1.13 mV | extraction, noise runs |
 
-At typical the output noise is 0.13 % of the 0.8 V full scale.
+At typical the output noise is 0.11 % of the 0.8 V full scale.
 
 ### OTA
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| DC gain | lowest of out = 0.4 V, vref, 1.2 V, vcm; 2 pF | at least 60 dB | 70.2 dB | 64.4 dB at ss_hot | extraction, sign-off (ota_ol bench) |
-| Unity-gain frequency | 2 pF | at least 4 MHz (6 MHz stretch) | 4.95 MHz | 4.56 MHz at ss_hot | extraction, sign-off (ota_ol bench) |
-| Slew rate, rising and falling | 2 pF, large input step | | 1.39 and 1.40 V/us | 1.18 V/us falling at ss_cold | extraction, sign-off (model bench's block run) |
-| alpha, each side | | 1.2 to 2 | 1.69 | 1.64 to 1.74 | extraction, sign-off (alpha bench) |
-| alpha, 30 samples at each corner | | 1.2 to 2 | | 1.61 to 1.81 | extraction, sign-off (alpha bench) |
-| vcm headroom | ss, 1.62 V, -40 C | at least 50 mV | | 61 mV | extraction, sign-off (headroom bench) |
-| Phase margin, gain-of-4 loop | | at least 55 degrees | 78.7 degrees | 76.9 degrees at ff_hot | extraction, sign-off (loop bench) |
-| Phase margin, gain-of-4 loop, 30 samples | tt | at least 45 degrees | | 78.1 degrees | extraction, sign-off (loop bench) |
-| Phase margin, phase-1 follower | 2 pF and vm | at least 45 degrees | 50.6 degrees | 45.2 degrees at ff_hot | extraction, sign-off (loop bench) |
-| Phase margin, test-mode follower | bus 1 kOhm, 10 pF | at least 45 degrees | 86.4 degrees | 83.0 degrees at ff_hot | extraction, sign-off (loop bench) |
-| Input offset sigma, untrimmed | 30 samples, read on the bus | at most 3 mV (2 mV stretch) | 2.98 mV | | extraction, sign-off (offset bench) |
-| Bus reading against the gain-loop offset | 30 samples | at most 0.3 mV | | 0.12 mV | extraction, sign-off (offset bench) |
-| Right-half-plane poles by .pz | 30 samples | none | not measured | | ngspice gives no complete pole list (design notes) |
+| DC gain | lowest of out = 0.4 V, vref, 1.2 V, vcm; 2 pF | at least 60 dB | 70.5 dB | 66.8 dB at ss_hot | extraction, sign-off (ota_ol bench) |
+| Unity-gain frequency | 2 pF | at least 4 MHz (6 MHz stretch) | 4.91 MHz | 4.53 MHz at ss_hot | extraction, sign-off (ota_ol bench) |
+| Slew rate, rising and falling | 2 pF, large input step | | 1.60 and 1.63 V/us | 1.38 V/us falling at ss_cold | extraction, sign-off (model bench's block run) |
+| alpha, each side | | 1.2 to 2 | 1.66 | 1.60 to 1.74 | extraction, sign-off (alpha bench) |
+| alpha, 30 samples at each corner | | 1.2 to 2 | | 1.59 to 1.77 | extraction, sign-off (alpha bench) |
+| vcm headroom | ss, 1.62 V, -40 C | at least 50 mV | | 85 mV | extraction, sign-off (headroom bench) |
+| vcm headroom, every row of the OTA | ff, 1.62 V, 85 C (project row) | at least 50 mV | | 60 mV | extraction, sign-off (headroom bench) |
+| Phase margin, gain-of-4 loop | | at least 55 degrees | 63.1 degrees | 58.5 degrees at ff_hot | extraction, sign-off (loop bench) |
+| Phase margin, gain-of-4 loop, 30 samples | tt | at least 45 degrees | | 62.3 degrees | extraction, sign-off (loop bench) |
+| Phase margin, phase-1 follower | 2 pF, vm and Ccs | at least 45 degrees | 57.3 degrees | 50.3 degrees at ff_hot | extraction, sign-off (loop bench) |
+| Phase margin, test-mode follower | bus 1 kOhm, 10 pF | at least 45 degrees | 75.4 degrees | 71.1 degrees at ff_hot | extraction, sign-off (loop bench) |
+| Input offset sigma, untrimmed | 30 samples, read on the bus | at most 3 mV (2 mV stretch) | 2.87 mV | | extraction, sign-off (offset bench) |
+| Input offset sigma, untrimmed | 300 samples at tt | | 2.36 mV, 95 % interval 2.18 to 2.56 mV | | extraction, `make offset-stat` |
+| Bus reading against the gain-loop offset | 30 samples | at most 0.3 mV | | 0.10 mV | extraction, sign-off (offset bench) |
+| Right-half-plane poles of the gain-of-4 loop | 30 samples, poles fitted to the driving-point impedances of out, sa and sb | none | 0 | 0 | extraction, sign-off (pz bench) |
+| Closed-loop pole pair of the gain-of-4 loop | 30 samples | | -1.08e7 +- 1.05e7j rad/s (damping 0.72) | damping 0.70 | extraction, pz bench (design notes) |
 
 ### Supply, switches and logic
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.58 uA (10.99 analog, 0.59 logic) | 12.55 uA at ff_hot, 1.62 V, high RC | extraction, sign-off (stage bench); worst from `make crossings` |
-| S3 on-resistance at vcm | ss, 1.62 V, -40 C | at most 2 kOhm | | 1.38 kOhm | schematic, sign-off (switch bench) |
+| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.65 uA (11.07 analog, 0.59 logic) | 12.86 uA at ff_hot, high RC | extraction, sign-off (stage bench); worst from `make crossings` |
+| S3 on-resistance at vcm | ss, 1.62 V, -40 C | at most 2 kOhm | | 1.50 kOhm | schematic, sign-off (switch bench) |
 | One switch from 0.4 V to 1.2 V | | at most 20 kOhm | 2.99 kOhm | 12.4 kOhm at ss_cold | schematic, sign-off (switch bench) |
 | Failed checks of the logic testbench | RTL and model in Icarus | none | 0 | | model, sign-off (logic bench) |
 | Unknown outputs after reset | | none | 0 | | RTL, sign-off (logic bench) |
@@ -123,12 +126,13 @@ At typical the output noise is 0.13 % of the 0.8 V full scale.
 
 | Block | Area | Source |
 |---|---|---|
-| OTA core with Cc | 6904 um2 | drawing (`make layout`) |
+| OTA core with Cc | 7427 um2 | drawing (`make layout`), sign-off of brosca_ota |
 | Phase logic | 611 um2 of cells in a 3600 um2 floorplan | routed layout, flow bench |
 | Capacitor array, 5 units and 4 dummies | about 1600 um2 | estimate, 13.2 um pitch a unit |
-| Switches and mux, 9 transmission gates | about 300 um2 | estimate |
+| Phase-1 compensation Ccs, 4 units of 32 um by 32 um | about 4600 um2 | estimate, 34 um pitch a unit |
+| Switches and mux, 13 transmission gates | about 430 um2 | estimate, 33 um2 a gate |
 | Bias mirror | about 400 um2 | estimate, three times its gate area |
-| Whole stage | about 0.01 mm2 before wiring | estimate |
+| Whole stage | about 0.02 mm2 before wiring | estimate, the sum of the rows |
 
 ## Plots
 

@@ -146,7 +146,7 @@ Offset bench at tt, 300 mismatch samples (extracted OTA): sigma 2.36 mV, 95 % in
 <!-- offset-stat: end -->
 
 The run above (make offset-stat, 2026-12-25) meets the aim. Its samples 1 to 30 are the offset row's own, and
-give 2.87 mV, as the row reads 2.86 mV: the row's 30 seeds sit about 1.6 standard errors above the 300-sample
+give 2.87 mV, the figure of the row itself: the row's 30 seeds sit about 1.6 standard errors above the 300-sample
 sigma, so the row's margin under 3 mV is smaller than the design's.
 
 ## The first frame after reset is lost
@@ -351,6 +351,17 @@ source-node pole, (alpha - 1) gm2 / Cp, drops into the loop's band before it cro
 margin behind the specification's lower bound of 1.2 on alpha. The 0.8 uA case is the planted fault
 alpha_below_one (a patch of the bench deck), which the pole fit must catch on row rhp_poles_mismatch.
 
+
+## The slew run stopped on the starved OTA
+
+With B = 3 the planted fault bias_diode_width (the bias diode ten times too wide) no longer failed the
+nonlinearity row: at ss_hot the model bench's slew transient on the starved OTA stopped on 'timestep too
+small' at the 1 ns input edge, the bench exited, and the row had no value there instead of a miss (sign-off
+faults check, 2026-12-25). The transient used the trapezoidal rule at reltol 1e-6; reltol 1e-4 did not help
+in ngspice's HSPICE mode, which sign-off selects. Fix: the slew transient runs with Gear integration. On the
+design itself the slew at tt moved from 1.62857 to 1.62856 V/us falling and not at all rising, and the
+nonlinearity and model agreement at tt are unchanged (model bench at tt); with the fault the row now reads
+41.2 % at ss_hot and 38.7 to 41.0 % at the other corners (model bench on a patched copy).
 
 ## The model read a third of the charge that S3 leaves on vm
 

@@ -182,10 +182,11 @@ the last column names. The last column names the sign-off row, bench or test tha
        its 1615 mV grid, and at ff_hot with high resistance and capacitance the operating point fails at
        that last point and voids the batch.
      - gap in a check
-     - None yet; listed in ``signoff/pending`` as ``crossing_headroom``. At ss_cold and 1.98 V every grid
-       point from vcm up meets the rows; the high-passive crossing reads 60 mV at 1.62 V. No locked corner
-       is affected.
-     - ``make crossings`` (headroom bench at the crossings).
+     - The search keeps the margin when the unreached edge lies past the nearer one, and a point where
+       ngspice fails alone misses every row (design notes). The crossings read 91 mV and 326 mV; the
+       locked corners read as before.
+     - ``make crossings`` (headroom bench at the crossings); known-answer cases in
+       ``tests/test_bench_headroom.py``.
    * - F1
      - The model took the charge that S3 leaves on vm from the capacitor block with a source on out: 1.16 mV
        on the output scale where the stage shows 0.33 mV, so model and transistors sat 0.8 mV (0.10 % of

@@ -88,12 +88,47 @@ def test_headroom_codes_of_every_row_missed_at_an_edge():
     assert notes == ["* window 1100 mV to 1300 mV; below it misses ugf; above it misses dc_gain, ugf"]
 
 
-@pytest.mark.parametrize("ranges", [
-    {"alpha": (650, 1300)}, {"alpha": (1000, 1650)}, {"alpha": (600, 1900)}, {"ugf": (651, 1651)},
+def test_headroom_window_past_both_span_ends_fails():
+    with pytest.raises(MeasureError, match="end of the search span on both sides"):
+        search(evaluator({"alpha": (600, 1900)}))
+
+
+def test_headroom_edge_past_the_span_end_that_may_be_nearer_fails():
+    # vcm 1100 mV: the low side meets the rows to 650 mV, 450 mV away, and the high edge is 520 mV away
+    with pytest.raises(MeasureError, match="may be the nearer one"):
+        headroom.search(evaluator({"alpha": (600, 1620)}), vcm=1100)
+
+
+@pytest.mark.parametrize("ranges, low, high, margin", [
+    ({"alpha": (650, 1300)}, None, 1300, 150),
+    ({"alpha": (1000, 1650)}, 1000, None, 150),
+    ({"ugf": (651, 1651)}, 651, None, 499),
 ])
-def test_headroom_window_at_the_span_end_fails(ranges):
-    with pytest.raises(MeasureError, match="end of the search span"):
-        search(evaluator(ranges))
+def test_headroom_edge_past_the_span_end_leaves_the_margin_known(ranges, low, high, margin):
+    # the side that meets the rows to its end reaches further than the other edge, so that edge sets the margin
+    found = search(evaluator(ranges))
+    assert (found.low, found.high, found.margin(VCM)) == (low, high, margin)
+    notes, values = figures(headroom.figures(found, VCM))
+    known = "low" if low is not None else "high"
+    assert values == {"cm_headroom_mv": margin, f"cm_{known}_mv": low if low is not None else high,
+                      f"cm_{known}_row": CODES[next(iter(ranges))]}
+    assert any("the end of the search span" in note for note in notes)
+
+
+def test_headroom_point_where_ngspice_fails_alone_misses_every_row(tmp_path):
+    # a batch that ngspice fails is split; the point that fails alone gets NO_RESULT, the others run
+    bench = headroom.Bench.__new__(headroom.Bench)
+    bench.notes, bench.batches = {}, 0
+    good = {1150: [], 1200: []}
+
+    def batch(values):
+        if 1615 in values:
+            raise otanets.NetlistError("ngspice failed in batch: see deck.log")
+        return {mv: good[mv] for mv in values}
+
+    bench.batch = batch
+    assert bench([1150, 1200, 1615]) == {1150: [], 1200: [], 1615: [headroom.NO_RESULT]}
+    assert "no result from ngspice" in bench.notes[1615]
 
 
 @pytest.mark.parametrize("ranges", [{"alpha": (1160, 1400)}, {"ugf": (900, 1149)}, {"dc_gain": (0, 0)}])

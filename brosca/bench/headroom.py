@@ -2,7 +2,10 @@
 
 Each point of the window runs the open-loop OTA at the four output levels (DC gain, unity-gain frequency, alpha)
 and the loop bench's three loops (phase margins). The edges are found by a coarse grid out from vcm and then a
-bisection of each bracket down to 1 mV, so the run time is fixed: one grid batch and FINE_STEPS batches of two.
+bisection of each bracket down to 1 mV, so the run time is fixed where ngspice solves every point: one grid batch
+and FINE_STEPS batches of two. A side whose grid meets the rows to the end of the span leaves its edge unknown; the margin is still known when
+the other edge is nearer than that end, and only then. A point where ngspice fails is run again alone, and if it
+fails alone it misses every row (code NO_RESULT).
 """
 
 import math
@@ -50,6 +53,11 @@ ROWS = (
 )
 
 
+# the code of a point where ngspice gave no result
+NO_RESULT = 0
+NO_RESULT_NAME = "no result from ngspice"
+
+
 def misses(values):
     """Codes of the rows that one point misses. values maps each row's figure to a list of numbers, or to None
     where the figure could not be measured there, which counts as a miss."""
@@ -63,13 +71,16 @@ def misses(values):
 
 @dataclass
 class Window:
+    """Edges in mV and the codes missed just past each. An edge that the search did not reach is None, and
+    clear_to is then the last grid point on that side, every one of which meets the rows."""
     low: int
     high: int
     low_codes: list
     high_codes: list
+    clear_to: int = None
 
     def margin(self, vcm=VCM_MV):
-        return min(vcm - self.low, self.high - vcm)
+        return min(abs(vcm - edge) for edge in (self.low, self.high) if edge is not None)
 
 
 def search(evaluate, vcm=VCM_MV, span=SPAN_MV, coarse=COARSE_MV, steps=FINE_STEPS):
@@ -80,8 +91,9 @@ def search(evaluate, vcm=VCM_MV, span=SPAN_MV, coarse=COARSE_MV, steps=FINE_STEP
     if verdicts[vcm]:
         raise MeasureError(f"the OTA misses rows {verdicts[vcm]} at vcm = {vcm} mV itself, so there is no window around it")
 
-    # last good and first bad point of each side's grid
+    # last good and first bad point of each side's grid; None for a side that meets the rows to its end
     brackets = []
+    clear = None
     for side in (below, above):
         good = vcm
         for value in side:
@@ -90,24 +102,30 @@ def search(evaluate, vcm=VCM_MV, span=SPAN_MV, coarse=COARSE_MV, steps=FINE_STEP
                 break
             good = value
         else:
-            raise MeasureError(f"every point from {vcm} mV to {good} mV meets the rows, so the window reaches the end "
-                               "of the search span and its edge is not known")
+            brackets.append(None)
+            clear = good
+    if brackets.count(None) == 2:
+        raise MeasureError(f"every point from {below[-1]} mV to {above[-1]} mV meets the rows, so the window reaches "
+                           "the end of the search span on both sides and neither edge is known")
 
     for _ in range(steps):
-        middles = [(good + bad) // 2 for good, bad in brackets if abs(bad - good) > 1]
-        if not middles:
+        open_brackets = [bracket for bracket in brackets if bracket and abs(bracket[1] - bracket[0]) > 1]
+        if not open_brackets:
             break
-        found = evaluate(middles)
+        found = evaluate([(good + bad) // 2 for good, bad in open_brackets])
         verdicts.update(found)
-        for bracket in brackets:
-            if abs(bracket[1] - bracket[0]) > 1:
-                middle = (bracket[0] + bracket[1]) // 2
-                bracket[1 if found[middle] else 0] = middle
-    if any(abs(bad - good) != 1 for good, bad in brackets):
+        for bracket in open_brackets:
+            middle = (bracket[0] + bracket[1]) // 2
+            bracket[1 if found[middle] else 0] = middle
+    if any(bracket and abs(bracket[1] - bracket[0]) != 1 for bracket in brackets):
         raise MeasureError(f"the bisection left brackets {brackets} wider than 1 mV after {steps} steps")
 
-    (low, low_bad), (high, high_bad) = brackets
-    return Window(low, high, verdicts[low_bad], verdicts[high_bad])
+    edges = [(bracket[0], verdicts[bracket[1]]) if bracket else (None, []) for bracket in brackets]
+    window = Window(edges[0][0], edges[1][0], edges[0][1], edges[1][1], clear)
+    if clear is not None and abs(clear - vcm) < window.margin(vcm):
+        raise MeasureError(f"every point from {vcm} mV to {clear} mV meets the rows, so the window reaches the end "
+                           "of the search span there, and that edge, not known, may be the nearer one")
+    return window
 
 
 # decks
@@ -271,6 +289,20 @@ class Bench:
         self.notes = {}
 
     def __call__(self, values):
+        """{mV: codes missed} for the points; a batch where ngspice fails is split into single points, and a
+        point that fails alone misses every row under NO_RESULT."""
+        try:
+            return self.batch(values)
+        except NetlistError as error:
+            if len(values) > 1:
+                verdicts = {}
+                for mv in values:
+                    verdicts.update(self([mv]))
+                return verdicts
+            self.notes[values[0]] = f"* vcm {values[0]} mV: {NO_RESULT_NAME}, so it misses every row ({error})"
+            return {values[0]: [NO_RESULT]}
+
+    def batch(self, values):
         self.batches += 1
         folder = self.folder / f"batch{self.batches}"
         (folder / "open_loop").mkdir(parents=True, exist_ok=True)
@@ -300,18 +332,23 @@ class Bench:
 
 
 def figures(window, vcm=VCM_MV):
-    """Lines to print for a window: the margin, both edges, and the code of the row that sets each edge."""
+    """Lines to print for a window: the margin, each edge that the search reached, and the code of the row that
+    sets it (NO_RESULT where ngspice gave none)."""
     names = {row.code: row.name for row in ROWS}
-    return [
-        f"* window {window.low} mV to {window.high} mV; below it misses "
-        + ", ".join(names[code] for code in window.low_codes) + "; above it misses "
-        + ", ".join(names[code] for code in window.high_codes),
-        ("cm_headroom_mv", window.margin(vcm)),
-        ("cm_low_mv", window.low),
-        ("cm_high_mv", window.high),
-        ("cm_low_row", min(window.low_codes)),
-        ("cm_high_row", min(window.high_codes)),
-    ]
+    names[NO_RESULT] = NO_RESULT_NAME
+    notes, values = [], [("cm_headroom_mv", window.margin(vcm))]
+    if window.low is not None and window.high is not None:
+        notes.append(f"* window {window.low} mV to {window.high} mV; below it misses "
+                     + ", ".join(names[code] for code in window.low_codes) + "; above it misses "
+                     + ", ".join(names[code] for code in window.high_codes))
+    for side, edge, codes in (("low", window.low, window.low_codes), ("high", window.high, window.high_codes)):
+        if edge is None:
+            notes.append(f"* {side} edge beyond {window.clear_to} mV, the end of the search span: every point from "
+                         f"{vcm} mV to there meets the rows, and the margin is set by the other edge, "
+                         + ", ".join(names[code] for code in (window.high_codes or window.low_codes)) + " missed past it")
+            continue
+        values += [(f"cm_{side}_mv", edge), (f"cm_{side}_row", min(codes))]
+    return notes + values
 
 
 def main():

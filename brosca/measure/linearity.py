@@ -3,18 +3,11 @@
 import numpy as np
 
 from .errors import MeasureError
+from .vectors import paired
 
 
 def _pairs(x, y, least):
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or y.shape != x.shape:
-        raise MeasureError(f"input and output must be 1-D arrays of one length, got {x.shape} and {y.shape}")
-    if x.size < least:
-        raise MeasureError(f"a transfer needs at least {least} points, got {x.size}")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise MeasureError("transfer holds non-finite values")
-    return x, y
+    return paired(x, y, least, "transfer")
 
 
 def best_line(x, y):

@@ -27,6 +27,7 @@ import numpy as np
 from scipy.interpolate import AAA
 
 from .errors import MeasureError
+from .vectors import paired
 
 # fitting in s / 1e6 keeps the barycentric form well scaled over 0.1 Hz to 10 GHz
 SCALE = 1e6
@@ -59,14 +60,7 @@ class Fit:
 
 
 def _check(frequency, response, name):
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != response.shape:
-        raise MeasureError(f"{name}: frequency and response must be vectors of one length")
-    if frequency.size < FEWEST_POINTS:
-        raise MeasureError(f"{name}: {frequency.size} points are too few for a pole fit")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
-        raise MeasureError(f"{name}: the response holds non-finite values")
+    frequency, response = paired(frequency, response, FEWEST_POINTS, name, complex)
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{name}: frequencies must be positive and rising")
     if np.any(response == 0):

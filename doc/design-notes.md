@@ -249,29 +249,41 @@ and vcm = 1.165 V, on the extracted OTA with the other blocks as schematics, wit
 
 | Crossing | Gain | UGF | Follower margin | vcm headroom | Droop | Output error | Supply current |
 |---|---|---|---|---|---|---|---|
-| ss_cold at 1.98 V | 73.3 dB | 4.90 MHz | 65.3 deg | not measured | 0.0031 % | 0.065 % | 10.59 uA |
+| ss_cold at 1.98 V | 73.3 dB | 4.90 MHz | 65.3 deg | 91 mV | 0.0031 % | 0.065 % | 10.59 uA |
 | ff_hot at 1.62 V | 62.7 dB | 4.72 MHz | 50.7 deg | 60 mV | 0.044 % | 0.29 % | 12.35 uA, over |
 | ss_cold, res and cap low | 71.1 dB | 5.15 MHz | 59.5 deg | 97 mV | 0.0062 % | 0.10 % | 10.39 uA |
-| ff_hot, res and cap high | 67.1 dB | 4.52 MHz | 57.0 deg | not measured at 1.98 V, 60 mV at 1.62 V | 0.0060 % | 0.44 % | 12.86 uA, over |
+| ff_hot, res and cap high | 67.1 dB | 4.52 MHz | 57.0 deg | 326 mV; 60 mV at 1.62 V | 0.0060 % | 0.44 % | 12.86 uA, over |
 
 Every other row held at every crossing: the gain-of-4 margin (58.9 degrees or more), the test-mode margin
 (72.4 or more), settling (0.00025 % or less), S3 (1.55 kOhm or less), one switch (12.4 kOhm or less), start-up
 (15.7 us) and test-mode start-up (9.9 us or less).
 
-- At ss_cold and 1.98 V the headroom bench gives no figure: every point from 1165 mV to the end of its
-  1615 mV search grid meets the rows, so the window's high edge is not known. The window is wider than the
-  search there, not narrower.
-- At ff_hot with high resistance and capacitance, at 1.98 V, the headroom bench gives no figure either: the
-  operating point of the open-loop deck fails at the last point of the grid, vcm and out at 1.615 V (gmin
-  stepping, source stepping and the transient operating point all fail), and a failed run voids the batch.
-  The same crossing at 1.62 V gives 60 mV. Neither case is fixed; both stand in signoff/pending as
-  crossing_headroom.
+- The headroom figures at 1.98 V come from a second run of the headroom bench at those two crossings (`signoff
+  sim signoff/brosca.toml headroom --corner ss_cold --at vdd=1.98` and `signoff sim benches/crossings.toml
+  headroom --corner ff_hot_rc_high`), after the fix in "The headroom search at the crossings". At ss_cold
+  the window runs from 1074 mV to past 1615 mV, the end of the search, so only its low edge is known; at
+  ff_hot with high passives it is 839 mV to 1587 mV, with one point far below it, 665 mV, where ngspice
+  gave no result and which counts as a miss.
 - At ff_hot and 1.62 V the window used to close on vcm = 1.2 V (9 mV, before B = 3). It is now 60 mV about
   vcm = 1.165 V, and the project row cm_headroom_fast_low_supply holds it ("The vcm window at ff_hot and
   1.62 V").
 - The supply current row holds at typical only, where it is 11.65 uA (stage bench at tt). At the fast, hot
   crossings the stage draws 12.35 uA and 12.86 uA with the same 0.5 uA reference; this stands in
   signoff/pending as crossing_supply_current.
+
+## The headroom search at the crossings
+
+The first crossings run of the B = 3 design gave no headroom figure at two crossings at 1.98 V. At ss_cold
+every grid point from vcm to 1615 mV, the end of the search, met the rows, and the search refused a window
+whose edge it had not found. At ff_hot with high resistance and capacitance the operating point of the
+open-loop deck failed at the grid's last point (gmin stepping, source stepping and the transient operating
+point all failed), and one failed point voided the whole batch. Fix, in the headroom bench: a side that meets
+the rows to the end of the search no longer voids the figure when the other edge is nearer than that end,
+since the margin is the distance to the nearer edge; it still fails when the unknown edge could be the nearer
+one. A batch where ngspice fails is run again a point at a time, and a point that fails alone misses every
+row under its own code (0, no result from ngspice), so a failure can narrow the window and never widen it.
+The sign-off corners read as before: 85 mV at ss_cold (1080 mV to 1326 mV) and 60 mV at ff_hot and 1.62 V
+(821 mV to 1225 mV), headroom bench at each corner after the change.
 
 ## The settling figure carried the droop
 

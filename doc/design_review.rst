@@ -129,8 +129,9 @@ the last column names. The last column names the sign-off row, bench or test tha
      - ngspice .pz returns no complete pole list on the phase-2 loop in any mismatch sample.
      - blocks a row
      - Three attempts with .pz recorded in the design notes. The pz bench now fits poles to the
-       driving-point impedances of out, sa and sb (AAA) and counts a pole that two nodes place; no
-       right-half-plane pole in 30 samples at tt, and the planted fault finds two in every sample.
+       driving-point impedances of out, sa and sb (AAA), counts a pole that two nodes place, and counts a
+       right-half-plane candidate only when a finer sweep around it confirms it; no right-half-plane pole
+       in 30 samples at tt, and the planted fault has two confirmed in every sample.
      - Pz bench, row ``rhp_poles_mismatch``; fault ``alpha_below_one`` on that row; known-answer cases in
        ``tests/test_bench_pz.py``.
    * - E2

@@ -22,30 +22,57 @@ STABLE = (-3.9e3, -3.8e6, -6.1e6, complex(-1.08e7, 1.05e7), -7.9e7, -1.5e8, -1.0
 ROUNDING = 1e-9
 
 
-def impedance(poles, seed):
+def impedance(poles, seed, frequency=FREQUENCY):
     """A driving-point impedance with these poles (a complex pole stands for its pair), as partial fractions
     with residues drawn from a fixed seed, so that each node sees each pole with its own weight, and with
     ROUNDING of random error on each point."""
+    s = 2j * np.pi * frequency
     generator = np.random.default_rng(seed)
-    response = np.zeros_like(S)
+    response = np.zeros_like(s)
     for pole in poles:
         weight = 2e4 * abs(pole) * generator.uniform(0.3, 1.0)
         if isinstance(pole, complex):
             residue = weight * np.exp(1j * generator.uniform(-0.5, 0.5))
-            response += residue / (S - pole) + np.conj(residue) / (S - np.conj(pole))
+            response += residue / (s - pole) + np.conj(residue) / (s - np.conj(pole))
         else:
-            response += weight / (S - pole) * np.sign(-pole)
-    return response * (1 + ROUNDING * generator.standard_normal(S.size))
+            response += weight / (s - pole) * np.sign(-pole)
+    return response * (1 + ROUNDING * generator.standard_normal(s.size))
 
 
-def ac_plot(name, response):
+def ac_plot(name, response, frequency=FREQUENCY):
     return Plot(path="synthetic.raw", title="pz bench test", date="", plotname="AC Analysis", flags=("complex",),
                 names=["frequency", name], types={"frequency": "frequency", name: "voltage"},
-                vectors={"frequency": FREQUENCY.copy(), name: np.asarray(response, dtype=complex)})
+                vectors={"frequency": np.array(frequency, dtype=float), name: np.asarray(response, dtype=complex)})
+
+
+def network(extra=((), (), ()), base=STABLE, pair=None):
+    """plots(frequency): the three nodes' responses. extra adds poles node by node; pair = (pole, zero)
+    multiplies a pole pair and a zero pair into every node."""
+    def plots(frequency):
+        s = 2j * np.pi * frequency
+        found = []
+        for seed, (node, more) in enumerate(zip(pz.NODES, extra)):
+            response = impedance(base + tuple(more), seed, frequency)
+            if pair:
+                pole, zero = pair
+                response = response * (s - zero) * (s - np.conj(zero)) / ((s - pole) * (s - np.conj(pole)))
+            found.append(ac_plot(node, response, frequency))
+        return found
+    return plots
 
 
 def runs(extra=((), (), ()), base=STABLE):
-    return [ac_plot(node, impedance(base + tuple(more), seed)) for seed, (node, more) in enumerate(zip(pz.NODES, extra))]
+    return network(extra, base)(FREQUENCY)
+
+
+def run(model, fine=None):
+    """(lines, finer sweeps asked for) of pz.figures on the model, its finer sweeps from fine or the model."""
+    calls = []
+
+    def sweep(first, last):
+        calls.append((first, last))
+        return (fine or model)(np.linspace(first, last, pz.FINE_POINTS))
+    return pz.figures(model(FREQUENCY), sweep), calls
 
 
 def figures(lines):
@@ -71,47 +98,103 @@ def test_fit_places_the_known_poles():
 
 
 def test_one_real_pole_in_the_right_half_plane_counts_one():
-    lines = pz.figures(runs(extra=((2.3e7,),) * 3))
+    lines, calls = run(network(extra=((2.3e7,),) * 3))
     assert figures(lines)["rhp_poles"] == 1
     assert figures(lines)["max_pole_re"] == pytest.approx(2.3e7, rel=1e-3)
-    assert any("right-half-plane pole 2.3e+07" in line for line in notes(lines))
+    assert any("candidate 2.3e+07" in line and "confirmed by the finer sweep" in line for line in notes(lines))
+    assert len(calls) == 1
 
 
 def test_right_half_plane_pair_counts_two():
     pair = (complex(1e6, 1.2e7),)
-    found = figures(pz.figures(runs(extra=(pair,) * 3)))
-    assert found["rhp_poles"] == 2
-    assert found["max_pole_re"] == pytest.approx(1e6, rel=1e-2)
+    lines, calls = run(network(extra=(pair,) * 3))
+    assert figures(lines)["rhp_poles"] == 2
+    assert figures(lines)["max_pole_re"] == pytest.approx(1e6, rel=1e-2)
+    # both poles of the pair share one finer sweep, across the resonance
+    assert len(calls) == 1
+    first, last = calls[0]
+    assert 2 * np.pi * first < 1.2e7 < 2 * np.pi * last
 
 
 def test_pole_that_one_node_alone_places_is_listed_not_counted():
-    lines = pz.figures(runs(extra=((), (), (2.3e7,))))
+    lines, calls = run(network(extra=((), (), (2.3e7,))))
+    assert not calls
     assert figures(lines)["rhp_poles"] == 0
     assert any("alone, not counted" in line and "v(xota.sb)" in line for line in notes(lines))
-
-
-def with_pair(plots, pole, zero):
-    """The plots with a pole pair and a zero pair multiplied into each response."""
-    for plot, node in zip(plots, pz.NODES):
-        plot.vectors[node] = plot.vectors[node] * ((S - zero) * (S - np.conj(zero))
-                                                   / ((S - pole) * (S - np.conj(pole))))
-    return plots
 
 
 def test_weak_right_half_plane_pair_near_its_zeros_counts_two():
     # a pair near the axis 1 ppm from its zeros bends the response by 4e-4, far above the data's rounding
     pole = complex(50, 2e4)
-    lines = pz.figures(with_pair(runs(), pole, pole * (1 + 1e-6)))
+    lines, _ = run(network(pair=(pole, pole * (1 + 1e-6))))
     assert figures(lines)["rhp_poles"] == 2
     assert figures(lines)["max_pole_re"] == pytest.approx(50, rel=0.05)
+
+
+def test_candidate_that_the_finer_sweep_does_not_show_is_rejected():
+    # a candidate where the stable network has none, as a doublet of the coarse grid would be: the fits of the
+    # coarse and finer points together agree on no right-half-plane pole near it
+    model = network()
+    coarse = pz.responses(model(FREQUENCY))
+    found, reason = pz.confirm(complex(50, 2e4), coarse, lambda first, last: model(np.linspace(first, last, 201)))
+    assert found is None
+    assert reason.startswith("rejected") and "no right-half-plane pole within 10% of it" in reason
+
+
+def test_candidate_is_confirmed_near_where_the_finer_sweep_places_it():
+    model = network(extra=((2.3e7,),) * 3)
+    coarse = pz.responses(model(FREQUENCY))
+    found, reason = pz.confirm(2.25e7, coarse, lambda first, last: model(np.linspace(first, last, 201)))
+    assert found == pytest.approx(2.3e7, rel=1e-3)
+    assert reason.startswith("confirmed by the finer sweep")
+
+
+def test_candidate_without_a_finer_sweep_fails():
+    with pytest.raises(MeasureError, match="needs a finer sweep"):
+        pz.figures(runs(extra=((2.3e7,),) * 3))
 
 
 def test_pair_that_bends_the_response_less_than_the_fit_error_is_not_seen():
     # the resolution of the method: a pair that moves the response by 1e-8, under the fits' errors, is
     # invisible to them, as it would be to any fit of these data
     pole = complex(50, 2e4)
-    lines = pz.figures(with_pair(runs(), pole, pole + 5e-7))
+    lines, calls = run(network(pair=(pole, pole + 5e-7)))
     assert figures(lines)["rhp_poles"] == 0
+    assert not calls
+
+
+def test_fine_window_across_a_resonance_and_around_a_real_pole():
+    first, last = pz.fine_window(complex(1e6, 1.2e7))
+    assert (2 * np.pi * first, 2 * np.pi * last) == pytest.approx((1.2e7 - 6e6, 1.2e7 + 6e6))
+    first, last = pz.fine_window(complex(50, 2e4))
+    assert (2 * np.pi * first, 2 * np.pi * last) == pytest.approx((2e4 - 1e3, 2e4 + 1e3))
+    first, last = pz.fine_window(2.3e7)
+    assert (2 * np.pi * first, 2 * np.pi * last) == pytest.approx((2.3e7 / 3, 6.9e7))
+
+
+def test_finer_sweep_deck_from_run_sp(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text("* pz\n.include cells.spice\n.include /abs/models.spice\n.control\n"
+                                     + "ac dec 40 0.1 10g\nwrite pz.raw v(out)\n" * 3 + ".endc\n.end\n")
+    decks = []
+
+    def fake_ngspice(deck, folder):
+        decks.append((deck, folder))
+        raise RuntimeError("stop here")
+
+    monkeypatch.setattr(pz, "run_ngspice", fake_ngspice)
+    with pytest.raises(RuntimeError, match="stop here"):
+        pz.ngspice_sweep(tmp_path)(1e5, 2e6)
+    deck, folder = decks[0]
+    assert deck.count("ac lin 201 100000 2000000\n") == 3 and "ac dec" not in deck
+    assert deck.count("write fine.raw v(out)") == 3 and "pz.raw" not in deck
+    assert f".include {tmp_path.resolve() / 'cells.spice'}" in deck and ".include /abs/models.spice" in deck
+    assert folder == tmp_path / "fine1"
+
+
+def test_finer_sweep_refuses_a_deck_without_three_sweeps(tmp_path):
+    (tmp_path / "run.sp").write_text("* pz\n.control\nac dec 40 0.1 10g\nwrite pz.raw v(out)\n.endc\n.end\n")
+    with pytest.raises(MeasureError, match="1 'ac dec' lines"):
+        pz.ngspice_sweep(tmp_path)(1e5, 2e6)
 
 
 def test_same_fit_poles_are_never_merged():

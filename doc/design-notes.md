@@ -129,8 +129,9 @@ A 24-point grid between attempts 13 and 18 (Cc 1.1 or 1.25 pF, M2 5.25 or 7 um, 
 threshold offset, in M1 0.05 mV and in the mirror units 0.04 mV. The gain-of-4 margin is now the limit. It is
 set by the source-node pole and its zero (equations 2.9 and 2.10 of the reference, section 2.1) and by the
 mirror pole on da, both near 10 MHz at 1.34 uA by a hand estimate. Ccs does not touch it, because S6 is open in phase 2.
-Attempt 20 is the design. Its extracted margins, UGF and gain meet every row with room, and its offset sits
-near the aim of 2.6 mV. The 300-sample figure below gives its expected sigma.
+Attempt 20 is the design. Its extracted margins, UGF and gain meet every row with room. Its offset over the
+row's 30 samples, 2.87 mV (sign-off run), misses the aim of 2.6 mV for those samples; over 300 samples it is
+2.36 mV, under the 2.7 mV aim of that check (below).
 
 The supply current at tt is 11.65 uA (stage bench, extracted OTA), so less current in the cascode-bias stacks
 is the lever left for more ID1. It was not tried.
@@ -337,7 +338,13 @@ why:
   poles near the axis between 0.1 and 700 Hz, some with weights well above the fit's error.
 - A pole counts inside the swept band only, and only where its own term reaches 100 times the fit's error.
 - A pole counts when two of the three nodes place it within 2 %. A pole that one node alone places is printed
-  with its node and not counted. In the 30 samples at tt (pz bench, --samples 30, extracted OTA) 41 such poles
+  with its node and not counted.
+- A right-half-plane pole that the nodes agree on is a candidate. The deck runs again with 201 linear points
+  across the candidate's resonance (or from a third to three times a real pole), each node's coarse and fine
+  points are fitted together, and the candidate counts only if those fits again agree on a right-half-plane
+  pole within 10 % of it; otherwise it is printed as rejected with the pole that the fits do agree on. The
+  other pole of a pair goes with its conjugate. With the planted fault both real poles were confirmed in
+  every sample (sign-off faults check and the pz bench on a patched copy, 30 samples). In the 30 samples at tt (pz bench, --samples 30, extracted OTA) 41 such poles
   were printed, every one from the out fit, between 60 and 4300 rad/s with real parts under 220 rad/s, most
   without their conjugate: the rounding that the rule is there for.
 

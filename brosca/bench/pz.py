@@ -20,7 +20,7 @@ import numpy as np
 from brosca.bench.common import plots, report, run_folder
 from brosca.bench.otanets import run_ngspice
 from brosca.measure import MeasureError, find_plot, read_raw
-from brosca.measure.poles import describe, fit, network_poles
+from brosca.measure.poles import describe, fit, network_poles, text
 
 NODES = ("v(out)", "v(xota.sa)", "v(xota.sb)")
 
@@ -30,7 +30,7 @@ CONFIRM = 0.1
 
 
 def _text(pole):
-    return f"{pole.real:.4g}{pole.imag:+.4g}j rad/s"
+    return f"{text(pole)} rad/s"
 
 
 def fine_window(pole):
@@ -131,15 +131,15 @@ def ngspice_sweep(folder):
         sweeps = re.findall(r"(?im)^\s*ac\s+dec\b.*$", deck)
         if len(sweeps) != len(NODES):
             raise MeasureError(f"run.sp has {len(sweeps)} 'ac dec' lines where the pz deck has {len(NODES)}")
-        text = re.sub(r"(?im)^\s*ac\s+dec\b.*$", f"ac lin {FINE_POINTS} {first:.9g} {last:.9g}", deck)
-        text = re.sub(r"(?im)^(\s*write\s+)pz\.raw\b", r"\1fine.raw", text)
+        fine_deck = re.sub(r"(?im)^\s*ac\s+dec\b.*$", f"ac lin {FINE_POINTS} {first:.9g} {last:.9g}", deck)
+        fine_deck = re.sub(r"(?im)^(\s*write\s+)pz\.raw\b", r"\1fine.raw", fine_deck)
         # includes relative to the run folder
-        text = re.sub(r"(?im)^(\s*\.include\s+)(?![/\"'])(\S+)", lambda m: f"{m.group(1)}{folder.resolve() / m.group(2)}",
-                      text)
+        fine_deck = re.sub(r"(?im)^(\s*\.include\s+)(?![/\"'])(\S+)", lambda m: f"{m.group(1)}{folder.resolve() / m.group(2)}",
+                           fine_deck)
         count[0] += 1
         sub = folder / f"fine{count[0]}"
         sub.mkdir(exist_ok=True)
-        run_ngspice(text, sub)
+        run_ngspice(fine_deck, sub)
         return read_raw(sub / "fine.raw")
 
     return sweep

@@ -54,10 +54,6 @@ class Fit:
     poles: np.ndarray        # in the band and resolved
     unresolved: np.ndarray   # in the band, too weak for the data to tell
 
-    @property
-    def rhp(self):
-        return self.poles[self.poles.real > 0]
-
 
 def _check(frequency, response, name):
     frequency, response = paired(frequency, response, FEWEST_POINTS, name, complex)
@@ -145,12 +141,17 @@ def network_poles(fits):
     return agreed, lone
 
 
+def text(pole):
+    """A pole as printed in the logs, in rad/s."""
+    return f"{pole.real:.4g}{pole.imag:+.4g}j"
+
+
 def describe(found):
     """Comment lines on one fit, for the run's log."""
     lines = [f"* {found.name}: AAA rtol {found.rtol:g}, {found.terms} terms, largest relative error "
              f"{found.error:.2g}; {found.poles.size} poles resolved in the band, {found.unresolved.size} unresolved"]
-    lines.append("*   resolved (rad/s): " + ", ".join(f"{pole.real:.4g}{pole.imag:+.4g}j" for pole in found.poles))
+    lines.append("*   resolved (rad/s): " + ", ".join(text(pole) for pole in found.poles))
     if found.unresolved.size:
         lines.append("*   unresolved, not counted (rad/s): "
-                     + ", ".join(f"{pole.real:.4g}{pole.imag:+.4g}j" for pole in found.unresolved))
+                     + ", ".join(text(pole) for pole in found.unresolved))
     return lines

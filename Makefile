@@ -26,17 +26,24 @@ build/logic/brosca_phases.v: rtl/brosca_phases.sv rtl/brosca_phases.ys
 	mkdir -p build/logic
 	yosys -q -l build/logic/yosys.log rtl/brosca_phases.ys
 
-build/logic/brosca_phases.spice: build/logic/brosca_phases.v brosca/logic_netlist.py
-	$(PYTHON) brosca/logic_netlist.py build/logic/brosca_phases.v -o $@
+# Yosys write_spice, with the kit cells' pin order from their own subcircuits
+build/logic/brosca_phases.spice: build/logic/brosca_phases.v rtl/brosca_phases_spice.tcl
+	yosys -q -c rtl/brosca_phases_spice.tcl
 
-layout: build/layout/brosca_ota.gds
+# drawn blocks, one script each
+DRAWN = brosca_ota brosca_bias brosca_tg brosca_inv brosca_caparray
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/brosca_ota.gds: layout/brosca_ota.py
-	$(PYTHON) layout/brosca_ota.py -o $@
+build/layout/%.gds: layout/%.py layout/sky130.py
+	$(PYTHON) layout/$*.py -o $@
 
-# the committed picture of the drawn OTA
-layout-plot: build/layout/brosca_ota.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/brosca_ota_layout.png
+build/layout/brosca_tg.gds: layout/brosca_inv.py
+
+# the committed pictures of the drawn blocks
+layout-plot: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 test: deps
 	$(PYTHON) -m pytest tests -q

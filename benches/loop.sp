@@ -41,7 +41,9 @@ cload out 0 2p
 rbus bus busload 1k
 cbus busload 0 10p
 
-.nodeset v(out)={vcm} v(vm)={vcm} v(vmota)={vcm}
+.nodeset v(out)={vcm} v(vm)={vcm} v(vmota)={vcm} v(xota.sa)={vcm - 0.5} v(xota.sb)={vcm - 0.5}
++ v(xota.tail)={max(vcm - 1.05, 0.02)} v(xota.da)={vdd - 0.6} v(xota.db)={vdd - 0.6} v(xota.dd)={vdd - 0.2}
++ v(xota.dcp)={vdd - 0.2} v(xota.dc)=0.7 v(xota.dm)=0.2 v(xota.dn)=0.2
 
 .control
 set appendwrite

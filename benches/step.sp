@@ -10,7 +10,9 @@ vts0source ts0source 0 0
 vts1source ts1source 0 0
 
 * -FS (out 0.4 V) in the first frame, +FS (out 1.2 V) in the second
-vinsource insource 0 pwl(0 0 {ramp} 0.7 17u 0.7 17.001u 0.9)
+* The input moves between the first stretched phase 2 and the next phase 1. Moved inside phase 2, its edge
+* reaches Cs through the open S1 and puts a 19 uV blip into the drift that the script fits.
+vinsource insource 0 pwl(0 0 {ramp} 0.7 22.8u 0.7 22.801u 0.9)
 
 * Clock held low for 32 periods from tick 14 of each frame. The late part of each stretched phase 2 holds
 * only the drift from leakage on vm, which the script fits with a line and takes out.

@@ -5,7 +5,11 @@ import re
 import subprocess
 from pathlib import Path
 
-BENCHES = ("ota_ol", "loop", "headroom", "switch", "step", "stage", "powerup")
+BENCHES = ("ota_ol", "loop", "loop_mim", "headroom", "switch", "step", "stage", "powerup")
+
+# the drawn leaves' own benches, at the supply crossings only, since their configurations hold no crossed passives
+LEAVES = (("signoff/brosca_bias.toml", "bias"), ("signoff/brosca_tg.toml", "inv"),
+          ("signoff/brosca_caparray.toml", "caparray"))
 
 # (label, configuration, corner, extra arguments)
 CROSSINGS = (
@@ -20,7 +24,7 @@ ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: (.*)$")
 
 def run(bench, config, corner, extra, log):
     done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", *extra],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, timeout=3600)
     log.write(f"$ signoff sim {config} {bench} --corner {corner} --samples 0 {' '.join(extra)}\n")
     log.write(done.stdout + done.stderr + "\n")
     rows = [ROW.match(line) for line in done.stdout.splitlines()]
@@ -41,7 +45,10 @@ def main():
     lines = ["| crossing | bench | row | verdict | figure |", "|---|---|---|---|---|"]
     with open(out / "runs.log", "w") as log:
         for label, config, corner, extra in CROSSINGS:
-            for bench in args.bench or BENCHES:
+            runs = [(config, bench) for bench in args.bench or BENCHES]
+            if extra and not args.bench:
+                runs += list(LEAVES)
+            for config, bench in runs:
                 for name, verdict, text in run(bench, config, corner, extra, log):
                     if name.endswith("_stretch"):
                         continue

@@ -14,7 +14,7 @@ import tempfile
 from pathlib import Path
 
 from brosca.bench.common import VCM
-from brosca.bench.otanets import run_ngspice
+from brosca.bench.common import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 # sw_mm_vth0 of the kit's models, in mV um

@@ -9,8 +9,10 @@ simulation on the extracted OTA and by hand). The E rows are cases that the corn
 runs found, and the F rows cases that the model, the logic bench, the flow and the noise estimate found.
 The G rows come from a review of the B = 3 design, its phase-1 compensation and its budgets, given only the
 specification and the plan. Several of its estimates were by hand and were then set against the runs that
-the last column names. The last column names the sign-off row, bench or test that covers each case. Rows are judged by
-``signoff run signoff/brosca.toml`` and ``signoff run signoff/brosca_ota.toml``.
+the last column names. The H rows are cases that the drawing of the bias mirror, the switches, the S3
+dummy's inverter and the capacitor array found, by simulation of their extraction. The last column names the
+sign-off row, bench or test that covers each case. Rows are judged by ``signoff run`` on each configuration in
+``signoff/``.
 
 .. list-table::
    :header-rows: 1
@@ -217,11 +219,11 @@ the last column names. The last column names the sign-off row, bench or test tha
      - The model starts as at the end of phase 1 and holds out inside the levels of its simulated transfer.
      - Logic bench (out checked at every p2 fall but the first after each reset).
    * - F5
-     - p1e decoded one tick late merges the p1 and p1e registers in synthesis, and the netlist writer then
-       refuses the gate netlist, so the slip stops ``make logic`` before any bench runs.
+     - p1e decoded one tick late merges the p1 and p1e registers in synthesis. Yosys ``write_spice`` then
+       joins the two ports with a 0 V source, so the gate netlist builds and the slip reaches the stage.
      - minor
-     - None needed. The planted logic fault is judged on the RTL by the logic bench.
-     - Fault ``p1e_late`` on row ``logic_bench``; ``make logic``.
+     - None needed. The planted logic fault is judged on the RTL by the logic bench, which fails it.
+     - Fault ``p1e_late`` on row ``logic_bench``.
    * - F6
      - The flow bench times both corners with the platform's one set of parasitics, where sign-off's own
        timing would take maximum RC at the slow corner and minimum RC at the fast one.
@@ -293,3 +295,41 @@ the last column names. The last column names the sign-off row, bench or test tha
        1.26 MHz at tt. The cell's comment and the datasheet carry these figures.
      - Loop bench at tt (crossover printed in its log); the stage's function rows with Ccs as drawn in
        the schematic.
+   * - H1
+     - The reference diode drawn as two 4/8 units moved vbn, because the kit gives a 4 um wide device another
+       threshold than an 8 um one, and the OTA's 4.7 um tail and sink units mirrored about 10 % more current.
+       The stage drew 12.79 uA at tt.
+     - blocks a row
+     - The diode is one 8 um finger again, with the 4/8 device beside it: 11.67 uA at tt.
+     - Stage bench, row ``supply_current``; ``bias_match`` in ``signoff/brosca_bias.toml``.
+   * - H2
+     - Each drawn gate couples a to b by 0.33 fF, so the open S3 puts 0.66 fF from out onto vm beside Cf. The
+       gain falls by 0.24 % and the output at vin = vref rises by 0.9 mV, which the model did not know
+       (agreement 0.117 % at tt).
+     - risks a row
+     - The gate's strips are li with a and b leaving at opposite edges (0.91 fF in the first drawing). The
+       model's capacitor run measures the coupling with phase 1 held and S3 open, and the model adds it to
+       the charge on vm.
+     - Stage bench, rows ``function_typical`` and ``function``; model bench, row ``model_agreement``;
+       ``tests/test_bench_model.py``.
+   * - H3
+     - The step bench moved vin inside the first stretched phase 2. Its edge reached Cs through the open S1
+       and bent the drift line by 19 uV at ss_cold, so settling and droop gave no figure.
+     - gap in a check
+     - The input moves after that phase 2 and before the next phase 1.
+     - Step bench, rows ``settling`` and ``droop`` at every corner.
+   * - H4
+     - With the bias extracted, the model bench's slew transient stopped on 'timestep too small' at ss_cold
+       when its 1 ns input edge reversed a railed output.
+     - gap in a check
+     - The input step has 10 ns edges, still far faster than the output.
+     - Model bench, row ``nonlinearity`` at every corner; fault ``bias_diode_width``.
+   * - H5
+     - Magic's sky130A rules count metal 4 over each MIM as coupled to its metal-3 bottom plate on top of the
+       MIM device: 10.5 fF on each unit of Cs and Cf, 344 fF on Ccs and 52.5 fF on Cc, which makes each loop
+       look steadier than drawn. signoff refuses a corrected netlist of the array.
+     - gap in a check
+     - None in the design. The loop_mim bench takes the coupling out and runs the loop bench again; the
+       item stands in ``signoff/pending`` as a fault of the extraction.
+     - Rows ``phase_margin_mim``, ``phase_margin_follower_mim`` and ``phase_margin_test_mim`` at every
+       corner.

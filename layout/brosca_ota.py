@@ -6,6 +6,9 @@ import pathlib
 
 import gdstk
 
+from sky130 import (CAPM, CUT, CUT_PITCH, DIFF, LI, LICON, LVTN, MCON, MCON_PITCH, MET1, MET2, MET3, MET4, NPC,
+                    NSDM, NWELL, POLY, PSDM, TAP, VIA3, Drawing, snap)
+
 # Sizes. W is the total of one schematic device, or of a group of repeated units such as m5, and is
 # drawn as that many units of W/units each.
 #         W      L    units
@@ -56,37 +59,11 @@ DEVICES = {
 TAIL_ARRAY_ROWS = 4
 PORTS = ["inp", "inn", "out", "vbn", "vbnc", "vbpc", "vdd", "vss"]
 
-# GDS layers
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-NPC = (95, 20)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LVTN = (125, 44)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-
-# drawing grid and rule-derived dimensions (um)
-GRID = 0.005
+# rule-derived dimensions of the rows (um)
 SD = 0.46            # contacted source/drain strip between gates
 DIFF_GAP = 0.40      # between two diffusions of one row
 PAIR_GAP = 2.00      # between diffusions of different nets in the pair rows, against coupling
 MODEL_GAP = 1.20     # between diffusions of different models (lvtn edge rules)
-CUT = 0.17           # licon and mcon
-CUT_PITCH = 0.34
-MCON_PITCH = 0.36
 STRIP_M1 = 0.26
 BUS_W = 0.30
 BUS_PITCH = 0.60
@@ -97,52 +74,6 @@ TAP_W = TIE_HI - TIE_LO
 CHANNEL0 = 1.00                      # first bus centre above the diffusion top
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def box(self, layer, xc, yc, width, height=None):
-        height = width if height is None else height
-        self.rect(layer, xc - width / 2, yc - height / 2, xc + width / 2, yc + height / 2)
-
-    def label(self, layer, text, x, y):
-        number, kind = TEXT[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
-
-    def cuts(self, layer, size, pitch, x0, y0, x1, y1, margin):
-        """Array of square cuts inside the box, each kept margin from its edges."""
-        def positions(lo, hi):
-            room = hi - lo - 2 * margin - size
-            if room < -1e-9:
-                return []
-            count = int(room / pitch + 1e-9) + 1
-            start = (lo + hi) / 2 - (count - 1) * pitch / 2
-            return [start + k * pitch for k in range(count)]
-        for x in positions(x0, x1):
-            for y in positions(y0, y1):
-                self.box(layer, x, y, size)
-
-    def via1(self, x, y):
-        self.box(VIA1, x, y, 0.15)
-
-    def via2(self, x, y):
-        self.box(VIA2, x, y, 0.20)
-
-    def contact_stack(self, x, y):
-        """li pad up to a metal-2 pad, for a gate bar end or a tie."""
-        self.box(MCON, x, y, CUT)
-        self.box(MET1, x, y, 0.33)
-        self.via1(x, y)
-        self.box(MET2, x, y, 0.33)
 
 
 # devices and units

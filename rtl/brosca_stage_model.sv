@@ -1,6 +1,7 @@
 // Real-number model of the BROSCA gain-of-4 stage, for runs too long for the transistors.
 // The charge on the summing node vm is frozen when S3 opens (p1e falls) and conserved through phase 2,
-// so out follows from Cs, Cf and Ct and the OTA's input voltage at each output level. The OTA is one
+// so out follows from Cs, Cf, Ct, the coupling of the open S3 from out to vm, and the OTA's input voltage at
+// each output level. The OTA is one
 // pole at its unity-gain frequency with slew limits, and its static input voltage at each output level
 // comes from the simulated DC transfer, which carries the offset and the finite gain of that corner.
 // Every parameter is read at time zero from the file named by +model_params=FILE (written by the model
@@ -25,6 +26,7 @@ module brosca_stage_model #(
   // Parameters from the block runs
   real ratio_s;                  // Cs / Cf
   real ratio_t;                  // (Cs + Cf + every other capacitance on vm) / Cf
+  real ratio_o;                  // capacitance of the open S3 from out to vm, over Cf
   real injection;                // charge that S3 and its dummy leave on vm, over Cf (V)
   real offset;                   // OTA input voltage at out = vcm (V)
   real ugf;                      // OTA unity-gain frequency into 2 pF (Hz)
@@ -96,13 +98,14 @@ module brosca_stage_model #(
         else if (name == "ugf") begin ugf = value; seen |= 16; end
         else if (name == "slew_rise") begin slew_rise = value; seen |= 32; end
         else if (name == "slew_fall") begin slew_fall = value; seen |= 64; end
+        else if (name == "ratio_o") begin ratio_o = value; seen |= 128; end
         else $fatal(1, "model: unknown parameter %s in %s", name, path);
       end
     end
     $fclose(file);
-    if (seen != 127) $fatal(1, "model: %s lacks parameters (mask %b)", path, seen);
+    if (seen != 255) $fatal(1, "model: %s lacks parameters (mask %b)", path, seen);
     if (points < 3) $fatal(1, "model: %s has %0d transfer points, at least 3 are needed", path, points);
-    if (ratio_t <= ratio_s + 1.0 || ugf <= 0.0 || slew_rise <= 0.0 || slew_fall <= 0.0)
+    if (ratio_o < 0.0 || ratio_t <= ratio_s + 1.0 + ratio_o || ugf <= 0.0 || slew_rise <= 0.0 || slew_fall <= 0.0)
       $fatal(1, "model: parameters out of range in %s", path);
   endtask
 
@@ -113,7 +116,7 @@ module brosca_stage_model #(
     vm = vcm;
     plate_s = vref;
     plate_f = vref;
-    charge = ratio_t * vm - ratio_s * plate_s - plate_f;
+    charge = ratio_t * vm - ratio_s * plate_s - plate_f - ratio_o * out;
     s3_before = 1'b0;
   end
 
@@ -131,10 +134,10 @@ module brosca_stage_model #(
 
     if (p1e) begin
       vm = out;
-      charge = ratio_t * vm - ratio_s * plate_s - plate_f;
+      charge = ratio_t * vm - ratio_s * plate_s - plate_f - ratio_o * out;
     end else begin
       if (s3_before) charge = charge + injection;
-      vm = (charge + ratio_s * plate_s + plate_f) / ratio_t;
+      vm = (charge + ratio_s * plate_s + plate_f + ratio_o * out) / ratio_t;
     end
     s3_before = p1e;
 

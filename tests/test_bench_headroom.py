@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from brosca.bench import headroom, loop, otanets
+from brosca.bench.common import SimulationError
 from brosca.measure import MeasureError, RawError
 from test_bench_scripts import AC_FREQUENCY, ROOT, figures, loop_runs, make_plot, one_pole, write_raw
 
@@ -123,7 +124,7 @@ def test_headroom_point_where_ngspice_fails_alone_misses_every_row(tmp_path):
 
     def batch(values):
         if 1615 in values:
-            raise otanets.NetlistError("ngspice failed in batch: see deck.log")
+            raise SimulationError("ngspice failed in batch: see deck.log")
         return {mv: good[mv] for mv in values}
 
     bench.batch = batch
@@ -185,13 +186,12 @@ def netlist_file(tmp_path, cells=("brosca_ota", "brosca_bias", "brosca_tg")):
 
 
 def test_headroom_loop_deck_is_the_loop_bench(tmp_path):
-    deck = headroom.loop_deck([1100, 1187], "header.spice", netlist_file(tmp_path), sides())
+    deck = headroom.loop_deck([1100, 1187], "header.spice", netlist_file(tmp_path))
     lines = deck.splitlines()
-    assert lines[:3] == ["* headroom: BROSCA loop gain at the summing node, phase 2, phase 1 and test mode",
+    assert lines[:3] == ["* BROSCA loop gain at the summing node, phase 2, phase 1 and test mode",
                          '.include "header.spice"', f'.include "{tmp_path / "cells.spice"}"']
-    includes = [line for line in lines if line.startswith(".include")][2:]
-    assert includes == [f'.include "{ROOT / "cells" / "brosca_caps.spice"}"',
-                        f'.include "{ROOT / "cells" / "brosca_mux.spice"}"']
+    assert not [line for line in lines if line.startswith(".include")][2:]
+    assert ".subckt brosca_caps " in deck and ".subckt brosca_mux " in deck
     assert not any(re.search(r"\bvdd\s*=", line) for line in lines if line.startswith(".param"))
     assert [line for line in lines if line.startswith("alterparam vcm")] == ["alterparam vcm = 1.1",
                                                                             "alterparam vcm = 1.187"]
@@ -199,41 +199,20 @@ def test_headroom_loop_deck_is_the_loop_bench(tmp_path):
     assert "v(xota.sa)={vcm - 0.5}" in deck and "v(xota.tail)={max(vcm - 1.05, 0.02)}" in deck
 
 
-def test_headroom_loop_deck_includes_what_the_netlist_lacks(tmp_path):
-    deck = headroom.loop_deck([1150], "header.spice", netlist_file(tmp_path, ("brosca_ota", "brosca_bias")), sides())
-    assert f'.include "{ROOT / "cells" / "brosca_tg.spice"}"' in deck
-
-
-def test_headroom_loop_deck_refuses_other_includes(tmp_path, monkeypatch):
-    copy = tmp_path / "loop.sp"
-    copy.write_text(headroom.LOOP_DECK.read_text().replace(".include ../cells/brosca_mux.spice",
-                                                           ".include /elsewhere/models.spice"))
-    monkeypatch.setattr(headroom, "LOOP_DECK", copy)
-    with pytest.raises(otanets.NetlistError, match="other than a cell"):
-        headroom.loop_deck([1150], "header.spice", netlist_file(tmp_path), sides())
-
-
-def test_headroom_mirror_nodes_by_their_nets():
-    text = (ROOT / "cells" / "brosca_ota.spice").read_text()
-    assert headroom.mirror_nodes(text, sides()) == ("dc", ("dcp", "dd"), ("dm", "dn"))
-    nodesets = headroom.branch_nodesets(text, sides(), "xota")
-    for probe in ("v(xota.dc)=0.7", "v(xota.dd)={vdd - 0.2}", "v(xota.dcp)={vdd - 0.2}", "v(xota.dn)=0.2",
-                  "v(xota.dm)=0.2"):
-        assert probe in nodesets
-    with pytest.raises(otanets.NetlistError, match="NMOS mirror"):
-        headroom.mirror_nodes(re.sub(r"(?m)^(xm4a dm) dc vss", r"\1 da vss", text), sides())
-    with pytest.raises(otanets.NetlistError, match="NMOS mirror"):
-        headroom.mirror_nodes(re.sub(r"(?m)^xm4b .*\n", "", text), sides())
-    with pytest.raises(otanets.NetlistError, match="PMOS mirror"):
-        headroom.mirror_nodes(re.sub(r"(?m)^(xm3d\w*) dd db", r"\1 dd vbpc", text), sides())
-
-
-def test_headroom_open_loop_deck_levels(tmp_path):
+def test_headroom_open_loop_deck_prints_the_pair_at_each_level(tmp_path):
     deck = headroom.open_loop_deck([1100, 1200], "header.spice", netlist_file(tmp_path), sides())
-    assert re.findall(r"alterparam level = (\S+)", deck) == ["0.4", "0.8", "1.2", "1.1", "0.4", "0.8", "1.2", "1.2"]
-    assert re.findall(r"echo point (\d+) (\d)", deck) == [(str(mv), str(index)) for mv in (1100, 1200)
-                                                          for index in range(4)]
-    assert deck.count("write open_loop.raw") == 8
+    lines = deck.splitlines()
+    assert [line for line in lines if line.startswith("alterparam vcm")] == ["alterparam vcm = 1.1",
+                                                                            "alterparam vcm = 1.2"]
+    assert deck.count("alterparam atvcm = 0") == 2 and deck.count("alterparam atvcm = 1") == 2
+    # three levels in a foreach and one at vcm, each point
+    assert re.findall(r"echo point (\d+)", deck) == ["1100", "1100", "1200", "1200"]
+    assert deck.count("write ota_ol.raw") == 4
+    resets = [index for index, line in enumerate(lines) if line.strip() == "reset"]
+    assert len(resets) == 4
+    for index in resets:
+        assert lines[index + 1] == "op" and lines[index + 2].startswith("echo point ")
+        assert lines[index + 3].startswith("print @m.xdut.")
 
 
 # a whole run, with ngspice replaced by responses of known figures
@@ -271,10 +250,11 @@ class FakeNgspice:
     def __call__(self, deck, folder):
         self.runs += 1
         if folder.name == "open_loop":
-            points = [(int(mv), int(index)) for mv, index in re.findall(r"echo point (\d+) (\d)", deck)]
+            values = [round(float(mv) * 1e3) for mv in re.findall(r"alterparam vcm = (\S+)", deck)]
+            points = [(mv, index) for mv in values for index in range(len(LEVEL_GAINS_DB))]
             plots = [one_pole(LEVEL_GAINS_DB[index], ugf_at(mv) * 1e6) for mv, index in points]
-            write_raw(folder / "open_loop.raw", plots[:-1] if self.broken == "plots" else plots)
-            blocks = [f"\npoint {mv} {index}\n{alpha_probes(deck, 1.6)}" for mv, index in points]
+            write_raw(folder / "ota_ol.raw", plots[:-1] if self.broken == "plots" else plots)
+            blocks = [f"\npoint {mv}\n{alpha_probes(deck, 1.6)}" for mv, index in points]
             return "ngspice banner" + "".join(blocks[:-1] if self.broken == "blocks" else blocks)
         values = [round(float(mv) * 1e3) for mv in re.findall(r"alterparam vcm = (\S+)", deck)]
         runs = [plot for mv in values for plot in loop_runs(((78.4, 1.03e6), (follower_margin_at(mv), 3.69e6),

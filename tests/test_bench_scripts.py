@@ -466,8 +466,6 @@ def test_otanets_groups_units_written_either_way_round():
     assert sorted(map(sorted, [side.m1.names for side in sides])) == [UNITS[0][1], UNITS[1][1]]
     assert [(side.m1.drain, side.m1.source, side.m2.drain, side.m2.source) for side in sides] == [
         ("da", "sa", "sa", "tail"), ("db", "sb", "sb", "tail")]
-    assert headroom.mirror_nodes(text.replace("xm3d1 dd db vdd", "xm3d1 vdd db dd"), sides) == (
-        "dc", ("dcp", "dd"), ("dm", "dn"))
 
 
 def test_otanets_ignores_case():

@@ -6,21 +6,32 @@ import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-PORTS = ("inp", "inn", "out", "vbn", "vbnc", "vbpc", "vdd", "vss")
+METAL_TEXT = {68, 69, 70, 71}
+
+# each drawn block and the ports that its schematic gives
+PORTS = {
+    "brosca_ota": ("inp", "inn", "out", "vbn", "vbnc", "vbpc", "vdd", "vss"),
+    "brosca_bias": ("iref", "vbn", "vbnc", "vbpc", "vdd", "vss"),
+    "brosca_tg": ("a", "b", "en", "vdd", "vss"),
+    "brosca_inv": ("a", "y", "vdd", "vss"),
+    "brosca_caparray": ("vm", "cs", "cf", "comp", "vss"),
+}
 
 
-# layout script
+def schematic_ports(cell):
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            return tuple(words[2:])
+    raise AssertionError(f"no .subckt {cell} in cells/{cell}.spice")
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    path = tmp_path_factory.mktemp("layout") / "brosca_ota.gds"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "brosca_ota.py"), "-o", str(path)], check=True)
-    return gdstk.read_gds(str(path))
 
-
-def test_layout_labels_every_port_on_metal(drawn):
-    top = drawn.top_level()
-    assert [cell.name for cell in top] == ["brosca_ota"]
-    metal_text = {68, 69, 70, 71}
-    labelled = {label.text for label in top[0].labels if label.layer in metal_text}
-    assert labelled == set(PORTS)
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_layout_labels_every_port_on_metal(tmp_path, cell):
+    path = tmp_path / f"{cell}.gds"
+    subprocess.run([sys.executable, str(ROOT / "layout" / f"{cell}.py"), "-o", str(path)], check=True)
+    top = gdstk.read_gds(str(path)).top_level()
+    assert [found.name for found in top] == [cell]
+    labelled = {label.text for label in top[0].labels if label.layer in METAL_TEXT}
+    assert labelled == set(PORTS[cell])
+    assert schematic_ports(cell) == PORTS[cell]

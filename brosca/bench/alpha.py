@@ -3,8 +3,8 @@
 import os
 from pathlib import Path
 
-from brosca.bench.common import VCM
-from brosca.bench.otanets import find_sides, run_ngspice, side_alpha, side_probes
+from brosca.bench.common import VCM, run_ngspice
+from brosca.bench.otanets import find_sides, side_alpha, side_probes
 from brosca.measure import emit
 
 DECK = """* alpha: OTA follower at vcm

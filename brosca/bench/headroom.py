@@ -10,23 +10,15 @@ fails alone it misses every row (code NO_RESULT).
 
 import math
 import os
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from brosca.bench import loop, ota_ol
-from brosca.bench.common import VCM, VREF, report
-from brosca.bench.otanets import (NetlistError, find_sides, run_ngspice, side_alpha, side_probes, subcircuit_lines,
-                                  servo_circuit, subcircuit_ports)
+from brosca.bench.common import VCM, SimulationError, bench_deck, report, run_ngspice
+from brosca.bench.otanets import find_sides, side_alpha, side_probes
 from brosca.measure import MeasureError, dc_gain_db, read_raw
 
-ROOT = Path(__file__).resolve().parents[2]
-LOOP_DECK = ROOT / "benches" / "loop.sp"
-CELLS = ROOT / "cells"
-
 VCM_MV = round(VCM * 1e3)
-# output levels of the open-loop bench, in the order of ota_ol.LEVELS; None is the swept vcm itself
-LEVELS = (0.4, VREF, 1.2, None)
 
 SPAN_MV = (650, 1650)
 COARSE_MV = 50
@@ -128,111 +120,29 @@ def search(evaluate, vcm=VCM_MV, span=SPAN_MV, coarse=COARSE_MV, steps=FINE_STEP
     return window
 
 
-# decks
-
-OPEN_LOOP = """* headroom: OTA open loop into 2 pF at four output levels, against its input common mode
-.include "{header}"
-.include "{netlist}"
-.param vcm={vcm} level={vref}
-{servo}
-.control
-set num_threads=1
-set appendwrite
-{runs}
-.endc
-.end
-"""
-
-OPEN_LOOP_RUN = """alterparam vcm = {vcm}
-alterparam level = {level}
-reset
-op
-echo point {mv} {index}
-print {probes}
-ac dec 50 0.01 1g
-write open_loop.raw v(out) v(inp)"""
-
-
-def mirror_nodes(text, sides):
-    """(NMOS mirror gate, PMOS cascode sources, NMOS cascode sources) of the mirrors from the M1 drains to the
-    output, found by their nets: the PMOS mirrors from the M1 drains drive the PMOS cascode sources, and the NMOS
-    mirror on the ground port, its gate an inner net, drives the NMOS cascode sources."""
-    ports = subcircuit_ports(text, "brosca_ota")
-    devices = []
-    for line in subcircuit_lines(text, "brosca_ota"):
-        words = [word.lower() for word in line.split() if "=" not in word]
-        if len(words) >= 6 and words[0][0] == "x":
-            devices.append(({words[1], words[3]}, words[2], words[4], words[5]))
-    drains = {side.m1.drain for side in sides}
-    pmos = set()
-    for ends, gate, bulk, model in devices:
-        if "pfet" in model and gate in drains and gate not in ends and len(ends - {bulk}) == 1:
-            pmos |= ends - {bulk}
-    if len(pmos) != 2:
-        raise NetlistError(f"expected two PMOS mirror outputs from the M1 drains, found {sorted(pmos)}")
-    ground = ports[-1] if ports else "vss"
-    nmos = [((ends - {ground}).pop(), gate) for ends, gate, bulk, model in devices
-            if "nfet" in model and ground in ends and len(ends) == 2 and gate not in ports]
-    gates = {gate for drain, gate in nmos}
-    if len(gates) != 1 or len({drain for drain, gate in nmos}) != 2:
-        raise NetlistError(f"expected one NMOS mirror with two outputs, found gates {sorted(gates)} "
-                           f"and outputs {sorted({drain for drain, gate in nmos})}")
-    return gates.pop(), tuple(sorted(pmos)), tuple(sorted(drain for drain, gate in nmos))
-
-
-def branch_nodesets(text, sides, path):
-    """Node sets that start the cross-coupled pair on the branch where both sides conduct: source nodes half a
-    volt under the gates, the tail one more gate drop down, the M1 drains a PMOS diode drop under the supply,
-    and the output mirrors near their own levels. Without the mirrors, ngspice's HSPICE mode finds a latched
-    pair at some points of the search."""
-    gate, pmos_cascodes, nmos_cascodes = mirror_nodes(text, sides)
-    return " ".join([f"v({path}.{side.m2.drain})={{vcm - 0.5}}" for side in sides]
-                    + [f"v({path}.{side.m1.drain})={{vdd - 0.6}}" for side in sides]
-                    + [f"v({path}.{sides[0].m2.source})={{max(vcm - 1.05, 0.02)}}", f"v({path}.{gate})=0.7"]
-                    + [f"v({path}.{node})={{vdd - 0.2}}" for node in pmos_cascodes]
-                    + [f"v({path}.{node})=0.2" for node in nmos_cascodes])
-
+# decks: the ota_ol and loop benches' own, their runs repeated at each vcm
 
 def open_loop_deck(values, header, netlist, sides):
-    text = Path(netlist).read_text()
+    """ota_ol.sp at each vcm, with the pair's operating point printed after each reset."""
     probes = " ".join(probe for side in sides for pair in side_probes(side) for probe in pair)
-    runs = [OPEN_LOOP_RUN.format(vcm=mv / 1e3, level=mv / 1e3 if level is None else level, mv=mv, index=index,
-                                 probes=probes)
-            for mv in values for index, level in enumerate(LEVELS)]
-    return OPEN_LOOP.format(header=header, netlist=netlist, vcm=VCM_MV / 1e3, vref=VREF,
-                            servo=servo_circuit(branch_nodesets(text, sides, "xdut")), runs="\n".join(runs))
+
+    def control(body):
+        runs = []
+        for mv in values:
+            runs += [f"alterparam vcm = {mv / 1e3}", "alterparam atvcm = 0"]
+            for line in body:
+                runs.append(line)
+                if line.strip() == "reset":
+                    runs += ["op", f"echo point {mv}", f"print {probes}"]
+        return runs
+
+    return bench_deck("ota_ol.sp", header, netlist, control=control)
 
 
-def loop_deck(values, header, netlist, sides):
-    """The loop bench's own circuit and runs, repeated at each vcm, with the cells from the bench's netlist."""
-    lines = LOOP_DECK.read_text().splitlines()
-    marks = [index for index, line in enumerate(lines) if line.strip().lower() in (".control", ".endc")]
-    if len(marks) != 2:
-        raise NetlistError(f"{LOOP_DECK.name} needs one .control section")
-    text = Path(netlist).read_text()
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-
-    circuit = []
-    for line in lines[1:marks[0]]:
-        include = re.match(r"(?i)\s*\.include\s+\"?\.\./cells/(\w+)\.spice\"?\s*$", line)
-        if include:
-            if include.group(1).lower() not in defined:
-                circuit.append(f'.include "{CELLS / include.group(1)}.spice"')
-        elif re.match(r"(?i)\s*\.(include|lib)\b", line):
-            raise NetlistError(f"{LOOP_DECK.name} includes something other than a cell: {line.strip()}")
-        elif re.match(r"(?i)\s*\.param\b", line):
-            # the header sets the corner's supply
-            circuit.append(re.sub(r"(?i)\s+vdd\s*=\s*\S+", "", line))
-        else:
-            circuit.append(line)
-
-    runs = []
-    for mv in values:
-        runs.append(f"alterparam vcm = {mv / 1e3}")
-        runs += lines[marks[0] + 1:marks[1]]
-    return "\n".join([f"* headroom: {lines[0].lstrip('* ')}", f'.include "{header}"', f'.include "{netlist}"',
-                      *circuit, f".nodeset {branch_nodesets(text, sides, 'xota')}", ".control", "set num_threads=1", *runs,
-                      ".endc", ".end", ""])
+def loop_deck(values, header, netlist):
+    """loop.sp at each vcm."""
+    return bench_deck("loop.sp", header, netlist,
+                      control=lambda body: [line for mv in values for line in [f"alterparam vcm = {mv / 1e3}", *body]])
 
 
 # one batch of points
@@ -293,7 +203,7 @@ class Bench:
         point that fails alone misses every row under NO_RESULT."""
         try:
             return self.batch(values)
-        except NetlistError as error:
+        except SimulationError as error:
             if len(values) > 1:
                 verdicts = {}
                 for mv in values:
@@ -308,17 +218,17 @@ class Bench:
         (folder / "open_loop").mkdir(parents=True, exist_ok=True)
         (folder / "loop").mkdir(parents=True, exist_ok=True)
         output = run_ngspice(open_loop_deck(values, self.header, self.netlist, self.sides), folder / "open_loop")
-        run_ngspice(loop_deck(values, self.header, self.netlist, self.sides), folder / "loop")
-        open_loop_plots = read_raw(folder / "open_loop" / "open_loop.raw")
+        run_ngspice(loop_deck(values, self.header, self.netlist), folder / "loop")
+        open_loop_plots = read_raw(folder / "open_loop" / "ota_ol.raw")
         loop_plots = read_raw(folder / "loop" / "loop.raw")
         blocks = output.split("\npoint ")[1:]
 
-        levels, states = len(LEVELS), 2 * len(loop.STATES)
+        levels, states = len(ota_ol.LEVELS), 2 * len(loop.STATES)
         if len(open_loop_plots) != levels * len(values) or len(loop_plots) != states * len(values):
             raise MeasureError(f"expected {levels} open-loop and {states} loop plots for each of {len(values)} points, "
                                f"found {len(open_loop_plots)} and {len(loop_plots)}")
-        marks = [f"{mv} {index}" for mv in values for index in range(levels)]
-        if [" ".join(block.split()[:2]) for block in blocks] != marks:
+        marks = [f"{mv}" for mv in values for _ in range(levels)]
+        if [block.split()[0] if block.split() else "" for block in blocks] != marks:
             raise MeasureError(f"expected operating points {marks} in the output, found {len(blocks)} others")
 
         verdicts = {}

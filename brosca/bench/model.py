@@ -2,7 +2,6 @@
 and against the transistor stage at typical."""
 
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,24 +9,17 @@ from pathlib import Path
 import numpy as np
 
 from brosca.bench import stage
-from brosca.bench.common import FULL_SCALE, GAIN, VCM, VREF, report, unit_capacitance
-from brosca.bench.headroom import branch_nodesets
-from brosca.bench.otanets import NetlistError, find_sides, run_ngspice, servo_circuit
+from brosca.bench.common import FULL_SCALE, GAIN, VCM, VREF, bench_deck, report, run_ngspice, unit_capacitance
 from brosca.measure import MeasureError, edges, read_raw, value_at
 from brosca.measure.linearity import agreement_pct, best_line, nonlinearity_pct
 from brosca.measure.response import unity_gain_frequency
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ROOT / "cells"
 MODEL_SOURCES = [ROOT / "benches" / "model_tb.sv", ROOT / "rtl" / "brosca_stage_model.sv",
                  ROOT / "rtl" / "brosca_phases.sv"]
-HARNESS = ROOT / "benches" / "harness.spice"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-TRANSFER_LOW, TRANSFER_HIGH, TRANSFER_STEP = 0.3, 1.35, 0.025
 CAP_PROBE_HZ = 1e5
 RAMP_FRAMES = 101
-SLEW_DRIVE = 0.15
 SLEW_RISE = (0.1e-6, 5.1e-6)
 SLEW_FALL = (5.1e-6, 10.1e-6)
 MIN_SLEW_MOVE = 0.3
@@ -36,48 +28,9 @@ RUN_GUARD_S = 900
 
 # The transistor stage at six levels from -FS to +FS, none of them a level that a block run fits
 LEVELS = (0.7, 0.73, 0.79, 0.81, 0.87, 0.9)
-FRAME = 5e-6
 
 
 # OTA alone: DC transfer, small-signal response and slew
-
-# The sweep of vshift sets the output level.
-OTA_DECK = """* model: OTA and bias, output held by a DC servo, for the transfer, the response and the slew
-.include "{header}"
-.include "{netlist}"
-.param vcm={vcm} level={level}
-{servo}
-.control
-set num_threads=1
-option reltol=1e-6
-dc vshift {sweep_start} {sweep_stop} {sweep_step}
-write transfer.raw v(out) v(inp) v(inn)
-alterparam level = {vref}
-reset
-ac dec 50 1e3 1g
-write response.raw v(out) v(inp) i(vin)
-alterparam level = {slew_start}
-reset
-* Gear integration: with the trapezoidal rule the 1 ns input edge stopped the transient on 'timestep too small'
-* with the OTA starved (fault bias_diode_width, ss_hot), at reltol 1e-6 and at 1e-4 alike
-option method=gear
-tran 2n 10.1u
-write slew.raw v(out)
-.endc
-.end
-"""
-
-
-def ota_deck(header, netlist):
-    text = Path(netlist).read_text()
-    sides = find_sides(text)
-    # the sweep runs from the lowest output level up; vshift = vcm - level
-    drive = f"pwl(0 0 100n 0 101n {SLEW_DRIVE} 5.1u {SLEW_DRIVE} 5.101u {-SLEW_DRIVE})"
-    return OTA_DECK.format(header=header, netlist=netlist, vcm=VCM, vref=VREF, level=TRANSFER_LOW, slew_start=0.4,
-                           servo=servo_circuit(branch_nodesets(text, sides, "xdut"), drive),
-                           sweep_start=round(VCM - TRANSFER_LOW, 6), sweep_stop=round(VCM - TRANSFER_HIGH, 6),
-                           sweep_step=-TRANSFER_STEP)
-
 
 def transfer(folder):
     """(levels, input voltages) of the OTA's DC transfer, levels rising."""
@@ -126,101 +79,34 @@ def slew(folder):
     return tuple(rates)
 
 
-# Capacitors: ratios from small signals with phase 2's switches held closed
-
-RATIO_DECK = """* model: capacitor block in phase 2, enables static, small signals on out and on Cs's plate
-.include "{header}"
-.include "{netlist}"
-{caps}
-vdd vdd 0 {{vdd}}
-vp1 p1 0 0
-vp1e p1e 0 0
-vp2 p2 0 {{vdd}}
-vin vin 0 {vref}
-vref vref 0 dc {vref} ac 0
-vout out 0 dc {vcm} ac 1
-xcaps vin vref vm out p1 p1e p2 vdd 0 brosca_caps
-* vm floats with every switch on it open: a leak far below the band gives it a DC level
-rleak vm cm 1e15
-vcm cm 0 {vcm}
-xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-vunit unit 0 dc 0 ac 1
-.control
-set num_threads=1
-ac lin 1 {frequency} {frequency}
-write ratio_out.raw v(vm) i(vunit)
-alter vout ac = 0
-alter vref ac = 1
-ac lin 1 {frequency} {frequency}
-write ratio_plate.raw v(vm)
-.endc
-.end
-"""
-
-
-def ratio_deck(header, netlist):
-    return RATIO_DECK.format(header=header, netlist=netlist, caps=f'.include "{CELLS / "brosca_caps.spice"}"',
-                             vref=VREF, vcm=VCM, frequency=CAP_PROBE_HZ)
-
+# Capacitors: ratios from small signals with the enables static
 
 def ratios(folder):
-    """(C_vm over Cf, Cs over Cf, the unit capacitance in F) of the capacitor block alone.
+    """(C_vm, Cs and C_s3 over Cf, and the unit capacitance in F) of the capacitor block alone.
 
-    With out driven, vm moves by Cf / C_vm; with Cs's plate driven (vref, through S2), by Cs / C_vm."""
-    (out_run,) = read_raw(Path(folder) / "ratio_out.raw")
-    (plate_run,) = read_raw(Path(folder) / "ratio_plate.raw")
-    feedback = abs(out_run.get("v(vm)")[0])
-    sample = abs(plate_run.get("v(vm)")[0])
-    unit = unit_capacitance(out_run)
+    In phase 2, with out driven, vm moves by (Cf + C_s3) / C_vm, where C_s3 couples out to vm across the open
+    S3; with Cs's plate driven (vref, through S2), by Cs / C_vm. Holding phase 1 with S3 open, out moves vm by
+    C_s3 and Cf's plate (vref, through S4) by Cf, over the same total."""
+    moved = {}
+    for name in ("out", "plate", "hold_out", "hold_plate"):
+        (plot,) = read_raw(Path(folder) / f"ratio_{name}.raw")
+        moved[name] = abs(plot.get("v(vm)")[0])
+        if name == "out":
+            unit = unit_capacitance(plot)
+    feedback, sample = moved["out"], moved["plate"]
     if not (0.05 < feedback < 0.5 and 0.3 < sample < 1.0):
         raise MeasureError(f"vm moves {feedback:.4g} with out and {sample:.4g} with Cs's plate: not a gain-of-4 array")
+    if not 0.05 < moved["hold_plate"] < 0.5:
+        raise MeasureError(f"vm moves {moved['hold_plate']:.4g} with Cf's plate in phase 1: not a gain-of-4 array")
+    coupling = moved["hold_out"] / moved["hold_plate"]
+    if not coupling < 0.05:
+        raise MeasureError(f"the open S3 couples {coupling:.4g} of Cf from out to vm, far more than a switch can")
     if not 50e-15 < unit < 1e-12:
         raise MeasureError(f"unit capacitance {unit:.3g} F is not plausible")
-    return 1 / feedback, sample / feedback, unit
+    return (1 + coupling) / feedback, sample * (1 + coupling) / feedback, coupling, unit
 
 
 # Switches: the charge left on vm when S3 opens, with the OTA on out as in the stage
-
-INJECTION_DECK = """* model: capacitor block and its OTA, clocked by the phase logic, vin at vref
-.include "{header}"
-.include "{netlist}"
-{caps}
-.param vcm={vcm}
-vdd vdd 0 {{vdd}}
-iref vdd iref 0.5u
-xbias iref vbn vbnc vbpc vdd 0 brosca_bias
-vcm cm 0 {{vcm}}
-xdut cm vm out vbn vbnc vbpc vdd 0 brosca_ota
-cload out 0 2p
-vclockpulse clockpulse 0 pulse(0 1 100n 1n 1n 155.25n 312.5n)
-bclock clocksource 0 v = {{vdd}} * v(clockpulse)
-rclk clocksource clk 1k
-vrst rstsource 0 pwl(0 0 400n 0 401n {{vdd}})
-rrst rstsource rst_n 1k
-xphases clk rst_n 0 0 0 p1 p1e p2 en_out en_vbn vdd 0 brosca_phases
-cwp1 p1 0 5f
-cwp1e p1e 0 5f
-cwp2 p2 0 5f
-vinsource insource 0 {vref}
-rin insource vin 10k
-vref vref 0 {vref}
-xcaps vin vref vm out p1 p1e p2 vdd 0 brosca_caps
-.nodeset v(out)={{vcm}} v(vm)={{vcm}} {nodesets}
-.control
-set num_threads=1
-option reltol=1e-5
-tran 10n 2.1u
-write injection.raw v(vm) v(p1) v(p1e)
-.endc
-.end
-"""
-
-
-def injection_deck(header, netlist):
-    text = Path(netlist).read_text()
-    return INJECTION_DECK.format(header=header, netlist=netlist, caps=f'.include "{CELLS / "brosca_caps.spice"}"',
-                                 vref=VREF, vcm=VCM, nodesets=branch_nodesets(text, find_sides(text), "xdut"))
-
 
 def injection_jump(folder):
     """Step of vm from just before p1e falls to just before p1 falls, the first frame after reset."""
@@ -243,21 +129,21 @@ def parameters(folder, header, netlist):
     for path in runs.values():
         path.mkdir(exist_ok=True)
 
-    run_ngspice(ota_deck(header, netlist), runs["ota"])
+    run_ngspice(bench_deck("model_ota.sp", header, netlist), runs["ota"])
     levels, needed = transfer(runs["ota"])
     ugf, input_capacitance = response(runs["ota"])
     slew_rise, slew_fall = slew(runs["ota"])
 
-    run_ngspice(ratio_deck(header, netlist), runs["ratio"])
-    total_over_f, sample_over_f, unit = ratios(runs["ratio"])
+    run_ngspice(bench_deck("model_ratio.sp", header, netlist), runs["ratio"])
+    total_over_f, sample_over_f, coupling, unit = ratios(runs["ratio"])
     total_over_f += input_capacitance / unit
 
     # the jump is the injected charge over the whole of vm's capacitance, OTA input included
-    run_ngspice(injection_deck(header, netlist), runs["injection"])
+    run_ngspice(bench_deck("model_injection.sp", header, netlist), runs["injection"])
     injection = injection_jump(runs["injection"]) * total_over_f
 
     offset = float(np.interp(VCM, levels, needed))
-    values = [("ratio_s", sample_over_f), ("ratio_t", total_over_f),
+    values = [("ratio_s", sample_over_f), ("ratio_t", total_over_f), ("ratio_o", coupling),
               ("injection", injection), ("offset", offset), ("ugf", ugf),
               ("slew_rise", slew_rise), ("slew_fall", slew_fall)]
     return values, list(zip(levels, needed - offset))
@@ -292,76 +178,6 @@ def run_model(folder, params, name, plusargs):
 
 
 # Transistor stage at typical
-
-STAGE_RUN = """.param vref={vref} vcm={vcm} ramp=5u
-vinsource insource 0 pwl({points})
-vclockgate clockgate 0 1
-vtensource tensource 0 0
-vts0source ts0source 0 0
-vts1source ts1source 0 0
-.control
-set num_threads=1
-tran 10n {stop} uic
-write stage.raw v(out) v(p2) v(insource) v(vref)
-.endc
-.end
-"""
-
-
-def cell_text(name, defined):
-    """A cell file with its includes of other cells resolved: listed cells come from the netlist."""
-    lines = []
-    for line in (CELLS / f"{name}.spice").read_text().splitlines():
-        include = re.match(r"(?i)\s*\.include\s+\"?(?:\.\./cells/)?(\w+)\.spice\"?\s*$", line)
-        if include:
-            if include.group(1).lower() not in defined:
-                lines.append(cell_text(include.group(1), defined))
-                defined.add(include.group(1).lower())
-        elif re.match(r"(?i)\s*\.(include|lib)\b", line):
-            raise NetlistError(f"{name}.spice includes something other than a cell: {line.strip()}")
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def kit_cells(text, defined):
-    """Subcircuits of the standard cells that text instantiates and the netlist does not define."""
-    wanted = sorted({name.lower() for name in re.findall(r"(?i)\b(sky130_fd_sc_hd__\w+)\s*$", text, re.M)} - defined)
-    if not wanted:
-        return ""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
-    found = {}
-    text_of_library = library.read_text()
-    for name in wanted:
-        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text_of_library)
-        if not match:
-            raise NetlistError(f"{name} is not in {library}")
-        found[name] = match.group(0)
-    return "\n".join(found[name] for name in wanted)
-
-
-def stage_deck(header, netlist):
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
-    harness = []
-    for line in HARNESS.read_text().splitlines()[1:]:
-        if re.match(r"(?i)\s*\.include\s+\"?\.\./cells/brosca_stage\.spice", line):
-            harness.append(cell_text("brosca_stage", defined))
-        elif re.match(r"(?i)\s*\.(include|lib)\b", line):
-            raise NetlistError(f"the harness includes something other than the stage: {line.strip()}")
-        else:
-            harness.append(line)
-
-    # each level enters in the phase 2 before its frame, as in the stage bench
-    points = ["0 0", "5u 0.8"]
-    for index, level in enumerate(LEVELS):
-        change = 9.5e-6 + index * FRAME
-        points += [f"{change:.4g} {VREF if index == 0 else LEVELS[index - 1]}", f"{change + 1e-9:.7g} {level}"]
-    stop = 6.0375e-6 + (len(LEVELS) + 1) * FRAME + 0.2e-6
-    circuit = "\n".join(harness)
-    return "\n".join(["* model: whole stage at six levels, transistors", f'.include "{header}"',
-                      f'.include "{netlist}"', kit_cells(circuit, defined), circuit,
-                      STAGE_RUN.format(vref=VREF, vcm=VCM, points=" ".join(points), stop=f"{stop:.6g}")])
-
 
 def transistor_levels(folder):
     """Settled outputs of the transistor stage at LEVELS, in order."""
@@ -400,7 +216,8 @@ def main():
     if corner == "tt":
         stage_folder = folder / "stage"
         stage_folder.mkdir(exist_ok=True)
-        run_ngspice(stage_deck(header, netlist), stage_folder)
+        levels = {f"level{index + 1}": level for index, level in enumerate(LEVELS)}
+        run_ngspice(bench_deck("model_stage.sp", header, netlist, params=levels), stage_folder)
         transistors = transistor_levels(stage_folder)
         level_file = folder / "levels.txt"
         level_file.write_text("\n".join(f"{level}" for level in LEVELS) + "\n")

@@ -9,13 +9,9 @@ small-signal figures are summed.
 """
 
 import re
-import subprocess
 from dataclasses import dataclass, field
-from pathlib import Path
 
 PAIR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
-# a hung simulation, not a slow one: the longest deck here takes about four minutes
-RUN_GUARD_S = 1800
 
 
 class NetlistError(RuntimeError):
@@ -107,40 +103,6 @@ def side_probes(side, path="xdut"):
     """Probes whose sum gives gms1 (gm + gmbs + gds of M1) and gm2 of one side."""
     gms1 = [probe for quantity in ("gm", "gmbs", "gds") for probe in side.m1.probes(path, quantity)]
     return gms1, side.m2.probes(path, "gm")
-
-
-def servo_circuit(nodesets, drive=""):
-    """OTA and bias with inp about vcm, and the output held at .param level by a DC servo: the inductor closes
-    the loop at DC only, and vshift sets the level. drive adds a transient source to inp (a pwl(...) term)."""
-    return "\n".join([
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 0.5u",
-        "xbias iref vbn vbnc vbpc vdd 0 brosca_bias",
-        "vcm cm 0 {vcm}",
-        f"vin inp cm dc 0 ac 1 {drive}".rstrip(),
-        "xdut inp inn out vbn vbnc vbpc vdd 0 brosca_ota",
-        "lservo out fb 1e12",
-        "vshift inn fb {vcm - level}",
-        "cservo inn 0 1",
-        "cload out 0 2p",
-        f".nodeset v(out)={{level}} v(fb)={{level}} v(inn)={{vcm}} {nodesets}",
-    ])
-
-
-def run_ngspice(deck, folder):
-    """Run a deck in the folder and return its output; any failure raises."""
-    folder = Path(folder)
-    (folder / "deck.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_GUARD_S)
-    except subprocess.TimeoutExpired:
-        raise NetlistError(f"ngspice ran past {RUN_GUARD_S} s in {folder}") from None
-    output = done.stdout + done.stderr
-    (folder / "deck.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", output):
-        raise NetlistError(f"ngspice failed in {folder}: see deck.log")
-    return output
 
 
 def printed(output, probe):

@@ -17,8 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from brosca.bench.common import plots, report, run_folder
-from brosca.bench.otanets import run_ngspice
+from brosca.bench.common import plots, report, run_folder, run_ngspice
 from brosca.measure import MeasureError, find_plot, read_raw
 from brosca.measure.poles import describe, fit, network_poles, text
 

@@ -18,6 +18,11 @@ stage draws 11.7 uA. The stage runs from 1.62 V to 1.98 V and from -40 C to 85 C
                             vcm --------| + OTA|------------------------+--- out (2 pF next stage)
                                         +------+  vbn vbnc vbpc <- bias mirror <- iref
  clk (3.2 MHz) -> phase logic -> p1, p1e, p2 (also a port), mux enables      bus <-[TG mux]-- out, vbn
+
+ drawn leaves:   OTA (brosca_ota), bias mirror (brosca_bias), every switch [..] (brosca_tg),
+                 S3 dummy's inverter (brosca_inv), Cs, Cf, dummies and Ccs (brosca_caparray)
+ not yet drawn:  the wiring between the leaves (brosca_caps, brosca_mux, brosca_stage)
+ phase logic:    kit cells from Yosys, routed by the flow bench; the stage simulates the Yosys netlist
 ```
 
 During phase 1 the OTA is a unity follower, so vm holds vcm plus the OTA offset while Cs samples vin; S6 puts
@@ -118,10 +123,13 @@ pending list):
 
     make check
 
-`make gmid` writes the gm/ID tables that the OTA was sized from (`build/gmid/summary.md`), `make logic`
-maps the phase logic to kit cells and writes it as a SPICE subcircuit, and `make layout` draws the OTA
-(`build/layout/brosca_ota.gds`) from `layout/brosca_ota.py`; `make layout-plot` renders it to
-`doc/brosca_ota_layout.png`. `make offset-budget` splits the OTA's offset device by device, `make offset-stat`
+`make gmid` writes the gm/ID tables that the OTA was sized from (`build/gmid/summary.md`), and `make logic`
+maps the phase logic to kit cells and writes it as a SPICE subcircuit with Yosys `write_spice`, which takes
+each kit cell's pin order from the cell's own subcircuit (`rtl/brosca_phases_spice.tcl`). `make layout` draws
+every drawn leaf into `build/layout/` from its script in `layout/`, and `make layout-plot` renders each to
+`doc/CELL_layout.png`. The decks of the model bench's block runs (`benches/model_*.sp`) are plain ngspice decks
+that the bench script runs on the sign-off netlist, and the headroom bench runs the ota_ol and loop decks at each
+point of its search. `make offset-budget` splits the OTA's offset device by device, `make offset-stat`
 runs the offset bench over 300 mismatch samples and writes the sigma with its 95 % interval into the design
 notes (about three CPU hours), and `make
 crossings` runs each block's shortest bench at the crossings of process, supply and passives
@@ -134,12 +142,12 @@ sim signoff/brosca.toml noise --corner tt` runs it. `make plots` draws the datas
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: brosca_ota, brosca_bias, brosca_tg, brosca_caps, brosca_mux, brosca_stage |
-| rtl/ | phase logic (SystemVerilog) and its Yosys script, and the real-number model of the stage |
-| layout/ | gdstk drawing of the OTA and its PNG renderer |
-| benches/ | ngspice decks of the sign-off benches, the Icarus testbenches of the model and the logic, and the crossings configuration |
+| cells/ | one SPICE subcircuit a block: the drawn leaves brosca_ota, brosca_bias, brosca_tg, brosca_inv and brosca_caparray, and the levels above them, brosca_caps, brosca_mux and brosca_stage |
+| rtl/ | phase logic (SystemVerilog), its Yosys scripts (synthesis, and the SPICE subcircuit through write_spice), and the real-number model of the stage |
+| layout/ | one gdstk script a drawn leaf, the layers and rectangle helpers they share (sky130.py), and the PNG renderer |
+| benches/ | ngspice decks of the sign-off benches and of the model bench's block runs, the Icarus testbenches of the model and the logic, and the crossings configuration |
 | flow/ | OpenROAD flow configuration, constraints and the script of the flow bench |
-| brosca/ | measurements, bench figure scripts, gm/ID tables, offset budget, crossings runner, the logic netlist writer, the plot script |
+| brosca/ | measurements, bench figure scripts, gm/ID tables, offset budget, crossings runner, the plot script |
 | tests/ | pytest tests; tests/cases holds inputs the project made, tests/faults the planted faults |
-| signoff/ | sign-off configurations (the stage, and the drawn OTA), the locked limits, and the pending list |
-| doc/ | datasheet and its plots, design review table, design notes, and the picture of the drawn OTA |
+| signoff/ | sign-off configurations (the stage, and one for each drawn leaf), the locked limits, and the pending list |
+| doc/ | datasheet and its plots, design review table, design notes, and a picture of each drawn leaf |

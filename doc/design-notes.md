@@ -425,3 +425,51 @@ earlier, where p1e falls and S3 opens, so on a ramp the recorded input was 0.125
 output follows, and the frame after the ramp's end, where the input stops, stood 0.5 mV off the line. The
 model bench read 0.060 % nonlinearity at tt from that one frame. The input is now taken where p1e falls, and
 the same parameters give 0.003 % (model testbench run by hand on the tt parameters of a sign-off run).
+
+## Drawing the leaves
+
+The bias mirror, the transmission gate, the S3 dummy's inverter and the capacitor array are now drawn, each by
+its own script in `layout/`, and every bench simulates their extraction (capacitance only). Each leaf signs off
+in a configuration of its own with one row on that block (`signoff run signoff/brosca_bias.toml`,
+`brosca_tg.toml`, `brosca_caparray.toml`). What moved, and why:
+
+- **The reference diode stays one device.** The first drawing split the 8/8 diode into two 4/8 units on either
+  side of the 4/8 device that feeds the PMOS cascode stack. The kit's model gives a 4 um wide device another
+  threshold than an 8 um one, so vbn moved and the OTA's 4.7 um tail and sink units mirrored about 10 % more
+  current: the stage drew 12.79 uA at tt against the 12 uA row (stage bench with the split schematic, every
+  other leaf extracted). The diode is drawn as one 8 um finger again, with the 4/8 device beside it, and the
+  stage draws 11.67 uA at tt (stage bench, bias extracted).
+- **The open S3 couples out to vm.** Each drawn gate holds 0.33 fF from a to b, and in phase 2 the two gates of
+  S3 put 0.66 fF from out onto vm beside Cf. The gain falls by that share of Cf (0.24 %), and the output at
+  vin = vref moves by 0.24 % of vcm - vref (0.9 mV), since out sat at vcm when S3 opened. The first drawing of
+  the gate had 0.91 fF; li along the strips, with a and b leaving at opposite edges, brought it to 0.33 fF. At tt
+  the stage's worst error went from 0.12 % to 0.37 % (stage bench, the gate's schematic against its
+  extraction), inside the 1 % row. The real-number model did not know this coupling and read 0.9 mV below the
+  transistors at every level (agreement 0.117 % at tt, model bench). Its capacitor run now also holds phase 1
+  with S3 open, so out reaches vm only across S3 while vref moves Cf's plate through S4, which gives the
+  coupling against Cf (0.0024 at tt). The model adds it to the charge on vm, and agreement at tt is back to
+  0.0063 % (model bench).
+- **An input edge during the stretched phase 2 bent the drift line.** The step bench moved vin at 17 us, inside
+  the first stretched phase 2. Through the open S1 its edge reached Cs and put a 19 uV blip on out at ss_cold,
+  above the 8 uV that the drift fit allows, so settling and droop gave no figure (step bench, only with the
+  gate extracted). The input now moves after that phase 2 has ended and before the next phase 1.
+- **The slew run stopped at ss_cold.** With the bias extracted, the model bench's slew transient stopped on
+  'timestep too small' at node iref when the input reversed at 5.1 us, with the output at the rail; with the
+  bias schematic, or without the extraction's few aF on the stacks' inner nodes, it ran (scratch runs of the
+  bench's deck under signoff's start-up file). The input step of that run now has 10 ns edges in place of
+  1 ns, still twenty times faster than the output moves, and the run completes at all four corners. The slew
+  at tt moved from 1.60319 to 1.60322 V/us rising (model bench).
+- **Magic counts metal 4 over metal 3 under each MIM.** The kit's Magic rules put the MIM top plate on a plane
+  above every metal, so the metal-4 strap over a MIM is extracted as coupled to the metal-3 bottom plate across
+  the whole MIM, at 84 aF/um2, on top of the MIM device itself. That adds 10.5 fF to each 0.27 pF unit of Cs and
+  Cf (the ratio does not move), 344 fF to the 8.6 pF of Ccs and 52.5 fF to the OTA's Cc. signoff refuses a
+  corrected netlist of the array, because what is left is under half of Magic's wiring capacitance. The
+  loop_mim bench takes the coupling out of the netlist and runs the loop bench again. At ff_hot the margins
+  read 59.5, 50.4 and 71.1 degrees against 60.1, 51.7 and 71.5 with it (loop_mim and loop benches), and the
+  OTA's UGF at ss_hot rises from 4.53 to 4.57 MHz (ota_ol bench on a corrected netlist of the OTA, scratch run).
+  The item stands in `signoff/pending` as a fault of the extraction.
+- **The phase logic netlist comes from Yosys.** `write_spice` writes the subcircuit once blackbox stubs give
+  each kit cell's pins in the order of its own subcircuit and each cell's supply pins are tied to two added
+  ports (`rtl/brosca_phases_spice.tcl`). It gives the same 32 cells on the same nets as the converter it
+  replaces. With the planted p1e_late slip the two merged outputs are joined by a 0 V source, so the netlist
+  still builds.

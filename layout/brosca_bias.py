@@ -1,12 +1,9 @@
 """Layout of brosca_bias in SKY130, drawn with gdstk."""
 
-import argparse
-import pathlib
-
 import gdstk
 
 from sky130 import (CUT, CUT_PITCH, DIFF, LI, LICON, LVTN, MCON, MCON_PITCH, MET1, MET2, MET3, NPC, NSDM, NWELL,
-                    POLY, PSDM, TAP, Drawing)
+                    POLY, PSDM, Drawing, write_cell)
 
 POLY_RESISTOR = (66, 13)
 RPM = (86, 20)
@@ -135,13 +132,7 @@ def tie_gates(d, row, net, tie_y):
 
 def strip(d, row, x, to_y=None):
     """Contacts of one strip, and its metal-1 up or down to to_y (a line or a ring)."""
-    y0, w = row.span(x)
-    count = int((w - 0.24 - CUT) / CUT_PITCH + 1e-9) + 1
-    span = (count - 1) * CUT_PITCH + CUT
-    start = y0 + (w - span) / 2
-    for k in range(count):
-        d.box(LICON, x, start + CUT / 2 + k * CUT_PITCH, CUT)
-    d.rect(LI, x - 0.085, start - 0.08, x + 0.085, start + span + 0.08)
+    start, span = d.strip_contacts(x, *row.span(x))
     mcons = int((span - CUT) / MCON_PITCH + 1e-9) + 1
     first = start + span / 2 - (mcons - 1) * MCON_PITCH / 2
     for k in range(mcons):
@@ -150,22 +141,6 @@ def strip(d, row, x, to_y=None):
     if to_y is not None:
         low, high = min(low, to_y), max(high, to_y)
     d.rect(MET1, x - STRIP_M1 / 2, low, x + STRIP_M1 / 2, high)
-
-
-def ring(d, x0, y0, x1, y1, implant):
-    """Tap ring with li and metal 1 over it."""
-    sides = [(x0, y0, x1, y0 + TAP_W), (x0, y1 - TAP_W, x1, y1),
-             (x0, y0, x0 + TAP_W, y1), (x1 - TAP_W, y0, x1, y1)]
-    for sx0, sy0, sx1, sy1 in sides:
-        for layer in (TAP, LI, MET1):
-            d.rect(layer, sx0, sy0, sx1, sy1)
-        d.rect(implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
-    for sx0, sy0, sx1, sy1 in sides[:2]:
-        for layer, pitch in ((LICON, CUT_PITCH), (MCON, MCON_PITCH)):
-            d.cuts(layer, CUT, pitch, sx0 + TAP_W, sy0, sx1 - TAP_W, sy1, 0.12)
-    for sx0, sy0, sx1, sy1 in sides[2:]:
-        for layer, pitch in ((LICON, CUT_PITCH), (MCON, MCON_PITCH)):
-            d.cuts(layer, CUT, pitch, sx0, sy0 + TAP_W, sx1, sy1 - TAP_W, 0.12)
 
 
 def resistor(d, x0, yc):
@@ -255,7 +230,7 @@ def build():
     pcascode_x0 = vbpc_x + 1.5 - unplaced.strip_x("vbpc")[0]
     widest = max(reference.x1, vbpc_x + 1.5 + RESISTOR_L + 2 * HEAD, pcascode_x0 + unplaced.x1)
     ring_x1 = widest + MARGIN + TAP_W
-    ring(d, ring_x0, 0.0, ring_x1, top_n + TAP_W, PSDM)
+    d.tap_ring(ring_x0, 0.0, ring_x1, top_n + TAP_W, PSDM, TAP_W)
 
     # PMOS stacks in their well, the vbpc strip just right of its riser
     bottom_p = top_n + TAP_W + WELL_GAP
@@ -272,7 +247,7 @@ def build():
         if net not in INNER:
             strip(d, pcascode, x, {"vdd": top_p - TAP_W / 2, "vbpc": vbpc_gate_y, "vbnc": copy_y}[net])
     via_stack(d, diode_drain, vbpc_gate_y)
-    ring(d, ring_x0, bottom_p, ring_x1, top_p, NSDM)
+    d.tap_ring(ring_x0, bottom_p, ring_x1, top_p, NSDM, TAP_W)
     d.rect(NWELL, ring_x0 - 0.18, bottom_p - 0.18, ring_x1 + 0.18, top_p + 0.18)
 
     # metal-2 lines out to the right edge, joined across the rows by metal-3 risers
@@ -294,16 +269,5 @@ def build():
     return library
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default="build/layout/brosca_bias.gds")
-    args = parser.parse_args()
-    library = build()
-    path = pathlib.Path(args.output)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
-    print(f"wrote {path}")
-
-
 if __name__ == "__main__":
-    main()
+    write_cell(build, "build/layout/brosca_bias.gds", __doc__)

@@ -1,11 +1,8 @@
 """Layout of brosca_caparray in SKY130, drawn with gdstk."""
 
-import argparse
-import pathlib
-
 import gdstk
 
-from sky130 import CAPM, MET2, MET3, MET4, VIA3, Drawing
+from sky130 import CAPM, MET2, MET3, MET4, VIA3, Drawing, write_cell
 
 # Cs and Cf units in a checkerboard, rows top to bottom: s is a Cs unit, f the Cf unit, d a dummy.
 # No two active units are side by side, so the fringe of every top plate reaches a dummy on each
@@ -171,16 +168,5 @@ def build():
     return library
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default="build/layout/brosca_caparray.gds")
-    args = parser.parse_args()
-    library = build()
-    path = pathlib.Path(args.output)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
-    print(f"wrote {path}")
-
-
 if __name__ == "__main__":
-    main()
+    write_cell(build, "build/layout/brosca_caparray.gds", __doc__)

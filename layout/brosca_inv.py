@@ -1,12 +1,9 @@
 """Layout of brosca_inv in SKY130, drawn with gdstk. brosca_tg draws its enable inverter from here too."""
 
-import argparse
-import pathlib
-
 import gdstk
 
 from sky130 import (CUT, CUT_PITCH, DIFF, LI, LICON, MCON, MCON_PITCH, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM,
-                    TAP, Drawing)
+                    TAP, Drawing, write_cell)
 
 # inverter devices (um)
 N_W = 0.42
@@ -30,12 +27,7 @@ PIN_W = 0.28         # metal-2 pin stubs
 
 def licon_strip(d, xc, y0, width):
     """Contact column in li over a source/drain strip; returns the li's bottom and top."""
-    count = int((width - 0.24 - CUT) / CUT_PITCH + 1e-9) + 1
-    span = (count - 1) * CUT_PITCH + CUT
-    start = y0 + (width - span) / 2
-    for k in range(count):
-        d.box(LICON, xc, start + CUT / 2 + k * CUT_PITCH, CUT)
-    d.rect(LI, xc - 0.085, start - 0.08, xc + 0.085, start + span + 0.08)
+    start, span = d.strip_contacts(xc, y0, width)
     return start - 0.08, start + span + 0.08
 
 
@@ -153,16 +145,5 @@ def build():
     return library
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default="build/layout/brosca_inv.gds")
-    args = parser.parse_args()
-    library = build()
-    path = pathlib.Path(args.output)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
-    print(f"wrote {path}")
-
-
 if __name__ == "__main__":
-    main()
+    write_cell(build, "build/layout/brosca_inv.gds", __doc__)

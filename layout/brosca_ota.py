@@ -1,13 +1,11 @@
 """Layout of brosca_ota in SKY130, drawn with gdstk."""
 
-import argparse
 import itertools
-import pathlib
 
 import gdstk
 
 from sky130 import (CAPM, CUT, CUT_PITCH, DIFF, LI, LICON, LVTN, MCON, MCON_PITCH, MET1, MET2, MET3, MET4, NPC,
-                    NSDM, NWELL, POLY, PSDM, TAP, VIA3, Drawing, snap)
+                    NSDM, NWELL, POLY, PSDM, TAP, VIA3, Drawing, snap, write_cell)
 
 # Sizes. W is the total of one schematic device, or of a group of repeated units such as m5, and is
 # drawn as that many units of W/units each.
@@ -72,8 +70,6 @@ BAR_LO, BAR_HI = 0.22, 0.55          # li gate bar, measured from the diffusion 
 TIE_LO, TIE_HI = 0.85, 1.26          # substrate or well tie under a row, below the diffusion
 TAP_W = TIE_HI - TIE_LO
 CHANNEL0 = 1.00                      # first bus centre above the diffusion top
-
-
 
 
 # devices and units
@@ -374,13 +370,7 @@ class Layout:
         # source/drain strips up to their buses
         for x0, x1, net, chain in row.regions:
             xc = (x0 + x1) / 2
-            chain_w = chain[2]
-            count = int((chain_w - 0.24 - CUT) / CUT_PITCH + 1e-9) + 1
-            span = (count - 1) * CUT_PITCH + CUT
-            start = y0 + (chain_w - span) / 2
-            for k in range(count):
-                d.box(LICON, xc, start + CUT / 2 + k * CUT_PITCH, CUT)
-            d.rect(LI, xc - 0.085, start - 0.08, xc + 0.085, start + span + 0.08)
+            start, span = d.strip_contacts(xc, y0, chain[2])
             mcons = int((span - CUT) / MCON_PITCH + 1e-9) + 1
             first = start + span / 2 - (mcons - 1) * MCON_PITCH / 2
             if row.li_strips:
@@ -452,26 +442,10 @@ class Layout:
         return x, low, high
 
     def ring(self, x0, y0, x1, y1, implant, labels=()):
-        """Tap ring on the outer box, with li and metal 1 over it."""
-        d = self.draw
-        sides = [(x0, y0, x1, y0 + TAP_W), (x0, y1 - TAP_W, x1, y1),
-                 (x0, y0, x0 + TAP_W, y1), (x1 - TAP_W, y0, x1, y1)]
-        for sx0, sy0, sx1, sy1 in sides:
-            d.rect(TAP, sx0, sy0, sx1, sy1)
-            d.rect(LI, sx0, sy0, sx1, sy1)
-            d.rect(MET1, sx0, sy0, sx1, sy1)
-        d.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + TAP_W + 0.125)
-        d.rect(implant, x0 - 0.125, y1 - TAP_W - 0.125, x1 + 0.125, y1 + 0.125)
-        d.rect(implant, x0 - 0.125, y0 - 0.125, x0 + TAP_W + 0.125, y1 + 0.125)
-        d.rect(implant, x1 - TAP_W - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-        for sx0, sy0, sx1, sy1 in sides[:2]:
-            for layer, pitch in ((LICON, CUT_PITCH), (MCON, MCON_PITCH)):
-                d.cuts(layer, CUT, pitch, sx0 + TAP_W, sy0, sx1 - TAP_W, sy1, 0.12)
-        for sx0, sy0, sx1, sy1 in sides[2:]:
-            for layer, pitch in ((LICON, CUT_PITCH), (MCON, MCON_PITCH)):
-                d.cuts(layer, CUT, pitch, sx0, sy0 + TAP_W, sx1, sy1 - TAP_W, 0.12)
+        """Tap ring on the outer box, labelled on its metal 1."""
+        self.draw.tap_ring(x0, y0, x1, y1, implant, TAP_W)
         for text in labels:
-            d.label(MET1, text, x0 + TAP_W / 2, (y0 + y1) / 2)
+            self.draw.label(MET1, text, x0 + TAP_W / 2, (y0 + y1) / 2)
 
     def span(self, net):
         ys = [line[0] for line in self.lines[net]]
@@ -666,16 +640,5 @@ def build():
     return lay.library
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default="build/layout/brosca_ota.gds")
-    args = parser.parse_args()
-    library = build()
-    path = pathlib.Path(args.output)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
-    print(f"wrote {path}")
-
-
 if __name__ == "__main__":
-    main()
+    write_cell(build, "build/layout/brosca_ota.gds", __doc__)

@@ -1,13 +1,10 @@
 """Layout of brosca_tg in SKY130, drawn with gdstk."""
 
-import argparse
-import pathlib
-
 import gdstk
 
 from brosca_inv import (EDGE, ENDCAP, GATE_L, PAD_GAP, PAD_GAP_P, PAD_H, SD, STRIP_M1, TAP_GAP, TAP_W, TAP_Y0,
                         inverter, licon_strip, pin, pin_contact, poly_contact, supplies)
-from sky130 import CUT, DIFF, LI, LVTN, MCON, MET1, POLY, Drawing
+from sky130 import CUT, DIFF, LI, LVTN, MCON, MET1, POLY, Drawing, write_cell
 
 # pass devices, W and L (um)
 PASS_N = (1.0, 0.15)
@@ -82,16 +79,5 @@ def build():
     return library
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default="build/layout/brosca_tg.gds")
-    args = parser.parse_args()
-    library = build()
-    path = pathlib.Path(args.output)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
-    print(f"wrote {path}")
-
-
 if __name__ == "__main__":
-    main()
+    write_cell(build, "build/layout/brosca_tg.gds", __doc__)

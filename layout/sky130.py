@@ -1,5 +1,8 @@
 """SKY130 layers and the rectangle-level drawing helpers that the layout scripts share."""
 
+import argparse
+import pathlib
+
 import gdstk
 
 # GDS layers
@@ -71,9 +74,46 @@ class Drawing:
     def via2(self, x, y):
         self.box(VIA2, x, y, 0.20)
 
+    def strip_contacts(self, xc, y0, width):
+        """licon column in li over a source/drain strip of a diffusion width wide from y0; returns the column's
+        start and span."""
+        count = int((width - 0.24 - CUT) / CUT_PITCH + 1e-9) + 1
+        span = (count - 1) * CUT_PITCH + CUT
+        start = y0 + (width - span) / 2
+        for k in range(count):
+            self.box(LICON, xc, start + CUT / 2 + k * CUT_PITCH, CUT)
+        self.rect(LI, xc - 0.085, start - 0.08, xc + 0.085, start + span + 0.08)
+        return start, span
+
     def contact_stack(self, x, y):
         """li pad up to a metal-2 pad, for a gate bar end or a tie."""
         self.box(MCON, x, y, CUT)
         self.box(MET1, x, y, 0.33)
         self.via1(x, y)
         self.box(MET2, x, y, 0.33)
+
+    def tap_ring(self, x0, y0, x1, y1, implant, width):
+        """Tap ring of the given width on the outer box, with li and metal 1 over it."""
+        sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                 (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
+        for sx0, sy0, sx1, sy1 in sides:
+            for layer in (TAP, LI, MET1):
+                self.rect(layer, sx0, sy0, sx1, sy1)
+            self.rect(implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+        for sx0, sy0, sx1, sy1 in sides[:2]:
+            for layer, pitch in ((LICON, CUT_PITCH), (MCON, MCON_PITCH)):
+                self.cuts(layer, CUT, pitch, sx0 + width, sy0, sx1 - width, sy1, 0.12)
+        for sx0, sy0, sx1, sy1 in sides[2:]:
+            for layer, pitch in ((LICON, CUT_PITCH), (MCON, MCON_PITCH)):
+                self.cuts(layer, CUT, pitch, sx0, sy0 + width, sx1, sy1 - width, 0.12)
+
+
+def write_cell(build, default, description):
+    """Command line of a layout script: the library that build() draws, written to -o."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("-o", "--output", default=default)
+    args = parser.parse_args()
+    path = pathlib.Path(args.output)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    build().write_gds(path)
+    print(f"wrote {path}")

@@ -51,58 +51,77 @@ the mux puts the OTA output (test_sel 01) or vbn (test_sel 10) on the analog tes
 
 ## Results
 
-The OTA core is drawn (`layout/brosca_ota.py`, 7427 um2) and every bench that contains it simulates its
-extraction (capacitance only); the bias mirror, the switches, the capacitor array, the mux and the phase logic
-are simulated from their schematics, with junction areas and estimated wire loads. The real-number model
-(`rtl/brosca_stage_model.sv`) takes its parameters from block runs made by its own bench at each corner, the
-logic bench runs the phase logic's RTL around it in Icarus, and the flow bench takes the phase logic through
-the stock OpenROAD flow. `doc/datasheet.md` gives every figure with its condition and source, with the
-closed-loop gain, the noise estimate and the area. The figures below come from
-`signoff run signoff/brosca.toml`, run on 2026-12-25 on the tree of this commit, and the OTA rows of the drawn
-block from `signoff run signoff/brosca_ota.toml`; `.ci/run` repeats both in a fresh clone. Each is the worst
-over the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 85 C; ff 1.98 V 85 C) and, where a row
-has samples, 30 mismatch samples. The source column says what the OTA was in the run.
+Every analog leaf is drawn, each by a short gdstk script in `layout/`, and checked in its own sign-off
+configuration (DRC in KLayout and Magic, LVS in netgen, one row on the block alone):
 
-| Row | Limit | Worst | Where | OTA |
+| Leaf | Script | Area | Row on the block | Configuration |
+|---|---|---|---|---|
+| OTA core with Cc | `layout/brosca_ota.py` | 7427 um2 | DC gain and UGF, open loop | `signoff/brosca_ota.toml` |
+| Bias mirror | `layout/brosca_bias.py` | 783 um2 | bias outputs against the schematic | `signoff/brosca_bias.toml` |
+| Transmission gate (13 in the stage) | `layout/brosca_tg.py` | 17.2 um2 | on-resistance, 0.4 V to 1.2 V | `signoff/brosca_tg.toml` |
+| S3 dummy's inverter | `layout/brosca_inv.py` | 4.1 um2 | delay into the dummy's enable | `signoff/brosca_tg.toml` |
+| Capacitor array, Cs, Cf, 20 dummies and Ccs | `layout/brosca_caparray.py` | 9522 um2 | Cs/Cf | `signoff/brosca_caparray.toml` |
+
+Every bench of the stage simulates these extractions (capacitance only). The wiring between the leaves
+(`brosca_caps`, `brosca_mux`, `brosca_stage`) is still a schematic with estimated wire loads, and the stage
+simulates the phase logic from its Yosys netlist of kit cells, which is why signoff prints the stage's rows as
+met on the schematic. The real-number model (`rtl/brosca_stage_model.sv`) takes its parameters from block runs
+made by its own bench at each corner, the logic bench runs the phase logic's RTL around it in Icarus, and the
+flow bench takes the phase logic through the stock OpenROAD flow. `doc/datasheet.md` gives every figure with its
+condition and source, with the closed-loop gain, the noise estimate and the area. The figures below come from
+`signoff run signoff/brosca.toml`, run on 2026-12-26 on the tree of this commit, and the leaf rows from
+`signoff run` of each leaf's configuration; `.ci/run` repeats them all in a fresh clone. Each is the worst over
+the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 85 C; ff 1.98 V 85 C) and, where a row has
+samples, 30 mismatch samples. The source column says what was simulated: "extraction" is every analog leaf
+extracted, and "extraction and logic netlist" adds the phase logic's gate netlist.
+
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | OTA DC gain, lowest of out = 0.4 V, vref, 1.2 V, vcm | at least 60 dB | 66.8 dB | ss_hot | extraction |
 | OTA unity-gain frequency into 2 pF | at least 4 MHz | 4.53 MHz | ss_hot | extraction |
 | Unity-gain frequency at typical (stretch) | at least 6 MHz | 4.91 MHz, missed | tt | extraction |
 | alpha, both sides | 1.2 to 2 | 1.60 to 1.74 | ss_cold | extraction |
-| alpha in 30 mismatch samples at each corner | 1.2 to 2 | 1.59 to 1.77 | ss_cold | extraction |
+| alpha in 30 mismatch samples at each corner | 1.2 to 2 | 1.59 to 1.78 | ss_cold | extraction |
 | vcm headroom | at least 50 mV | 85 mV | ss_cold | extraction |
 | vcm headroom against every OTA row (project row) | at least 50 mV | 60 mV | ff_hot, 1.62 V | extraction |
-| Phase margin, gain-of-4 loop | at least 55 degrees | 58.5 degrees | ff_hot | extraction |
-| Phase margin, gain-of-4 loop, 30 samples | at least 45 degrees | 62.3 degrees | tt | extraction |
-| Phase margin, phase-1 follower | at least 45 degrees | 50.3 degrees | ff_hot | extraction |
-| Phase margin, test-mode follower | at least 45 degrees | 71.1 degrees | ff_hot | extraction |
+| Phase margin, gain-of-4 loop | at least 55 degrees | 60.1 degrees | ff_hot | extraction |
+| Phase margin, gain-of-4 loop, 30 samples | at least 45 degrees | 63.4 degrees | tt | extraction |
+| Phase margin, phase-1 follower | at least 45 degrees | 51.7 degrees | ff_hot | extraction |
+| Phase margin, test-mode follower | at least 45 degrees | 71.5 degrees | ff_hot | extraction |
+| The three margins without the MIM plate coupling (project rows) | 55, 45, 45 degrees | 59.5, 50.4, 71.1 degrees | ff_hot | extraction, coupling taken out |
 | Right-half-plane poles, 30 samples (poles fitted to AC responses) | none | 0 | tt | extraction |
-| Settling of a full-scale step at the end of phase 2 | at most 0.1% | 0.00025% | ss_cold | extraction |
-| Droop over one phase 2 (project row) | at most 0.1% | 0.0083% | ss_hot | extraction |
-| Output error against vref + 4 (vin - vref), typical | at most 1% | 0.12% | tt | extraction |
-| Output error, every corner | at most 1% | 0.45% | ff_hot | extraction |
-| Start-up from the supply ramp | at most 25 us | 15.7 us | every corner | extraction |
-| Start-up in test mode, from 0 V (project row) | at most 25 us | 10.0 us | ss_cold | extraction |
-| Supply current, both supplies | at most 12 uA | 11.65 uA | tt | extraction |
-| Offset sigma, 30 samples | at most 3 mV | 2.87 mV | tt | extraction |
-| Offset sigma (stretch) | at most 2 mV | 2.87 mV, missed | tt | extraction |
-| Bus reading against the gain-loop offset | at most 0.3 mV | 0.10 mV | tt | extraction |
-| S3 on-resistance at vcm (project row) | at most 2 kOhm | 1.50 kOhm | ss_cold | not in the bench |
-| One switch, 0.4 V to 1.2 V (project row) | at most 20 kOhm | 12.4 kOhm | ss_cold | not in the bench |
-| OTA alone: DC gain, UGF (brosca_ota configuration) | 60 dB, 4 MHz | 66.8 dB, 4.53 MHz | ss_hot | extraction |
-| Nonlinearity after gain and offset correction, full-scale ramp | at most 0.3% | 0.0078% | ff_hot | model |
-| Model against the transistor stage, six levels | at most 0.3% | 0.0042% | tt | model and extraction |
+| Settling of a full-scale step at the end of phase 2 | at most 0.1% | 0.00021% | ss_cold | extraction and logic netlist |
+| Droop over one phase 2 (project row) | at most 0.1% | 0.0086% | ss_hot | extraction and logic netlist |
+| Output error against vref + 4 (vin - vref), typical | at most 1% | 0.37% | tt | extraction and logic netlist |
+| Output error, every corner | at most 1% | 0.41% | ss_hot | extraction and logic netlist |
+| Start-up from the supply ramp | at most 25 us | 15.7 us | every corner | extraction and logic netlist |
+| Start-up in test mode, from 0 V (project row) | at most 25 us | 10.1 us | ss_cold | extraction and logic netlist |
+| Supply current, both supplies | at most 12 uA | 11.67 uA | tt | extraction and logic netlist |
+| Offset sigma, 30 samples | at most 3 mV | 1.84 mV | tt | extraction and logic netlist |
+| Offset sigma (stretch) | at most 2 mV | 1.84 mV, met | tt | extraction and logic netlist |
+| Bus reading against the gain-loop offset | at most 0.3 mV | 0.085 mV | tt | extraction and logic netlist |
+| S3 on-resistance at vcm (project row) | at most 2 kOhm | 1.50 kOhm | ss_cold | extraction |
+| One switch, 0.4 V to 1.2 V (project row) | at most 20 kOhm | 12.4 kOhm | ss_cold | extraction |
+| Nonlinearity after gain and offset correction, full-scale ramp | at most 0.3% | 0.0079% | ff_hot | model |
+| Model against the transistor stage, six levels | at most 0.3% | 0.0063% | tt | model, extraction and logic netlist |
 | Failed checks of the logic testbench | none | 0 | tt | RTL and model |
 | Unknown outputs after reset | none | 0 | tt | RTL |
 | Routing violations of the phase logic | none | 0 | slow and fast | routed logic |
 | Worst setup and hold slack, 5% derate | at least 0 | 251 ns, 0.24 ns | slow and fast | routed logic |
+| OTA alone: DC gain, UGF (brosca_ota configuration) | 60 dB, 4 MHz | 66.8 dB, 4.53 MHz | ss_hot | extraction |
+| Bias outputs against the schematic (brosca_bias configuration) | at most 3 mV | 0.0002 mV | ss_hot | extraction |
+| Inverter delay into the dummy's enable (brosca_tg configuration) | at most 250 ps | 88.7 ps | ss_cold | extraction |
+| Cs/Cf of the array (brosca_caparray configuration) | 3.995 to 4.005 | 4.0000 | every corner | extraction |
 
-The drawn OTA passes DRC in KLayout and Magic and LVS in netgen. The narrowest margins are the gain-of-4
-loop's phase margin at ff_hot (3.5 degrees over its row), the supply current at typical (0.35 uA under), the
-offset sigma (0.13 mV under 3 mV on the row's 30 samples; over 300 samples, `make offset-stat`, it is 2.36 mV
-with a 95 % interval of 2.18 to 2.56 mV) and the vcm headroom at ff_hot and 1.62 V (10 mV over). The design
-notes give the reasons for each. Rows not met, and figures outside the rows that miss (`make crossings`),
-stand in `signoff/pending` with their reasons.
+The narrowest margins are the gain-of-4 loop's phase margin at ff_hot (5.1 degrees over its row, 4.5 without
+the MIM plate coupling), the supply current at typical (0.33 uA under), the follower margin at ff_hot (6.7
+degrees over, 5.4 without the coupling) and the vcm headroom at ff_hot and 1.62 V (10 mV over). The offset
+sigma of the row's 30 samples moved from 2.87 mV to 1.84 mV when the leaves were drawn. Both lie within the
+spread of a 30-sample estimate about the 2.36 mV (95 % interval 2.18 to 2.56 mV) of the 300-sample run on the
+extracted OTA (`make offset-stat`), which is the better figure; that run was not repeated with the other
+leaves drawn. The design notes give the
+reasons for each. Rows not met, figures outside the rows that miss (`make crossings`), and the one fault of
+the extraction that signoff simulates stand in `signoff/pending` with their reasons.
 
 ## Running it
 

@@ -50,26 +50,34 @@ released.
 
 Every figure below is from the tree of this datasheet. Typical is tt, 1.8 V, 27 C, and worst is the worst of
 the four corners above (and of 30 fixed-seed mismatch samples where a row has them). The source says what
-was simulated: the schematic with the drawn OTA's extraction in it (capacitance only), the schematic alone,
-the real-number model with parameters from block runs at the same corner, the routed layout of the logic, or
-the drawing. "Sign-off" is `signoff run signoff/brosca.toml` (and `signoff run signoff/brosca_ota.toml` for
-the OTA alone), which CI repeats on every landing. "Noise runs" are `signoff sim signoff/brosca.toml noise
---corner C` at each corner, because no row uses that bench and the sign-off run leaves it out.
+was simulated. "Extraction" is every analog leaf (OTA, bias mirror, switches, the S3 dummy's inverter and the
+capacitor array) from its drawing, capacitance only, with the wiring between the leaves as estimated loads,
+and the phase logic, where it runs, from its gate netlist of kit cells. The other sources are the real-number
+model with parameters from block runs at the same corner, the routed layout of the logic, and the drawing.
+"Sign-off" is `signoff run signoff/brosca.toml` (and `signoff run` of each leaf's configuration for the leaf
+rows), which CI repeats on every landing. "Noise runs" are `signoff sim signoff/brosca.toml noise --corner C`
+at each corner, because no row uses that bench and the sign-off run leaves it out. The extraction counts
+metal 4 over each MIM as coupling to its bottom plate, about 4 % of the MIM, which the design notes describe
+("Drawing the leaves").
 
 ### Transfer
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Closed-loop gain | six levels from -FS to +FS | | 3.9959 (-0.10 %) | | extraction, sign-off (model bench's transistor stage) |
-| Closed-loop gain | best line over a full-scale ramp | | 3.9956 (-0.11 %) | 3.9946 (-0.14 %) at ff_hot | model, sign-off (model bench) |
-| Output at vin = vref | six levels, interpolated | | 0.8006 V (+0.57 mV) | | extraction, sign-off (model bench) |
-| Output error against vref + 4 (vin - vref) | five levels, after a warm-up frame | at most 1 % of 0.8 V | 0.12 % | 0.45 % at ff_hot | extraction, sign-off (stage bench) |
-| Nonlinearity after gain and offset correction | full-scale ramp, 101 frames | at most 0.3 % of 0.8 V | 0.0037 % | 0.0078 % at ff_hot | model, sign-off (model bench) |
-| Model against transistors, settled output | six levels from -FS to +FS | at most 0.3 % of 0.8 V | 0.0042 % | | model and extraction, sign-off (model bench) |
-| Settling of a full-scale step at the end of phase 2 | from vcm to -FS and to +FS | at most 0.1 % | 0.000021 % | 0.00025 % at ss_cold | extraction, sign-off (step bench) |
-| Droop over one phase 2 | leakage on vm | at most 0.1 % | 0.0045 % | 0.0083 % at ss_hot | extraction, sign-off (step bench) |
+| Closed-loop gain | six levels from -FS to +FS | | 3.9859 (-0.35 %) | | extraction, sign-off (model bench's transistor stage) |
+| Closed-loop gain | best line over a full-scale ramp | | 3.9857 (-0.36 %) | 3.9834 (-0.42 %) at ff_hot | model, sign-off (model bench) |
+| Output at vin = vref | six levels, best line | | 0.8015 V (+1.5 mV) | | extraction, sign-off (model bench) |
+| Output error against vref + 4 (vin - vref) | five levels, after a warm-up frame | at most 1 % of 0.8 V | 0.37 % | 0.41 % at ss_hot | extraction, sign-off (stage bench) |
+| Nonlinearity after gain and offset correction | full-scale ramp, 101 frames | at most 0.3 % of 0.8 V | 0.0037 % | 0.0079 % at ff_hot | model, sign-off (model bench) |
+| Model against transistors, settled output | six levels from -FS to +FS | at most 0.3 % of 0.8 V | 0.0063 % | | model and extraction, sign-off (model bench) |
+| Settling of a full-scale step at the end of phase 2 | from vcm to -FS and to +FS | at most 0.1 % | 0.000021 % | 0.00021 % at ss_cold | extraction, sign-off (step bench) |
+| Droop over one phase 2 | leakage on vm | at most 0.1 % | 0.0043 % | 0.0086 % at ss_hot | extraction, sign-off (step bench) |
 | Start-up, supply ramp to the first correct output | 5 us ramp, one test-mode frame after reset | at most 25 us | 15.7 us | 15.7 us | extraction, sign-off (stage bench) |
-| Start-up in test mode from 0 V | | at most 25 us | 9.1 us | 10.0 us at ss_cold | extraction, sign-off (powerup bench) |
+| Start-up in test mode from 0 V | | at most 25 us | 9.1 us | 10.1 us at ss_cold | extraction, sign-off (powerup bench) |
+
+Most of the gain error and the output's offset at vin = vref come from the two gates of S3. Open in phase 2,
+they couple out to vm by 0.66 fF beside Cf, which lowers the gain by 0.24 % and, since out sat at vcm when S3
+opened, lifts the output by 0.24 % of vcm - vref (0.9 mV).
 
 ### Noise (estimate)
 
@@ -81,13 +89,13 @@ cross-check and is part of the phase-1 figure.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Input-referred noise, rms | 228 uV | 167 uV | 251 uV | 282 uV | extraction, noise runs |
-| Phase-2 loop part | 152 uV | 114 uV | 171 uV | 185 uV | extraction, noise runs |
-| Phase-1 sampled part | 170 uV | 122 uV | 184 uV | 212 uV | extraction, noise runs |
-| kT/C formula alone | 70 uV | 58 uV | 72 uV | 81 uV | extraction, noise runs |
-| Output noise, rms | 0.91 mV | 0.67 mV | 1.01 mV | 1.13 mV | extraction, noise runs |
+| Input-referred noise, rms | 236 uV | 172 uV | 258 uV | 292 uV | extraction, noise runs |
+| Phase-2 loop part | 152 uV | 115 uV | 171 uV | 185 uV | extraction, noise runs |
+| Phase-1 sampled part | 180 uV | 128 uV | 193 uV | 226 uV | extraction, noise runs |
+| kT/C formula alone | 73 uV | 61 uV | 75 uV | 85 uV | extraction, noise runs |
+| Output noise, rms | 0.94 mV | 0.69 mV | 1.03 mV | 1.17 mV | extraction, noise runs |
 
-At typical the output noise is 0.11 % of the 0.8 V full scale.
+At typical the output noise is 0.12 % of the 0.8 V full scale.
 
 ### OTA
 
@@ -95,18 +103,19 @@ At typical the output noise is 0.11 % of the 0.8 V full scale.
 |---|---|---|---|---|---|
 | DC gain | lowest of out = 0.4 V, vref, 1.2 V, vcm; 2 pF | at least 60 dB | 70.5 dB | 66.8 dB at ss_hot | extraction, sign-off (ota_ol bench) |
 | Unity-gain frequency | 2 pF | at least 4 MHz (6 MHz stretch) | 4.91 MHz | 4.53 MHz at ss_hot | extraction, sign-off (ota_ol bench) |
-| Slew rate, rising and falling | 2 pF, large input step | | 1.60 and 1.63 V/us | 1.38 V/us falling at ss_cold | extraction, sign-off (model bench's block run) |
+| Slew rate, rising and falling | 2 pF, input step with 10 ns edges | | 1.60 and 1.63 V/us | 1.38 V/us falling at ss_cold | extraction, sign-off (model bench's block run) |
 | alpha, each side | | 1.2 to 2 | 1.66 | 1.60 to 1.74 | extraction, sign-off (alpha bench) |
-| alpha, 30 samples at each corner | | 1.2 to 2 | | 1.59 to 1.77 | extraction, sign-off (alpha bench) |
+| alpha, 30 samples at each corner | | 1.2 to 2 | | 1.59 to 1.78 | extraction, sign-off (alpha bench) |
 | vcm headroom | ss, 1.62 V, -40 C | at least 50 mV | | 85 mV | extraction, sign-off (headroom bench) |
 | vcm headroom, every row of the OTA | ff, 1.62 V, 85 C (project row) | at least 50 mV | | 60 mV | extraction, sign-off (headroom bench) |
-| Phase margin, gain-of-4 loop | | at least 55 degrees | 63.1 degrees | 58.5 degrees at ff_hot | extraction, sign-off (loop bench) |
-| Phase margin, gain-of-4 loop, 30 samples | tt | at least 45 degrees | | 62.3 degrees | extraction, sign-off (loop bench) |
-| Phase margin, phase-1 follower | 2 pF, vm and Ccs | at least 45 degrees | 57.3 degrees | 50.3 degrees at ff_hot | extraction, sign-off (loop bench) |
-| Phase margin, test-mode follower | bus 1 kOhm, 10 pF | at least 45 degrees | 75.4 degrees | 71.1 degrees at ff_hot | extraction, sign-off (loop bench) |
-| Input offset sigma, untrimmed | 30 samples, read on the bus | at most 3 mV (2 mV stretch) | 2.87 mV | | extraction, sign-off (offset bench) |
-| Input offset sigma, untrimmed | 300 samples at tt | | 2.36 mV, 95 % interval 2.18 to 2.56 mV | | extraction, `make offset-stat` |
-| Bus reading against the gain-loop offset | 30 samples | at most 0.3 mV | | 0.10 mV | extraction, sign-off (offset bench) |
+| Phase margin, gain-of-4 loop | | at least 55 degrees | 64.3 degrees | 60.1 degrees at ff_hot | extraction, sign-off (loop bench) |
+| Phase margin, gain-of-4 loop, 30 samples | tt | at least 45 degrees | | 63.4 degrees | extraction, sign-off (loop bench) |
+| Phase margin, phase-1 follower | 2 pF, vm and Ccs | at least 45 degrees | 58.4 degrees | 51.7 degrees at ff_hot | extraction, sign-off (loop bench) |
+| Phase margin, test-mode follower | bus 1 kOhm, 10 pF | at least 45 degrees | 75.7 degrees | 71.5 degrees at ff_hot | extraction, sign-off (loop bench) |
+| The three margins without the MIM plate coupling | gain-of-4, phase-1 and test-mode loops | 55, 45, 45 degrees (project rows) | 63.9, 57.4, 75.4 degrees | 59.5, 50.4, 71.1 degrees at ff_hot | extraction with that coupling taken out, sign-off (loop_mim bench) |
+| Input offset sigma, untrimmed | 30 samples, read on the bus | at most 3 mV (2 mV stretch) | 1.84 mV | | extraction, sign-off (offset bench) |
+| Input offset sigma, untrimmed | 300 samples at tt, drawn OTA, the other leaves as schematics | | 2.36 mV, 95 % interval 2.18 to 2.56 mV | | extraction of the OTA, `make offset-stat` (not repeated with the leaves drawn) |
+| Bus reading against the gain-loop offset | 30 samples | at most 0.3 mV | | 0.085 mV | extraction, sign-off (offset bench) |
 | Right-half-plane poles of the gain-of-4 loop | 30 samples, poles fitted to the driving-point impedances of out, sa and sb | none | 0 | 0 | extraction, sign-off (pz bench) |
 | Closed-loop pole pair of the gain-of-4 loop | 30 samples | | -1.08e7 +- 1.05e7j rad/s (damping 0.72) | damping 0.70 | extraction, pz bench (design notes) |
 
@@ -114,9 +123,12 @@ At typical the output noise is 0.11 % of the 0.8 V full scale.
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.65 uA (11.07 analog, 0.59 logic) | 12.86 uA at ff_hot, high RC | extraction, sign-off (stage bench); worst from `make crossings` |
-| S3 on-resistance at vcm | ss, 1.62 V, -40 C | at most 2 kOhm | | 1.50 kOhm | schematic, sign-off (switch bench) |
-| One switch from 0.4 V to 1.2 V | | at most 20 kOhm | 2.99 kOhm | 12.4 kOhm at ss_cold | schematic, sign-off (switch bench) |
+| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.67 uA (11.08 analog, 0.60 logic) | CROSSING_CURRENT | extraction, sign-off (stage bench); worst from `make crossings` |
+| S3 on-resistance at vcm | ss, 1.62 V, -40 C | at most 2 kOhm | | 1.50 kOhm | extraction, sign-off (switch bench) |
+| One switch from 0.4 V to 1.2 V | | at most 20 kOhm | 2.99 kOhm | 12.4 kOhm at ss_cold | extraction, sign-off (switch bench) |
+| Delay of the S3 dummy's inverter | into the dummy's enable, larger edge | at most 250 ps (project row) | 59.2 ps | 88.7 ps at ss_cold | extraction, sign-off of brosca_tg (inv bench) |
+| Bias outputs against the schematic | vbn, vbnc and vbpc, 0.5 uA in | at most 3 mV (project row) | | 0.0002 mV | extraction, sign-off of brosca_bias (bias bench) |
+| Cs/Cf of the drawn array | | 3.995 to 4.005 (project row) | 4.0000 | 4.0000 | extraction, sign-off of brosca_caparray (caparray bench) |
 | Failed checks of the logic testbench | RTL and model in Icarus | none | 0 | | model, sign-off (logic bench) |
 | Unknown outputs after reset | | none | 0 | | RTL, sign-off (logic bench) |
 | Routing violations | stock OpenROAD flow, sky130hd | none | 0 | | routed layout, sign-off (flow bench) |
@@ -127,12 +139,13 @@ At typical the output noise is 0.11 % of the 0.8 V full scale.
 | Block | Area | Source |
 |---|---|---|
 | OTA core with Cc | 7427 um2 | drawing (`make layout`), sign-off of brosca_ota |
+| Capacitor array: Cs, Cf and 20 dummies in a 5 by 5 grid, with Ccs (4 units of 32 um by 32 um) beside it | 9522 um2 | drawing, sign-off of brosca_caparray |
+| Bias mirror | 783 um2 | drawing, sign-off of brosca_bias |
+| Switches and mux, 13 transmission gates | 224 um2 (17.2 um2 a gate) | drawing, sign-off of brosca_tg |
+| S3 dummy's inverter | 4.1 um2 | drawing, sign-off of brosca_tg |
+| Drawn analog leaves together | 17961 um2 | sum of the drawings |
 | Phase logic | 611 um2 of cells in a 3600 um2 floorplan | routed layout, flow bench |
-| Capacitor array, 5 units and 4 dummies | about 1600 um2 | estimate, 13.2 um pitch a unit |
-| Phase-1 compensation Ccs, 4 units of 32 um by 32 um | about 4600 um2 | estimate, 34 um pitch a unit |
-| Switches and mux, 13 transmission gates | about 430 um2 | estimate, 33 um2 a gate |
-| Bias mirror | about 400 um2 | estimate, three times its gate area |
-| Whole stage | about 0.02 mm2 before wiring | estimate, the sum of the rows |
+| Whole stage | about 0.022 mm2 before the wiring between the blocks | the sum of the rows above |
 
 ## Plots
 
@@ -142,4 +155,13 @@ At typical the output noise is 0.11 % of the 0.8 V full scale.
 
 ![Drawn OTA](brosca_ota_layout.png)
 
-The plots are drawn by `make plots` (brosca/plots.py) from the sign-off runs at typical.
+![Drawn capacitor array, with Ccs on the right](brosca_caparray_layout.png)
+
+![Drawn bias mirror](brosca_bias_layout.png)
+
+![Drawn transmission gate](brosca_tg_layout.png)
+
+![Drawn inverter of the S3 dummy](brosca_inv_layout.png)
+
+The plots are drawn by `make plots` (brosca/plots.py) from the sign-off runs at typical, and the pictures of the
+drawn blocks by `make layout-plot`.

@@ -123,7 +123,7 @@ At typical the output noise is 0.12 % of the 0.8 V full scale.
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.67 uA (11.08 analog, 0.60 logic) | CROSSING_CURRENT | extraction, sign-off (stage bench); worst from `make crossings` |
+| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.67 uA (11.08 analog, 0.60 logic) | 12.89 uA at ff_hot, high RC | extraction, sign-off (stage bench); worst from `make crossings` |
 | S3 on-resistance at vcm | ss, 1.62 V, -40 C | at most 2 kOhm | | 1.50 kOhm | extraction, sign-off (switch bench) |
 | One switch from 0.4 V to 1.2 V | | at most 20 kOhm | 2.99 kOhm | 12.4 kOhm at ss_cold | extraction, sign-off (switch bench) |
 | Delay of the S3 dummy's inverter | into the dummy's enable, larger edge | at most 250 ps (project row) | 59.2 ps | 88.7 ps at ss_cold | extraction, sign-off of brosca_tg (inv bench) |

@@ -245,31 +245,33 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 and the locked corners do not hold: slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives set
 against the transistors (slow devices with low resistance and capacitance, fast devices with high). `make
 crossings` runs them (`brosca/crossings.py`, configuration `benches/crossings.toml` for the passives) and
-writes `build/crossings/table.md`. The figures below are from that run on 2026-12-25 on the design of B = 3
-and vcm = 1.165 V, on the extracted OTA with the other blocks as schematics, without mismatch samples.
+writes `build/crossings/table.md`. The figures below are from that run on 2026-12-26, with every analog leaf
+drawn and extracted and the phase logic from its gate netlist, without mismatch samples. The run also takes the
+drawn leaves' own benches (bias, inv, caparray) at the two supply crossings; their configurations hold no
+crossed passives.
 
 | Crossing | Gain | UGF | Follower margin | vcm headroom | Droop | Output error | Supply current |
 |---|---|---|---|---|---|---|---|
-| ss_cold at 1.98 V | 73.3 dB | 4.90 MHz | 65.3 deg | 91 mV | 0.0031 % | 0.065 % | 10.59 uA |
-| ff_hot at 1.62 V | 62.7 dB | 4.72 MHz | 50.7 deg | 60 mV | 0.044 % | 0.29 % | 12.35 uA, over |
-| ss_cold, res and cap low | 71.1 dB | 5.15 MHz | 59.5 deg | 97 mV | 0.0062 % | 0.10 % | 10.39 uA |
-| ff_hot, res and cap high | 67.1 dB | 4.52 MHz | 57.0 deg | 326 mV; 60 mV at 1.62 V | 0.0060 % | 0.44 % | 12.86 uA, over |
+| ss_cold at 1.98 V | 73.3 dB | 4.90 MHz | 66.1 deg | 91 mV | 0.0030 % | 0.30 % | 10.59 uA |
+| ff_hot at 1.62 V | 62.7 dB | 4.72 MHz | 52.1 deg | 60 mV | 0.042 % | 0.53 % | 12.39 uA, over |
+| ss_cold, res and cap low | 71.1 dB | 5.15 MHz | 60.7 deg | 97 mV | 0.0059 % | 0.35 % | 10.39 uA |
+| ff_hot, res and cap high | 67.1 dB | 4.52 MHz | 58.0 deg | 326 mV | 0.0064 % | 0.31 % | 12.89 uA, over |
 
-Every other row held at every crossing: the gain-of-4 margin (58.9 degrees or more), the test-mode margin
-(72.4 or more), settling (0.00025 % or less), S3 (1.55 kOhm or less), one switch (12.4 kOhm or less), start-up
-(15.7 us) and test-mode start-up (9.9 us or less).
+Every other row held at every crossing: the gain-of-4 margin (60.4 degrees or more), the test-mode margin
+(72.7 or more), the three margins without the MIM plate coupling (59.9, 50.8 and 72.4 degrees or more),
+settling (0.00020 % or less), S3 (1.55 kOhm or less), one switch (12.4 kOhm or less), start-up (15.7 us),
+test-mode start-up (10.0 us or less), and at the supply crossings the bias outputs against the schematic
+(0.0002 mV or less), the inverter's delay (64.7 ps or less) and Cs/Cf (3.99998).
 
-- The headroom figures at 1.98 V come from a second run of the headroom bench at those two crossings (`signoff
-  sim signoff/brosca.toml headroom --corner ss_cold --at vdd=1.98` and `signoff sim benches/crossings.toml
-  headroom --corner ff_hot_rc_high`), after the fix in "The headroom search at the crossings". At ss_cold
-  the window runs from 1074 mV to past 1615 mV, the end of the search, so only its low edge is known; at
-  ff_hot with high passives it is 839 mV to 1587 mV, with one point far below it, 665 mV, where ngspice
-  gave no result and which counts as a miss.
+- At ss_cold and 1.98 V the headroom window runs from 1074 mV to past 1615 mV, the end of the search, so only
+  its low edge is known; at ff_hot with high passives it is 839 mV to 1587 mV (headroom bench in the same
+  run). The sign-off run gives the same margins as before the leaves were drawn, 85 mV at ss_cold and 60 mV
+  at ff_hot and 1.62 V.
 - At ff_hot and 1.62 V the window used to close on vcm = 1.2 V (9 mV, before B = 3). It is now 60 mV about
   vcm = 1.165 V, and the project row cm_headroom_fast_low_supply holds it ("The vcm window at ff_hot and
   1.62 V").
-- The supply current row holds at typical only, where it is 11.65 uA (stage bench at tt). At the fast, hot
-  crossings the stage draws 12.35 uA and 12.86 uA with the same 0.5 uA reference; this stands in
+- The supply current row holds at typical only, where it is 11.67 uA (stage bench at tt). At the fast, hot
+  crossings the stage draws 12.39 uA and 12.89 uA with the same 0.5 uA reference; this stands in
   signoff/pending as crossing_supply_current.
 
 ## The headroom search at the crossings

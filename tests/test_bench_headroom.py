@@ -2,13 +2,12 @@ import math
 import re
 import tomllib
 
-import numpy as np
 import pytest
 
-from brosca.bench import headroom, loop, otanets
+from brosca.bench import headroom, otanets
 from brosca.bench.common import SimulationError
 from brosca.measure import MeasureError, RawError
-from test_bench_scripts import AC_FREQUENCY, ROOT, figures, loop_runs, make_plot, one_pole, write_raw
+from test_bench_scripts import ROOT, figures, loop_runs, one_pole, write_raw
 
 CODES = {row.name: row.code for row in headroom.ROWS}
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from brosca.bench import common, headroom, loop, offset, ota_ol, otanets, powerup, stage, step
+from brosca.bench import common, loop, offset, ota_ol, otanets, powerup, stage
 from brosca.measure import MeasureError, Plot, RawError, VectorNotFound
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -405,17 +405,6 @@ def test_powerup_bus_that_never_settles_fails():
     plot.vectors["v(bus)"] = np.zeros_like(POWERUP_TIME)
     with pytest.raises(MeasureError, match="never settles"):
         powerup.figures(plot)
-
-
-# headroom: margin of VCM_MV inside the valid window
-
-def sweep_points(low, high, first_alpha=None, second_alpha=None, gain=66.0):
-    """Gain above the limit from low to high mV; alphas given as functions of vcm in mV."""
-    points = []
-    for value in headroom.SWEEP_MV:
-        alphas = [(first_alpha or (lambda mv: 1.6))(value), (second_alpha or (lambda mv: 1.5))(value)]
-        points.append((value, gain if low <= value <= high else 55.0, alphas))
-    return points
 
 
 # otanets: M1 and M2 found by their nets

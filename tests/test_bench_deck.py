@@ -90,13 +90,12 @@ def test_an_unknown_param_fails(tmp_path):
         bench_deck("model_stage.sp", "header.spice", netlist_file(tmp_path), params={"level7": 0.9})
 
 
-def test_control_and_nodesets(tmp_path):
-    deck = bench_deck("model_ratio.sp", "header.spice", netlist_file(tmp_path),
-                      control=lambda body: ["* first"] + body, nodesets="v(vm)=1.1")
+def test_control_lines_replace_the_decks(tmp_path):
+    deck = bench_deck("model_ratio.sp", "header.spice", netlist_file(tmp_path), control=lambda body: ["* first"] + body)
     lines = deck.splitlines()
     start = lines.index(".control")
     assert lines[start + 1:start + 3] == ["set num_threads=1", "* first"]
-    assert lines[start - 1] == ".nodeset v(vm)=1.1"
+    assert lines[-3:] == ["write ratio_hold_plate.raw v(vm)", ".endc", ".end"]
 
 
 # the runner

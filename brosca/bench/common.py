@@ -150,13 +150,12 @@ def _kit_cells(text, defined):
     return found
 
 
-def bench_deck(name, header, netlist, params=None, control=None, nodesets=None):
+def bench_deck(name, header, netlist, params=None, control=None):
     """A plain deck of benches/ made ready to run on the sign-off netlist, as signoff itself does for a deck bench.
 
     The header and the netlist come first, the deck's includes are inlined but for the cells that the netlist
-    defines, and the supply's .param is dropped because the header sets it. params gives other .param values;
-    control, a function of the deck's control lines, returns the lines to run in their place; nodesets are
-    added as one more .nodeset line."""
+    defines, and the supply's .param is dropped because the header sets it. params gives other .param values,
+    and control, a function of the deck's control lines, returns the lines to run in their place."""
     path = BENCHES / name
     text = Path(netlist).read_text()
     defined = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
@@ -181,8 +180,6 @@ def bench_deck(name, header, netlist, params=None, control=None, nodesets=None):
         circuit.append(line)
     if params:
         raise SimulationError(f"{name} has no .param {', '.join(sorted(params))}")
-    if nodesets:
-        circuit.append(f".nodeset {nodesets}")
     body = lines[marks[0] + 1:marks[1]]
     body = control(body) if control else body
     kit = _kit_cells("\n".join(circuit), defined)

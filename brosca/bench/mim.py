@@ -1,9 +1,4 @@
-"""loop_mim figures: the loop bench on the extraction with the metal-4 to metal-3 coupling under each MIM taken out.
-
-Magic's sky130A rules put the MIM top-plate layer on a plane of its own above every metal, so it shields nothing,
-and the metal-4 top plate is extracted as coupled to the metal-3 bottom plate over the whole of the MIM's area,
-on top of the MIM device itself.
-"""
+"""loop_mim figures: the loop bench on the extraction with the metal-4 to metal-3 coupling under each MIM taken out."""
 
 import os
 import re
@@ -37,7 +32,10 @@ def overlap_af_per_um2(tech_text):
 
 def without_plate_coupling(netlist_text, af_per_um2):
     """(netlist, [(subcircuit, top, bottom, fF taken out)]) with each MIM's plate area, times the overlap
-    capacitance, taken from the wiring capacitor between its two nets."""
+    capacitance, taken from the wiring capacitor between its two nets.
+
+    Magic's sky130A rules put the MIM's top-plate layer on a plane above every metal, where it shields nothing,
+    so the metal-4 strap over a MIM is extracted as coupled to the metal-3 bottom plate across the whole MIM."""
     lines = re.sub(r"\n\+", " ", netlist_text).split("\n")
     taken = []
     start = None

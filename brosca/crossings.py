@@ -48,8 +48,8 @@ def main():
             runs = [(config, bench) for bench in args.bench or BENCHES]
             if extra and not args.bench:
                 runs += list(LEAVES)
-            for config, bench in runs:
-                for name, verdict, text in run(bench, config, corner, extra, log):
+            for bench_config, bench in runs:
+                for name, verdict, text in run(bench, bench_config, corner, extra, log):
                     if name.endswith("_stretch"):
                         continue
                     lines.append(f"| {label} | {bench} | {name} | {verdict} | {text} |")

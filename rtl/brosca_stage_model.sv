@@ -1,9 +1,9 @@
 // Real-number model of the BROSCA gain-of-4 stage, for runs too long for the transistors.
 // The charge on the summing node vm is frozen when S3 opens (p1e falls) and conserved through phase 2,
 // so out follows from Cs, Cf, Ct, the coupling of the open S3 from out to vm, and the OTA's input voltage at
-// each output level. The OTA is one
-// pole at its unity-gain frequency with slew limits, and its static input voltage at each output level
-// comes from the simulated DC transfer, which carries the offset and the finite gain of that corner.
+// each output level. The OTA is one pole at its unity-gain frequency with slew limits, and its static input
+// voltage at each output level comes from the simulated DC transfer, which carries the offset and the finite
+// gain of that corner.
 // Every parameter is read at time zero from the file named by +model_params=FILE (written by the model
 // bench from block simulations); a missing or unreadable value stops the run.
 `timescale 1ns / 1ps
@@ -53,6 +53,11 @@ module brosca_stage_model #(
     while (level[k] < output_level) k++;
     return offset + input_needed[k - 1] + (input_needed[k] - input_needed[k - 1])
            * (output_level - level[k - 1]) / (level[k] - level[k - 1]);
+  endfunction
+
+  // Charge on vm over Cf for a given vm, with the plates and out as they stand
+  function automatic real charge_at(input real vm_level);
+    return ratio_t * vm_level - ratio_s * plate_s - plate_f - ratio_o * out;
   endfunction
 
   // OTA output rate, one pole with slew limits
@@ -116,7 +121,7 @@ module brosca_stage_model #(
     vm = vcm;
     plate_s = vref;
     plate_f = vref;
-    charge = ratio_t * vm - ratio_s * plate_s - plate_f - ratio_o * out;
+    charge = charge_at(vm);
     s3_before = 1'b0;
   end
 
@@ -134,7 +139,7 @@ module brosca_stage_model #(
 
     if (p1e) begin
       vm = out;
-      charge = ratio_t * vm - ratio_s * plate_s - plate_f - ratio_o * out;
+      charge = charge_at(vm);
     end else begin
       if (s3_before) charge = charge + injection;
       vm = (charge + ratio_s * plate_s + plate_f + ratio_o * out) / ratio_t;

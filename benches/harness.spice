@@ -28,8 +28,14 @@ rts1 ts1source test_sel1 1k
 
 xstage vdda 0 vddd 0 vin vref vcm iref out bus clk rst_n test_en test_sel0 test_sel1 p2 brosca_stage
 
-* next stage, test bus, and the strobe's wiring
-cload out 0 2p
+* next stage: its 2 pF behind its sampling switch, closed while p2 is high
+* The switch has a supply of its own, so its inverter is not counted in the stage's current. brosca_tg comes in
+* through the stage's own includes.
+vnext next 0 pwl(0 0 {ramp} {vdd})
+xsample out held p2 next 0 brosca_tg
+cload held 0 2p
+
+* test bus and the strobe's wiring
 rbus bus busload 1k
 cbus busload 0 10p
 cstrobe p2 0 20f

@@ -5,7 +5,7 @@
 .include ../cells/brosca_caps.spice
 .include ../cells/brosca_mux.spice
 
-.param vdd=1.8 vcm=1.165 vref=0.8 phase1=0 bus_on=0 vac=1 iac=0
+.param vdd=1.8 vcm=1.165 vref=0.8 phase1=0 bus_on=0 next_stage=1 vac=1 iac=0
 
 * supply, bias and the bench pins
 vdd vdd 0 {vdd}
@@ -37,7 +37,8 @@ iinj 0 vm dc 0 ac {iac}
 rdc vm out 1e9
 
 * loads: next stage, and the bus with its 1 kOhm and 10 pF
-cload out 0 2p
+* The next stage's switch is open in phase 1, so the follower also runs without its 2 pF.
+cload out 0 {max(next_stage * 2p, 1e-18)}
 rbus bus busload 1k
 cbus busload 0 10p
 
@@ -47,19 +48,28 @@ cbus busload 0 10p
 
 .control
 set appendwrite
-* runs in this order, voltage then current injection each: phase 2, phase 1, test mode
-foreach state 0 1 2
+* runs in this order, voltage then current injection each: phase 2, phase 1, test mode, and phase 1 without
+* the next stage
+foreach state 0 1 2 3
   if $state = 0
     alterparam phase1 = 0
     alterparam bus_on = 0
+    alterparam next_stage = 1
   end
   if $state = 1
     alterparam phase1 = 1
     alterparam bus_on = 0
+    alterparam next_stage = 1
   end
   if $state = 2
     alterparam phase1 = 1
     alterparam bus_on = 1
+    alterparam next_stage = 1
+  end
+  if $state = 3
+    alterparam phase1 = 1
+    alterparam bus_on = 0
+    alterparam next_stage = 0
   end
   alterparam vac = 1
   alterparam iac = 0

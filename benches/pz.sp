@@ -6,6 +6,8 @@
 .include ../cells/brosca_mux.spice
 
 .param vdd=1.8 vcm=1.165 vref=0.8
+* DC forced into both source nodes, which lowers alpha; the stability-edge bench sets it
+.param iforce=0
 
 * supply, bias and the bench pins
 vdd vdd 0 {vdd}
@@ -38,8 +40,8 @@ cbus busload 0 10p
 
 * 1 A of AC into one node at a time, so each sweep gives that node's driving-point impedance in ohms
 iout 0 out dc 0 ac 0
-isa 0 xota.sa dc 0 ac 0
-isb 0 xota.sb dc 0 ac 0
+isa 0 xota.sa dc {iforce} ac 0
+isb 0 xota.sb dc {iforce} ac 0
 
 * node sets on the branch where both sides of the cross-coupled pair conduct (design notes, "Operating points on
 * the wrong branch")

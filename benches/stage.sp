@@ -13,6 +13,6 @@ vts1source ts1source 0 0
 
 .control
 tran 10n 36.2u uic
-write stage.raw v(out) v(p2) v(insource) v(vref) i(vdda) i(vddd)
+write stage.raw v(out) v(held) v(p2) v(insource) v(vref) i(vdda) i(vddd)
 .endc
 .end

@@ -35,9 +35,9 @@ xcd18 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcd19 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcd20 vss vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
-* Ccs, phase-1 compensation on comp, 8.3 pF (2.07 pF a unit at tt)
-xccs1 comp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xccs2 comp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xccs3 comp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xccs4 comp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Ccs, phase-1 compensation on comp, 10.5 pF (2.62 pF a unit at tt)
+xccs1 comp vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xccs2 comp vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xccs3 comp vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xccs4 comp vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 .ends brosca_caparray

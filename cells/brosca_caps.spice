@@ -24,11 +24,11 @@ xs3b vm out p1e vdd vss brosca_tg
 xs3d vm vm p1e_n vdd vss brosca_tg
 xs3dinv p1e p1e_n vdd vss brosca_inv
 
-* phase-1 compensation, Ccs of 8.3 pF in the array cell, on out through S6
+* phase-1 compensation, Ccs of 10.5 pF in the array cell, on out through S6
 * The follower of phase 1 needs a lower crossover than the gain-of-4 loop, so this capacitor is switched onto
 * out in phase 1 only and the OTA's own Cc serves phase 2. It keeps vcm from one phase 1 to the next, so out
 * starts each phase 1 near vcm. S6 is four gates for about 0.7 kOhm on the PMOS alone at vcm, ss_cold, which
-* keeps the zero with Ccs near 30 MHz. Its charge lands on out, never on vm.
+* keeps the zero with Ccs near 22 MHz. Its charge lands on out, never on vm.
 xs6a out comp p1 vdd vss brosca_tg
 xs6b out comp p1 vdd vss brosca_tg
 xs6c out comp p1 vdd vss brosca_tg

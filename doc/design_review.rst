@@ -10,7 +10,8 @@ runs found, and the F rows cases that the model, the logic bench, the flow and t
 The G rows come from a review of the B = 3 design, its phase-1 compensation and its budgets, given only the
 specification and the plan. Several of its estimates were by hand and were then set against the runs that
 the last column names. The H rows are cases that the drawing of the bias mirror, the switches, the S3
-dummy's inverter and the capacitor array found, by simulation of their extraction. The last column names the
+dummy's inverter and the capacitor array found, by simulation of their extraction. R12 and R13 come from a
+review of the design as built, which ran the pz, stage and loop benches. The last column names the
 sign-off row, bench or test that covers each case. Rows are judged by ``signoff run`` on each configuration in
 ``signoff/``.
 
@@ -87,6 +88,29 @@ sign-off row, bench or test that covers each case. Rows are judged by ``signoff 
      - risks a row
      - Logic budgeted at 1.6 uA; total 10.6 uA against 12 uA.
      - Stage bench, row ``supply_current`` with both supplies, and the analog and digital currents printed apart.
+   * - R12
+     - With 0.40 uA forced into each source node at tt the coarse fits placed the closed-loop pair at
+       +1.07e5 +- 1.41e7j rad/s (Q near 65), and the refit with the finer sweep moved it to -727 rad/s, so the
+       pz bench counted none while a kicked transient grew and latched. Near the edge the refit also stopped
+       on "no fit meets the error limit".
+     - gating check passes a failing case
+     - A pair of Q above 10, on either side of the axis, is judged on its finer sweep alone: the side is the
+       direction in which the response turns through the resonance, the real part half the -3 dB width from a
+       one-pole fit, narrowed until resolved, and an undecided pair fails. The edge bench bisects the forcing
+       at every corner; the edge lies at alpha 1.15 to 1.20.
+     - pz bench, rows ``rhp_poles`` and ``rhp_poles_mismatch``, fault ``alpha_below_one``;
+       ``tests/test_bench_pz.py`` (a Q 65 pair counts two, its mirror none); edge bench, project row
+       ``stability_guard`` at every corner; kicked transients and the forced-current table (design notes).
+   * - R13
+     - The stage bench read out 5 ns before the falling edge of p2, where the datasheet defines it valid. S5
+       opens in between, and at tt out moved by -0.22 mV at 0.4 V and +0.66 mV at 1.2 V by the edge.
+     - bench measures the wrong thing
+     - The benches load out with the next stage, its 2 pF behind a brosca_tg that the p2 port opens, and the
+       stage bench judges the held value and prints the hold time of out. With the switch open in phase 1
+       the follower lost the 2 pF, so Ccs grew from 8.3 to 10.5 pF.
+     - Stage bench, rows ``function_typical``, ``function`` and ``startup``, figure ``hold_ns``;
+       ``tests/test_bench_scripts.py``; loop and loop_mim benches, project rows
+       ``phase_margin_follower_open`` and ``phase_margin_follower_open_mim`` at every corner.
    * - B1
      - At ss_cold the test-mode follower powered up from out = vm = bus = 0 V stays at 0 V: the inn-side M1
        is off and the enhanced Gm has reversed sign. Confirmed in simulation.

@@ -20,7 +20,7 @@ PITCH = UNIT + GAP
 PLATE = 0.5          # metal-3 bottom plate beyond the capm
 
 # Ccs, 2 x 2 units on one metal-3 plate
-CCS = 32.0
+CCS = 36.0
 CCS_GAP = 2.0
 
 # metal-4 wiring (um)

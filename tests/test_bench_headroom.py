@@ -198,6 +198,14 @@ def test_headroom_loop_deck_is_the_loop_bench(tmp_path):
     assert "v(xota.sa)={vcm - 0.5}" in deck and "v(xota.tail)={max(vcm - 1.05, 0.02)}" in deck
 
 
+def test_each_loop_state_sets_every_parameter_that_a_state_alters():
+    # the headroom bench repeats the states at each vcm, so no state may lean on the one before it
+    deck = (ROOT / "benches" / "loop.sp").read_text()
+    states = re.findall(r"(?ms)^\s*if \$state = \d+\n(.*?)^\s*end\n", deck)
+    altered = [set(re.findall(r"alterparam (\w+) =", state)) for state in states]
+    assert len(altered) == 4 and all(names == altered[0] for names in altered)
+
+
 def test_headroom_open_loop_deck_prints_the_pair_at_each_level(tmp_path):
     deck = headroom.open_loop_deck([1100, 1200], "header.spice", netlist_file(tmp_path), sides())
     lines = deck.splitlines()
@@ -240,7 +248,7 @@ def alpha_probes(deck, alpha):
 
 
 class FakeNgspice:
-    """Writes what the decks would: the open-loop responses and the three loops for each vcm."""
+    """Writes what the decks would: the open-loop responses and the four loops for each vcm."""
 
     def __init__(self, broken=None):
         self.broken = broken
@@ -257,7 +265,7 @@ class FakeNgspice:
             return "ngspice banner" + "".join(blocks[:-1] if self.broken == "blocks" else blocks)
         values = [round(float(mv) * 1e3) for mv in re.findall(r"alterparam vcm = (\S+)", deck)]
         runs = [plot for mv in values for plot in loop_runs(((78.4, 1.03e6), (follower_margin_at(mv), 3.69e6),
-                                                              (86.8, 1.27e6)))]
+                                                              (86.8, 1.27e6), (50.2, 4.4e6)))]
         if self.broken == "garbled":
             (folder / "loop.raw").write_text("not a raw file\n")
         else:

@@ -1,7 +1,8 @@
-"""Capacitor ratios of the model bench from its four one-point AC runs."""
+"""Capacitor ratios of the model bench from its four one-point AC runs, and its reading of the transistor stage."""
 
 import math
 
+import numpy as np
 import pytest
 
 from brosca.bench import model
@@ -60,3 +61,28 @@ def test_missing_run_fails(tmp_path):
     write_runs(tmp_path, cs=4.0, cf=1.0, coupling=0.0025, other=0.45, skip=("hold_plate",))
     with pytest.raises(RawError):
         model.ratios(tmp_path)
+
+
+def stage_plot(frames):
+    """Phases 2 of 2.8 us, one each 5 us from 6 us, with out at 0.1 V times its frame's number inside each
+    and 9 V outside them."""
+    time = np.arange(0, 42e-6, 1e-9)
+    p2 = np.zeros_like(time)
+    out = np.full_like(time, 9.0)
+    for number in range(frames):
+        inside = (time >= 6e-6 + 5e-6 * number) & (time < 8.8e-6 + 5e-6 * number)
+        p2[inside] = 1.8
+        out[inside] = 0.1 * number
+    return make_plot(time, {"v(p2)": p2, "v(out)": out})
+
+
+def test_transistor_levels_read_before_each_edge_but_the_first(tmp_path):
+    write_raw(tmp_path / "stage.raw", [stage_plot(len(model.LEVELS) + 1)])
+    levels = model.transistor_levels(tmp_path)
+    assert levels == pytest.approx([0.1 * number for number in range(1, len(model.LEVELS) + 1)])
+
+
+def test_transistor_levels_need_every_frame(tmp_path):
+    write_raw(tmp_path / "stage.raw", [stage_plot(len(model.LEVELS))])
+    with pytest.raises(MeasureError, match="whole phases 2"):
+        model.transistor_levels(tmp_path)

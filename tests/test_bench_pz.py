@@ -163,13 +163,76 @@ def test_pair_that_bends_the_response_less_than_the_fit_error_is_not_seen():
     assert not calls
 
 
-def test_fine_window_across_a_resonance_and_around_a_real_pole():
+def test_finer_sweep_windows():
     first, last = pz.fine_window(complex(1e6, 1.2e7))
     assert (2 * np.pi * first, 2 * np.pi * last) == pytest.approx((1.2e7 - 6e6, 1.2e7 + 6e6))
     first, last = pz.fine_window(complex(50, 2e4))
     assert (2 * np.pi * first, 2 * np.pi * last) == pytest.approx((2e4 - 1e3, 2e4 + 1e3))
+    assert pz.pair_window(complex(5e4, 1.2e7)) == pytest.approx((1.2e7, 4e5))
+    assert pz.pair_window(complex(50, 2e4)) == pytest.approx((2e4, 400))
     first, last = pz.fine_window(2.3e7)
     assert (2 * np.pi * first, 2 * np.pi * last) == pytest.approx((2.3e7 / 3, 6.9e7))
+
+
+# the loop's pair near the stability edge, Q = 65
+EDGE_PAIR = complex(1.385e7 / 130, 1.385e7)
+
+
+def test_lightly_damped_right_half_plane_pair_counts_two():
+    lines, calls = run(network(extra=((EDGE_PAIR,),) * 3))
+    assert figures(lines)["rhp_poles"] == 2
+    assert figures(lines)["max_pole_re"] == pytest.approx(EDGE_PAIR.real, rel=0.01)
+    assert any("confirmed: the finer sweep" in line and "counterclockwise" in line for line in notes(lines))
+    assert len(calls) == 1
+
+
+def test_its_left_half_plane_mirror_counts_none():
+    mirror = complex(-EDGE_PAIR.real, EDGE_PAIR.imag)
+    lines, calls = run(network(extra=((mirror,),) * 3))
+    assert figures(lines)["rhp_poles"] == 0
+    assert figures(lines)["max_pole_re"] == pytest.approx(-3.9e3, rel=1e-3)
+    # judged on the finer sweep all the same, because its Q is high
+    assert any("lightly damped pair" in line and "clockwise" in line for line in notes(lines))
+    assert len(calls) == 1
+
+
+def test_candidate_on_the_wrong_side_is_judged_by_the_finer_sweep():
+    # the coarse grid places the pair just right of the axis where it lies just left; the first sweep cannot
+    # resolve a width of 2e-4 of its frequency, and the narrower one places it
+    model = network(extra=((complex(-2.5e3, 1.385e7),),) * 3)
+    calls = []
+
+    def sweep(first, last):
+        calls.append((first, last))
+        return model(np.linspace(first, last, pz.FINE_POINTS))
+    found, reason, lines = pz.confirm_pair(complex(800, 1.385e7), sweep)
+    assert found.real == pytest.approx(-2.5e3, rel=0.01)
+    assert reason.startswith("in the left half-plane")
+    assert len(calls) == 2
+
+
+def test_pair_on_the_axis_is_undecided():
+    model = network(extra=((complex(0, 1.38512345e7),),) * 3)
+    with pytest.raises(MeasureError, match="decide no side of the axis"):
+        pz.confirm_pair(complex(1e3, 1.385e7), lambda first, last: model(np.linspace(first, last, pz.FINE_POINTS)))
+
+
+def test_turning_of_a_pole_term():
+    omega = np.linspace(0.9e7, 1.1e7, 201)
+    right = 3e4 / (1j * omega - complex(2e4, 1e7))
+    left = 3e4 / (1j * omega - complex(-2e4, 1e7))
+    assert fitter.turning(right) > 0.9
+    assert fitter.turning(left) < -0.9
+
+
+def test_resonance_places_a_pole_over_a_background():
+    frequency = np.linspace(1.9e6, 2.3e6, 201)
+    s = 2j * np.pi * frequency
+    pole = complex(-3e4, 1.3e7)
+    response = (1 + 2j) * 1e4 / (s - pole) + 0.5 + 1e-8 * s
+    found = fitter.resonance(frequency, response, "v(out)")
+    assert found.pole == pytest.approx(pole, rel=1e-6)
+    assert found.shows == -1
 
 
 def test_finer_sweep_deck_from_run_sp(tmp_path, monkeypatch):

@@ -157,7 +157,7 @@ def test_ota_ol_needs_the_input_vector():
 
 LOOP_FREQUENCY = np.logspace(2, 9, 7 * 40 + 1)
 FIRST_POLE = 1e3
-LOOP_STATES = ((78.4, 1.03e6), (51.3, 3.69e6), (86.8, 1.27e6))
+LOOP_STATES = ((78.4, 1.03e6), (51.3, 3.69e6), (86.8, 1.27e6), (47.2, 4.4e6))
 
 
 def two_pole(margin_deg, crossover):
@@ -190,7 +190,7 @@ def check_loop_lines(lines, states):
         assert found and float(found.group(1)) == pytest.approx(crossover / 1e6, abs=1.5e-3)
 
 
-@pytest.mark.parametrize("rotation", [0, 1, 2])
+@pytest.mark.parametrize("rotation", [0, 1, 2, 3])
 def test_loop_margin_per_state(rotation):
     states = LOOP_STATES[rotation:] + LOOP_STATES[:rotation]
     lines = loop.figures(loop_runs(states))
@@ -198,15 +198,15 @@ def test_loop_margin_per_state(rotation):
     check_loop_lines(lines, states)
 
 
-def test_loop_main_reads_six_plots(tmp_path, monkeypatch, capsys):
+def test_loop_main_reads_eight_plots(tmp_path, monkeypatch, capsys):
     write_raw(tmp_path / "loop.raw", loop_runs(LOOP_STATES))
     check_loop_lines(run_main(loop, tmp_path, monkeypatch, capsys), LOOP_STATES)
 
 
-def test_loop_needs_six_plots(tmp_path, monkeypatch, capsys):
+def test_loop_needs_eight_plots(tmp_path, monkeypatch, capsys):
     with pytest.raises(MeasureError):
-        loop.figures(loop_runs(LOOP_STATES)[:5])
-    write_raw(tmp_path / "loop.raw", loop_runs(LOOP_STATES)[:4])
+        loop.figures(loop_runs(LOOP_STATES)[:7])
+    write_raw(tmp_path / "loop.raw", loop_runs(LOOP_STATES)[:6])
     with pytest.raises(RawError):
         run_main(loop, tmp_path, monkeypatch, capsys)
     assert capsys.readouterr().out == ""
@@ -238,7 +238,7 @@ def settling_run(errors_pct, windows=STEP_WINDOWS, time=STEP_TIME):
     return make_plot(time, {"v(out)": out, "v(p2)": strobe(time, windows)})
 
 
-# stage: a warm-up and five levels with known errors
+# stage: a warm-up and five levels with known errors and hold times
 
 STAGE_TIME = grid(36.2e-6, 5e-9)
 STAGE_ENDS = tuple((10.7 + 5 * index) * 1e-6 for index in range(6))
@@ -246,33 +246,72 @@ STAGE_STARTS = tuple(end - 2.8e-6 for end in STAGE_ENDS)
 STAGE_LEVELS = (0.8, 0.7, 0.75, 0.8, 0.85, 0.9)
 STAGE_VREF = 0.8
 IDD_UA = 12.0
+# what the next stage's gate adds to its held value, and how long out stays put after the p2 edge
+STAGE_KICKS_MV = (0.1, 0.3, -0.2, 0.5, -0.4, 0.2)
+STAGE_DELAYS_NS = (5, 45, 30, 60, 20, 40)
+HELD_AFTER = 10e-9
+HOLD_BAND = 0.8e-3
+SLEW = 1e6
+REST = 0.5
 
 
-def stage_run(errors_pct, ends=STAGE_ENDS):
-    """Each level is applied part-way through the phase 2 before its frame, as in the bench."""
+def stage_run(errors_pct, ends=STAGE_ENDS, kicks_mv=STAGE_KICKS_MV, delays_ns=STAGE_DELAYS_NS, droop=0.0):
+    """Each level is applied part-way through the phase 2 before its frame, as in the bench.
+
+    errors_pct sets what the next stage holds; out sits kicks_mv below it in the second half of phase 2,
+    then leaves delays_ns after the p2 edge towards REST at SLEW. held follows out in phase 2, takes the
+    kick linearly over the HELD_AFTER after the edge, and then falls at droop (V/s).
+    """
     time = STAGE_TIME
     starts = [end - 2.8e-6 for end in ends]
     changes = np.array(starts) + 1.5e-6
     levels = np.array(STAGE_LEVELS + (STAGE_LEVELS[-1],))
     insource = levels[np.searchsorted(changes, time, side="right")]
 
-    # out holds its final value over the second half of each phase 2 and is reset to 0.5 V outside it
-    out = np.full_like(time, 0.5)
-    for start, end, level, error in zip(starts, ends, STAGE_LEVELS, errors_pct):
+    out = np.full_like(time, REST)
+    held = np.full_like(time, REST)
+    for start, end, level, error, kick, delay in zip(starts, ends, STAGE_LEVELS, errors_pct, kicks_mv, delays_ns):
         ideal = STAGE_VREF + 4 * (level - STAGE_VREF)
-        out[(time >= start + 1.4e-6) & (time <= end)] = ideal + error / 100 * FULL_SCALE
+        value = ideal + error / 100 * FULL_SCALE
+        at_edge = value - kick * 1e-3
+        leave = end + delay * 1e-9
+
+        out[(time >= start + 1.4e-6) & (time <= leave)] = at_edge
+        after = time > leave
+        out[after] = at_edge + np.sign(REST - at_edge) * np.minimum(SLEW * (time[after] - leave), abs(REST - at_edge))
+
+        tracking = (time >= start) & (time <= end)
+        held[tracking] = out[tracking]
+        since = time[time > end] - end
+        held[time > end] = (at_edge + kick * 1e-3 * np.minimum(since / HELD_AFTER, 1.0)
+                            - droop * np.maximum(since - HELD_AFTER, 0.0))
 
     # supply current rises from 10 to 14 uA between the first and the last p2 fall, so its mean there is IDD_UA
     ramp = 10e-6 + 4e-6 * (time - ends[0]) / (ends[-1] - ends[0])
     supply = np.where(time < ends[0] - 50e-9, 150e-6, np.where(time <= ends[-1] + 50e-9, ramp, 40e-6))
     return make_plot(time, {
         "v(out)": out,
+        "v(held)": held,
         "v(p2)": strobe(time, list(zip(starts, ends))),
         "v(insource)": insource,
         "v(vref)": STAGE_VREF,
         "i(vdda)": -(supply - 2.5e-6),
         "i(vddd)": -2.5e-6,
     })
+
+
+def expected_frames(errors, kicks_mv=STAGE_KICKS_MV, delays_ns=STAGE_DELAYS_NS):
+    """(note, hold time in ns) of each frame of stage_run."""
+    found = []
+    for end, level, error, kick, delay in zip(STAGE_ENDS, STAGE_LEVELS, errors, kicks_mv, delays_ns):
+        ideal = STAGE_VREF + 4 * (level - STAGE_VREF)
+        held = ideal + error / 100 * FULL_SCALE
+        out = held - kick * 1e-3
+        # out stays at its value at the edge for delay, then moves towards REST at SLEW until it leaves the band
+        hold = delay + HOLD_BAND / SLEW * 1e9
+        found.append((f"* phase 2 ending at {end * 1e6:.3f} us: vin {level:.4f} V, out {out:.5f} V at the edge, "
+                      f"held {held:.5f} V, ideal {ideal:.5f} V, hold {hold:.1f} ns", hold))
+    return found
 
 
 @pytest.mark.parametrize("errors, startup", [
@@ -282,13 +321,8 @@ def stage_run(errors_pct, ends=STAGE_ENDS):
 def test_stage_worst_frame_startup_and_current(errors, startup):
     notes, values = figures(stage.figures(stage_run(errors)))
 
-    expected = []
-    for end, level, error in zip(STAGE_ENDS, STAGE_LEVELS, errors):
-        ideal = STAGE_VREF + 4 * (level - STAGE_VREF)
-        out = ideal + error / 100 * FULL_SCALE
-        expected.append(f"* phase 2 ending at {end * 1e6:.3f} us: vin {level:.4f} V, out {out:.5f} V, ideal {ideal:.5f} V")
-    assert notes == expected
-    assert list(values) == ["function_err_pct", "startup_us", "idd_ua", "idd_analog_ua", "idd_digital_ua"]
+    assert notes == [note for note, _ in expected_frames(errors)]
+    assert list(values) == ["function_err_pct", "startup_us", "hold_ns", "idd_ua", "idd_analog_ua", "idd_digital_ua"]
     assert values["function_err_pct"] == pytest.approx(2.5, rel=1e-6)
     assert values["startup_us"] == pytest.approx(startup * 1e6, abs=1e-6)
     assert values["idd_ua"] == pytest.approx(IDD_UA, rel=1e-9)
@@ -300,8 +334,44 @@ def test_stage_main_reads_raw_file(tmp_path, monkeypatch, capsys):
     write_raw(tmp_path / "stage.raw", [stage_run((35.0, 2.5, -0.6, 0.9, -0.15, 0.4))])
     notes, values = figures(run_main(stage, tmp_path, monkeypatch, capsys))
     assert len(notes) == 6
-    assert values == pytest.approx({"function_err_pct": 2.5, "startup_us": 20.7, "idd_ua": IDD_UA,
+    assert values == pytest.approx({"function_err_pct": 2.5, "startup_us": 20.7, "hold_ns": 20.8, "idd_ua": IDD_UA,
                                     "idd_analog_ua": IDD_UA - 2.5, "idd_digital_ua": 2.5}, rel=1e-6)
+
+
+def test_stage_judges_the_held_value():
+    # out at the edge is 0.7 mV under held in the level frames, so out alone would read 0.4125 % at worst
+    errors, kicks = (35.0, 0.5, -0.3, 0.2, 0.1, 0.4), (0.0, 0.7, 0.7, 0.7, 0.7, 0.7)
+    notes, values = figures(stage.figures(stage_run(errors, kicks_mv=kicks, droop=20e3)))
+
+    assert notes == [note for note, _ in expected_frames(errors, kicks_mv=kicks)]
+    assert values["function_err_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert values["startup_us"] == pytest.approx(STAGE_ENDS[1] * 1e6, abs=1e-6)
+
+
+@pytest.mark.parametrize("rotation", [0, 2, 4])
+def test_stage_hold_is_the_shortest_level_frame(rotation):
+    # the warm-up frame holds for 5.8 ns, the shortest of all, and does not count
+    delays = STAGE_DELAYS_NS[:1] + STAGE_DELAYS_NS[1:][rotation:] + STAGE_DELAYS_NS[1:][:rotation]
+    errors = (35.0, 2.5, -0.6, 0.9, -0.15, 0.4)
+    notes, values = figures(stage.figures(stage_run(errors, delays_ns=delays)))
+
+    frames = expected_frames(errors, delays_ns=delays)
+    assert notes == [note for note, _ in frames]
+    assert frames[0][1] == pytest.approx(5.8)
+    assert values["hold_ns"] == pytest.approx(min(hold for _, hold in frames[1:]), abs=1e-3)
+
+
+def test_stage_out_that_leaves_at_the_edge_holds_for_its_slew_alone():
+    delays = (5, 45, 30, 0, 20, 40)
+    notes, values = figures(stage.figures(stage_run((35.0, 2.5, -0.6, 0.9, -0.15, 0.4), delays_ns=delays)))
+    assert values["hold_ns"] == pytest.approx(0.8, abs=1e-3)
+    assert notes[3].endswith("hold 0.8 ns")
+
+
+def test_stage_out_that_never_leaves_its_edge_value_fails():
+    delays = (5, 45, 30, 60, 20, 1000)
+    with pytest.raises(MeasureError, match="stays within 0.8 mV"):
+        stage.figures(stage_run((35.0, 2.5, -0.6, 0.9, -0.15, 0.4), delays_ns=delays))
 
 
 def test_stage_needs_six_frames():
@@ -321,10 +391,11 @@ def test_stage_strobe_high_at_the_start_fails():
         stage.figures(plot)
 
 
-def test_stage_missing_supply_prints_nothing(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("vector", ["i(vddd)", "v(held)"])
+def test_stage_missing_vector_prints_nothing(vector, tmp_path, monkeypatch, capsys):
     plot = stage_run((35.0, 2.5, -0.6, 0.9, -0.15, 0.4))
-    del plot.vectors["i(vddd)"]
-    plot.names.remove("i(vddd)")
+    del plot.vectors[vector]
+    plot.names.remove(vector)
     write_raw(tmp_path / "stage.raw", [plot])
     with pytest.raises(VectorNotFound):
         run_main(stage, tmp_path, monkeypatch, capsys)

@@ -1,7 +1,7 @@
 """headroom figures: the window of the vcm pin where the OTA meets every one of its rows, and vcm's margin inside it.
 
 Each point of the window runs the open-loop OTA at the four output levels (DC gain, unity-gain frequency, alpha)
-and the loop bench's three loops (phase margins). The edges are found by a coarse grid out from vcm and then a
+and the loop bench's loops (phase margins). The edges are found by a coarse grid out from vcm and then a
 bisection of each bracket down to 1 mV, so the run time is fixed where ngspice solves every point: one grid batch
 and FINE_STEPS batches of two. A side whose grid meets the rows to the end of the span leaves its edge unknown; the margin is still known when
 the other edge is nearer than that end, and only then. A point where ngspice fails is run again alone, and if it

@@ -1,10 +1,11 @@
-"""loop figures: phase margin of the gain-of-4 loop, the phase-1 follower and the test-mode follower."""
+"""loop figures: phase margin of the gain-of-4 loop, the phase-1 follower with and without the next stage, and the
+test-mode follower."""
 
 from brosca.bench.common import plots, report
 from brosca.measure import (MeasureError, current_injection_ratio, double_injection_loop_gain, phase_margin,
                             voltage_injection_ratio)
 
-STATES = ("pm_deg", "pm_follower_deg", "pm_test_deg")
+STATES = ("pm_deg", "pm_follower_deg", "pm_test_deg", "pm_follower_open_deg")
 
 
 def loop_gain(voltage_run, current_run):

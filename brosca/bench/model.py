@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from brosca.bench import stage
-from brosca.bench.common import FULL_SCALE, GAIN, VCM, VREF, bench_deck, report, run_ngspice, unit_capacitance
+from brosca.bench.common import (FULL_SCALE, GAIN, VCM, VREF, bench_deck, report, run_ngspice, strobes,
+                                 unit_capacitance)
 from brosca.measure import MeasureError, edges, read_raw, value_at
 from brosca.measure.linearity import agreement_pct, best_line, nonlinearity_pct
 from brosca.measure.response import unity_gain_frequency
@@ -182,11 +182,12 @@ def run_model(folder, params, name, plusargs):
 def transistor_levels(folder):
     """Settled outputs of the transistor stage at LEVELS, in order."""
     (plot,) = read_raw(Path(folder) / "stage.raw")
-    frames = stage.frame_errors(plot)
-    if len(frames) != len(LEVELS) + 1:
-        raise MeasureError(f"expected {len(LEVELS) + 1} phases 2, found {len(frames)}")
+    rising, falling = strobes(plot)
+    if len(falling) != len(LEVELS) + 1 or rising.size != falling.size or np.any(rising >= falling):
+        raise MeasureError(f"expected {len(LEVELS) + 1} whole phases 2, found {len(rising)} rising and "
+                           f"{len(falling)} falling p2 edges")
     time, out = plot.scale.real, plot.get("v(out)")
-    return np.array([value_at(time, out, end - BEFORE_EDGE) for _, end, _ in frames[1:]])
+    return np.array([value_at(time, out, end - BEFORE_EDGE) for end in falling[1:]])
 
 
 # Figures

@@ -12,6 +12,7 @@ import re
 from dataclasses import dataclass, field
 
 PAIR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+MIRROR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 
 
 class NetlistError(RuntimeError):
@@ -26,9 +27,10 @@ class Group:
     gate: str
     source: str
     names: list = field(default_factory=list)
+    model: str = PAIR_MODEL
 
     def probes(self, path, quantity):
-        return [f"@m.{path}.{name}.m{PAIR_MODEL}[{quantity}]" for name in self.names]
+        return [f"@m.{path}.{name}.m{self.model}[{quantity}]" for name in self.names]
 
 
 @dataclass
@@ -53,16 +55,16 @@ def subcircuit_ports(text, name):
     return [port.lower() for port in found.group(1).split()] if found else []
 
 
-def pair_groups(lines):
-    """Parallel pair-model devices, keyed by gate and the unordered drain and source."""
+def pair_groups(lines, model=PAIR_MODEL):
+    """Parallel devices of one model, keyed by gate and the unordered drain and source."""
     groups = {}
     for line in lines:
         words = [word for word in line.split() if "=" not in word]
-        if len(words) < 6 or words[0][0].lower() != "x" or words[5].lower() != PAIR_MODEL:
+        if len(words) < 6 or words[0][0].lower() != "x" or words[5].lower() != model:
             continue
         name, drain, gate, source = words[0].lower(), *[word.lower() for word in words[1:4]]
         key = (gate, frozenset((drain, source)))
-        groups.setdefault(key, Group(drain, gate, source)).names.append(name)
+        groups.setdefault(key, Group(drain, gate, source, model=model)).names.append(name)
     return list(groups.values())
 
 
@@ -97,6 +99,18 @@ def find_sides(text, cell="brosca_ota"):
             raise NetlistError(f"expected one input device on node {m2.drain}, found {len(m1)}")
         sides.append(Side(m1[0].gate, oriented(m1[0], m2.drain), m2))
     return sorted(sides, key=lambda side: inputs.index(side.label))
+
+
+def mirror(text, side, cell="brosca_ota"):
+    """(diode, output units) of the PMOS mirror that one side's M1 drives, as groups of parallel devices."""
+    node = side.m1.drain
+    gated = [group for group in pair_groups(subcircuit_lines(text, cell), MIRROR_MODEL) if group.gate == node]
+    diodes = [group for group in gated if node in (group.drain, group.source)]
+    outputs = [group for group in gated if node not in (group.drain, group.source)]
+    if len(diodes) != 1 or len(outputs) != 1:
+        raise NetlistError(f"expected one diode and one output group of {MIRROR_MODEL} on node {node}, found "
+                           f"{len(diodes)} and {len(outputs)}")
+    return diodes[0], outputs[0]
 
 
 def side_probes(side, path="xdut"):

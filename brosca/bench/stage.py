@@ -1,14 +1,36 @@
-"""stage figures: worst settled error over five input levels, start-up time, and supply current."""
+"""stage figures: worst held error over five input levels, start-up time, hold time of out, and supply current."""
 
-from brosca.bench.common import BEFORE_EDGE, FULL_SCALE, GAIN, plots, report, strobes
+import numpy as np
+
+from brosca.bench.common import FULL_SCALE, GAIN, plots, report, strobes
 from brosca.measure import MeasureError, average, value_at, worst
 
 LEVELS = 5
+# held settles within a nanosecond of the p2 edge, once the next stage's gate is off, and then only leaks
+HELD_AFTER_EDGE = 10e-9
+HOLD_BAND = 0.001 * FULL_SCALE
 
 
-def frame_errors(plot):
-    """(error in % of full scale, end time, note) for each phase 2 of the run, in order."""
-    time, out = plot.scale.real, plot.get("v(out)")
+def hold_time(time, out, edge, stop):
+    """Time from the p2 edge until out first leaves its value at the edge +- HOLD_BAND, searched up to stop."""
+    later = (time > edge) & (time < stop)
+    times = np.concatenate(([edge], time[later], [stop]))
+    values = np.concatenate(([value_at(time, out, edge)], out[later], [value_at(time, out, stop)]))
+    outside = np.abs(values - values[0]) > HOLD_BAND
+    if not outside.any():
+        raise MeasureError(f"out stays within {HOLD_BAND * 1e3:.1f} mV of its value at the p2 edge from "
+                           f"{edge * 1e6:.3f} us to {stop * 1e6:.3f} us")
+    first = int(np.argmax(outside))
+
+    # crossing between the last point inside the band and the first outside
+    bound = values[0] + HOLD_BAND if values[first] > values[0] else values[0] - HOLD_BAND
+    fraction = (bound - values[first - 1]) / (values[first] - values[first - 1])
+    return float(times[first - 1] + fraction * (times[first] - times[first - 1]) - edge)
+
+
+def frames_of(plot):
+    """(error in % of full scale, end time, hold time, note) for each phase 2 of the run, in order."""
+    time, out, held = plot.scale.real, plot.get("v(out)"), plot.get("v(held)")
     rising, falling = strobes(plot)
     found = []
     for end in falling:
@@ -17,29 +39,40 @@ def frame_errors(plot):
         start = rising[rising < end].max()
         vin, vref = value_at(time, plot.get("v(insource)"), start), value_at(time, plot.get("v(vref)"), end)
         ideal = vref + GAIN * (vin - vref)
-        sample = value_at(time, out, end - BEFORE_EDGE)
-        note = f"* phase 2 ending at {end * 1e6:.3f} us: vin {vin:.4f} V, out {sample:.5f} V, ideal {ideal:.5f} V"
-        found.append((abs(sample - ideal) / FULL_SCALE * 100, end, note))
+
+        sample = value_at(time, held, end + HELD_AFTER_EDGE)
+        next_rise = rising[rising > end]
+        stop = next_rise.min() if next_rise.size else time[-1]
+        hold = hold_time(time, out, end, stop)
+
+        at_edge = value_at(time, out, end)
+        note = (f"* phase 2 ending at {end * 1e6:.3f} us: vin {vin:.4f} V, out {at_edge:.5f} V at the edge, "
+                f"held {sample:.5f} V, ideal {ideal:.5f} V, hold {hold * 1e9:.1f} ns")
+        found.append((abs(sample - ideal) / FULL_SCALE * 100, end, hold, note))
     return found
 
 
 def figures(plot):
     """Lines to print for the transient plot of the whole stage."""
-    frames = frame_errors(plot)
+    frames = frames_of(plot)
     if len(frames) != LEVELS + 1:
         raise MeasureError(f"expected {LEVELS + 1} phases 2 (a warm-up and {LEVELS} levels), found {len(frames)}")
-    errors = [(error, end) for error, end, _ in frames]
+    errors = [(error, end) for error, end, _, _ in frames]
 
     correct = [end for error, end in errors if error <= 1.0]
     if not correct:
-        raise MeasureError("no phase 2 ends with the output within 1% of full scale")
+        raise MeasureError("no phase 2 ends with the held output within 1% of full scale")
+
+    # the warm-up frame's output is not yet valid, so its hold time does not count
+    hold = min(hold for _, _, hold, _ in frames[1:])
 
     time, first, last = plot.scale.real, errors[0][1], errors[-1][1]
     analog = average(time, -plot.get("i(vdda)"), first, last)
     digital = average(time, -plot.get("i(vddd)"), first, last)
-    return [note for _, _, note in frames] + [
+    return [note for _, _, _, note in frames] + [
         ("function_err_pct", worst(errors[1:], lowest=False).value),
         ("startup_us", correct[0] * 1e6),
+        ("hold_ns", hold * 1e9),
         ("idd_ua", (analog + digital) * 1e6),
         ("idd_analog_ua", analog * 1e6),
         ("idd_digital_ua", digital * 1e6),

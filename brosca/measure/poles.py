@@ -1,24 +1,4 @@
-"""Poles of a linear network, fitted to its AC driving-point responses.
-
-ngspice's .pz gives no usable pole list on the phase-2 loop (design notes). The driving-point impedance
-Z(s) = V/I of a node has the network's natural frequencies as its poles, save those that the node cannot see.
-Each response is fitted with a rational function by the AAA algorithm (Nakatsukasa, Sete and Trefethen, "The
-AAA algorithm for rational approximation"), and the fit's poles are read as the network's.
-
-A fit is trusted where it has data and where it reproduces that data:
-- the response and its mirror image Z(-jw) = conj Z(jw) are fitted together, so that the fit comes close
-  to a real rational function, as the network's impedance is, and its complex poles to conjugate pairs;
-- the tolerances of RUNGS are tried from loose to tight, and the first fit whose largest pointwise relative
-  error is under ERROR_LIMIT is taken: the fewest poles that describe the data. Tighter fits reach the
-  rounding of the AC solution and place poles on it. If no rung meets the limit, the fit is refused;
-- a pole counts only inside the swept band, 2 pi f_first <= |p| <= 2 pi f_last;
-- a pole counts only if its own term, r / (jw - p), reaches RESOLVED times the fit's error somewhere in the
-  band, of either sign of w, relative to |Z|. A pole with a smaller term is one the data cannot tell from rounding (a Froissart
-  doublet), and is listed as unresolved, never moved or counted;
-- a pole of the network counts when the fits of at least AGREE nodes place it within SAME of each other. A
-  natural frequency of a loop shows at every node of the loop, save an exact cancellation; a pole that one
-  fit alone places is listed with its node and not counted.
-"""
+"""Poles of a linear network, fitted to its AC driving-point responses with AAA (Nakatsukasa, Sete and Trefethen)."""
 
 import warnings
 from dataclasses import dataclass
@@ -31,14 +11,17 @@ from .vectors import paired
 
 # fitting in s / 1e6 keeps the barycentric form well scaled over 0.1 Hz to 10 GHz
 SCALE = 1e6
-# AAA tolerances tried, loose to tight, relative to the largest |Z|
+# AAA tolerances tried, loose to tight, relative to the largest |Z|: the first that meets ERROR_LIMIT gives the
+# fewest poles that describe the data, where tighter fits reach the AC solution's rounding and place poles on it
 RUNGS = (1e-6, 1e-7, 1e-8, 1e-9, 1e-10)
 MOST_TERMS = 100
 # largest pointwise relative error of an accepted fit
 ERROR_LIMIT = 1e-4
-# a pole counts when its term reaches this many times the fit's error
+# a pole counts when its term reaches this many times the fit's error; a weaker one cannot be told from a
+# Froissart doublet and is listed as unresolved
 RESOLVED = 100
-# poles from different fits within this relative distance are one pole, which counts when AGREE fits hold it
+# poles from different fits within this relative distance are one pole, which counts when AGREE fits hold it,
+# because a natural frequency of the loop shows at every node of it
 SAME = 0.02
 AGREE = 2
 FEWEST_POINTS = 20
@@ -78,6 +61,7 @@ def _by_size(poles):
 def fit(frequency, response, name="response"):
     """The accepted fit of one driving-point response; a response that no rung fits raises."""
     frequency, response = _check(frequency, response, name)
+    # with its mirror image Z(-jw) = conj Z(jw), so the fit is near real and its complex poles come in pairs
     s = 2j * np.pi * frequency / SCALE
     points = np.concatenate([s, s.conj()])
     values = np.concatenate([response, response.conj()])
@@ -155,3 +139,81 @@ def describe(found):
         lines.append("*   unresolved, not counted (rad/s): "
                      + ", ".join(text(pole) for pole in found.unresolved))
     return lines
+
+
+# A lightly damped resonance, seen in a finer sweep across it. Away from the other poles the driving-point
+# response is one pole over a smooth background, Z = (n0 + n1 x + n2 x^2) / (x - q), with x the frequency offset
+# from the sweep's centre in half-widths, so the fit is linear in q and the n once it is weighted by the last q
+# (Sanathanan and Koerner).
+RESONANCE_ITERATIONS = 30
+# The turning gives the side of the axis, so the fit needs only to describe the peak well enough to place it.
+RESONANCE_ERROR = 0.03
+# a resolved resonance turns the response's tangent through most of a turn, counterclockwise for a pole in the
+# right half-plane and clockwise for one in the left
+DECIDED_TURN = 0.5
+# the -3 dB width of a resolved peak spans at least this many points of the sweep
+RESOLVED_POINTS = 4
+
+
+@dataclass
+class Resonance:
+    """One node's reading of a finer sweep; pole in rad/s, turning in turns, counterclockwise positive."""
+    name: str
+    pole: complex
+    error: float
+    turning: float
+    inside: bool      # the fitted peak lies in the sweep and is narrower than it
+    resolved: bool    # its -3 dB width spans at least RESOLVED_POINTS points of the sweep
+
+    @property
+    def shows(self):
+        """+1 or -1 for a resolved resonance in the right or left half-plane that the fit and the turning agree
+        on, 0 where the sweep shows no resonance, None where it cannot decide."""
+        turned = abs(self.turning) >= DECIDED_TURN
+        if not self.inside and not turned:
+            return 0
+        if self.inside and turned and self.resolved and self.error <= RESONANCE_ERROR \
+                and np.sign(self.pole.real) == np.sign(self.turning):
+            return int(np.sign(self.turning))
+        return None
+
+
+def turning(response):
+    """Net turns of the response's tangent along the sweep, counterclockwise positive."""
+    step = np.diff(response)
+    if np.any(step == 0):
+        raise MeasureError("the response repeats a value, so its direction of travel is undefined there")
+    return float(np.sum(np.angle(step[1:] / step[:-1])) / (2 * np.pi))
+
+
+def resonance(frequency, response, name="response"):
+    """One node's fit of a finer, linear sweep across a resonance."""
+    frequency, response = _check(frequency, response, name)
+    omega = 2 * np.pi * frequency
+    centre, half = (omega[0] + omega[-1]) / 2, (omega[-1] - omega[0]) / 2
+    x = 1j * (omega - centre) / half
+    scale = 1 / np.abs(response)
+
+    q = None
+    for _ in range(RESONANCE_ITERATIONS):
+        weight = scale if q is None else scale / np.abs(x - q)
+        matrix = np.column_stack([response, np.ones_like(x), x, x * x]) * weight[:, None]
+        solution, *_ = np.linalg.lstsq(matrix, response * x * weight, rcond=None)
+        last, q = q, solution[0]
+        if last is not None and abs(q - last) <= 1e-12 * max(1.0, abs(q)):
+            break
+    numerator = solution[1] + solution[2] * x + solution[3] * x * x
+    error = float(np.max(np.abs(numerator / (x - q) - response) * scale))
+
+    pole = 1j * centre + half * q
+    spacing = np.min(np.diff(omega))
+    inside = abs(q.imag) <= 1 and abs(q.real) <= 1
+    resolved = 2 * abs(pole.real) >= RESOLVED_POINTS * spacing
+    return Resonance(name, complex(pole), error, turning(response), inside, resolved)
+
+
+def describe_resonance(found):
+    """A comment line on one node's reading of a finer sweep."""
+    verdict = {1: "right half-plane", -1: "left half-plane", 0: "no resonance", None: "undecided"}[found.shows]
+    return (f"* {found.name}: {verdict}, pole {text(found.pole)} rad/s, fit error {found.error:.2g}, "
+            f"tangent turns {found.turning:+.2f}")

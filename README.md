@@ -14,7 +14,7 @@ stage draws 11.7 uA. The stage runs from 1.62 V to 1.98 V and from -40 C to 85 C
                                     |                                   |
                                     +---------[S3 p1e]------------------+
                                     |   +------+                        |
-                                    +---| -    |                        +--[S6 p1]--||-- Ccs (8.3 pF) -- vss
+                                    +---| -    |                        +--[S6 p1]--||-- Ccs (10.5 pF) - vss
                             vcm --------| + OTA|------------------------+--- out (2 pF next stage)
                                         +------+  vbn vbnc vbpc <- bias mirror <- iref
  clk (3.2 MHz) -> phase logic -> p1, p1e, p2 (also a port), mux enables      bus <-[TG mux]-- out, vbn
@@ -60,7 +60,7 @@ configuration (DRC in KLayout and Magic, LVS in netgen, one row on the block alo
 | Bias mirror | `layout/brosca_bias.py` | 783 um2 | bias outputs against the schematic | `signoff/brosca_bias.toml` |
 | Transmission gate (13 in the stage) | `layout/brosca_tg.py` | 17.2 um2 | on-resistance, 0.4 V to 1.2 V | `signoff/brosca_tg.toml` |
 | S3 dummy's inverter | `layout/brosca_inv.py` | 4.1 um2 | delay into the dummy's enable | `signoff/brosca_tg.toml` |
-| Capacitor array, Cs, Cf, 20 dummies and Ccs | `layout/brosca_caparray.py` | 9522 um2 | Cs/Cf | `signoff/brosca_caparray.toml` |
+| Capacitor array, Cs, Cf, 20 dummies and Ccs | `layout/brosca_caparray.py` | 11242 um2 | Cs/Cf | `signoff/brosca_caparray.toml` |
 
 Every bench of the stage simulates these extractions (capacitance only). The wiring between the leaves
 (`brosca_caps`, `brosca_mux`, `brosca_stage`) is still a schematic with estimated wire loads, and the stage
@@ -86,24 +86,26 @@ extracted, and "extraction and logic netlist" adds the phase logic's gate netlis
 | vcm headroom against every OTA row (project row) | at least 50 mV | 60 mV | ff_hot, 1.62 V | extraction |
 | Phase margin, gain-of-4 loop | at least 55 degrees | 60.1 degrees | ff_hot | extraction |
 | Phase margin, gain-of-4 loop, 30 samples | at least 45 degrees | 63.4 degrees | tt | extraction |
-| Phase margin, phase-1 follower | at least 45 degrees | 51.7 degrees | ff_hot | extraction |
-| Phase margin, test-mode follower | at least 45 degrees | 71.5 degrees | ff_hot | extraction |
-| The three margins without the MIM plate coupling (project rows) | 55, 45, 45 degrees | 59.5, 50.4, 71.1 degrees | ff_hot | extraction, coupling taken out |
+| Phase margin, phase-1 follower | at least 45 degrees | 56.9 degrees | ff_hot | extraction |
+| Phase margin, phase-1 follower without the next stage (project row) | at least 45 degrees | 52.5 degrees | ff_hot | extraction |
+| Phase margin, test-mode follower | at least 45 degrees | 72.8 degrees | ff_hot | extraction |
+| The four margins without the MIM plate coupling (project rows) | 55, 45, 45, 45 degrees | 59.6, 55.7, 51.0, 72.5 degrees | ff_hot | extraction, coupling taken out |
 | Right-half-plane poles, 30 samples (poles fitted to AC responses) | none | 0 | tt | extraction |
-| Settling of a full-scale step at the end of phase 2 | at most 0.1% | 0.00021% | ss_cold | extraction and logic netlist |
+| Stability guard: alpha over alpha where forcing into the source nodes first makes the loop unstable (project row) | at least 1.25 | 1.34 | ff_hot | extraction |
+| Settling of a full-scale step at the end of phase 2 | at most 0.1% | 0.000014% | ss_cold | extraction and logic netlist |
 | Droop over one phase 2 (project row) | at most 0.1% | 0.0086% | ss_hot | extraction and logic netlist |
-| Output error against vref + 4 (vin - vref), typical | at most 1% | 0.37% | tt | extraction and logic netlist |
-| Output error, every corner | at most 1% | 0.41% | ss_hot | extraction and logic netlist |
+| Output error against vref + 4 (vin - vref), typical, as the next stage holds it | at most 1% | 0.32% | tt | extraction and logic netlist |
+| Output error, every corner | at most 1% | 0.43% | ff_hot | extraction and logic netlist |
 | Start-up from the supply ramp | at most 25 us | 15.7 us | every corner | extraction and logic netlist |
-| Start-up in test mode, from 0 V (project row) | at most 25 us | 10.1 us | ss_cold | extraction and logic netlist |
-| Supply current, both supplies | at most 12 uA | 11.67 uA | tt | extraction and logic netlist |
+| Start-up in test mode, from 0 V (project row) | at most 25 us | 10.2 us | ss_cold | extraction and logic netlist |
+| Supply current, both supplies | at most 12 uA | 11.69 uA | tt | extraction and logic netlist |
 | Offset sigma, 30 samples | at most 3 mV | 1.84 mV | tt | extraction and logic netlist |
 | Offset sigma (stretch) | at most 2 mV | 1.84 mV, met | tt | extraction and logic netlist |
 | Bus reading against the gain-loop offset | at most 0.3 mV | 0.085 mV | tt | extraction and logic netlist |
 | S3 on-resistance at vcm (project row) | at most 2 kOhm | 1.50 kOhm | ss_cold | extraction |
 | One switch, 0.4 V to 1.2 V (project row) | at most 20 kOhm | 12.4 kOhm | ss_cold | extraction |
 | Nonlinearity after gain and offset correction, full-scale ramp | at most 0.3% | 0.0079% | ff_hot | model |
-| Model against the transistor stage, six levels | at most 0.3% | 0.0063% | tt | model, extraction and logic netlist |
+| Model against the transistor stage, six levels | at most 0.3% | 0.0060% | tt | model, extraction and logic netlist |
 | Failed checks of the logic testbench | none | 0 | tt | RTL and model |
 | Unknown outputs after reset | none | 0 | tt | RTL |
 | Routing violations of the phase logic | none | 0 | slow and fast | routed logic |
@@ -113,9 +115,10 @@ extracted, and "extraction and logic netlist" adds the phase logic's gate netlis
 | Inverter delay into the dummy's enable (brosca_tg configuration) | at most 250 ps | 88.7 ps | ss_cold | extraction |
 | Cs/Cf of the array (brosca_caparray configuration) | 3.995 to 4.005 | 4.0000 | every corner | extraction |
 
-The narrowest margins are the gain-of-4 loop's phase margin at ff_hot (5.1 degrees over its row, 4.5 without
-the MIM plate coupling), the supply current at typical (0.33 uA under), the follower margin at ff_hot (6.7
-degrees over, 5.4 without the coupling) and the vcm headroom at ff_hot and 1.62 V (10 mV over). The offset
+The narrowest margins are the stability guard at ff_hot (1.34 against 1.25), the gain-of-4 loop's phase margin
+at ff_hot (5.1 degrees over its row, 4.6 without the MIM plate coupling), the supply current at typical
+(0.31 uA under), the margin of the follower without the next stage at ff_hot (7.5 degrees over, 6.0 without
+the coupling) and the vcm headroom at ff_hot and 1.62 V (10 mV over). The offset
 sigma of the row's 30 samples moved from 2.87 mV to 1.84 mV when the leaves were drawn. Both lie within the
 spread of a 30-sample estimate about the 2.36 mV (95 % interval 2.18 to 2.56 mV) of the 300-sample run on the
 extracted OTA (`make offset-stat`), which is the better figure; that run was not repeated with the other
@@ -147,8 +150,9 @@ maps the phase logic to kit cells and writes it as a SPICE subcircuit with Yosys
 each kit cell's pin order from the cell's own subcircuit (`rtl/brosca_phases_spice.tcl`). `make layout` draws
 every drawn leaf into `build/layout/` from its script in `layout/`, and `make layout-plot` renders each to
 `doc/CELL_layout.png`. The decks of the model bench's block runs (`benches/model_*.sp`) are plain ngspice decks
-that the bench script runs on the sign-off netlist, and the headroom bench runs the ota_ol and loop decks at each
-point of its search. `make offset-budget` splits the OTA's offset device by device, `make offset-stat`
+that the bench script runs on the sign-off netlist, the headroom bench runs the ota_ol and loop decks at each
+point of its search, and the edge bench runs the pz deck with DC current forced into the OTA's source nodes and
+bisects for the forcing at which the loop first turns unstable. `make offset-budget` splits the OTA's offset device by device, `make offset-stat`
 runs the offset bench over 300 mismatch samples and writes the sigma with its 95 % interval into the design
 notes (about three CPU hours), and `make
 crossings` runs each block's shortest bench at the crossings of process, supply and passives

@@ -46,6 +46,13 @@ mux puts out (test_sel 01) or vbn (test_sel 10) on the bus. A change of test mod
 the next frame boundary, and a change from one bus source to the other passes through one frame with the bus
 released.
 
+out is valid at the falling edge of p2, where the next stage opens its sampling switch. S5 opens about 0.2 ns
+before the port falls, and together with the next stage's own switch it moves out as they open, by about
+2 mV at 1.2 V. At 0.4 V and 0.6 V out holds within 0.8 mV (0.1 % of full scale) of its value at the edge for
+40 to 100 ns, but at 1.2 V, and at 0.8 V or 1.0 V at some corners, for no more than 0.1 ns (stage bench at
+every corner, figure hold_ns: 0.054 ns at tt, 0.034 ns at ff_hot). The next stage must therefore open its switch on the falling edge
+of p2 itself, and the function rows judge the value that such a switch holds.
+
 ## Figures
 
 Every figure below is from the tree of this datasheet. Typical is tt, 1.8 V, 27 C, and worst is the worst of
@@ -64,16 +71,16 @@ metal 4 over each MIM as coupling to its bottom plate, about 4 % of the MIM, whi
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Closed-loop gain | six levels from -FS to +FS | | 3.9859 (-0.35 %) | | extraction, sign-off (model bench's transistor stage) |
+| Closed-loop gain | six levels from -FS to +FS | | 3.9861 (-0.35 %) | | extraction, sign-off (model bench's transistor stage) |
 | Closed-loop gain | best line over a full-scale ramp | | 3.9857 (-0.36 %) | 3.9834 (-0.42 %) at ff_hot | model, sign-off (model bench) |
 | Output at vin = vref | six levels, best line | | 0.8015 V (+1.5 mV) | | extraction, sign-off (model bench) |
-| Output error against vref + 4 (vin - vref) | five levels, after a warm-up frame | at most 1 % of 0.8 V | 0.37 % | 0.41 % at ss_hot | extraction, sign-off (stage bench) |
+| Output error against vref + 4 (vin - vref) | five levels after a warm-up frame, the value held by the next stage's switch | at most 1 % of 0.8 V | 0.32 % | 0.43 % at ff_hot | extraction, sign-off (stage bench) |
 | Nonlinearity after gain and offset correction | full-scale ramp, 101 frames | at most 0.3 % of 0.8 V | 0.0037 % | 0.0079 % at ff_hot | model, sign-off (model bench) |
-| Model against transistors, settled output | six levels from -FS to +FS | at most 0.3 % of 0.8 V | 0.0063 % | | model and extraction, sign-off (model bench) |
-| Settling of a full-scale step at the end of phase 2 | from vcm to -FS and to +FS | at most 0.1 % | 0.000021 % | 0.00021 % at ss_cold | extraction, sign-off (step bench) |
+| Model against transistors, settled output | six levels from -FS to +FS | at most 0.3 % of 0.8 V | 0.0060 % | | model and extraction, sign-off (model bench) |
+| Settling of a full-scale step at the end of phase 2 | from vcm to -FS and to +FS | at most 0.1 % | 0.0000021 % | 0.000014 % at ss_cold | extraction, sign-off (step bench) |
 | Droop over one phase 2 | leakage on vm | at most 0.1 % | 0.0043 % | 0.0086 % at ss_hot | extraction, sign-off (step bench) |
 | Start-up, supply ramp to the first correct output | 5 us ramp, one test-mode frame after reset | at most 25 us | 15.7 us | 15.7 us | extraction, sign-off (stage bench) |
-| Start-up in test mode from 0 V | | at most 25 us | 9.1 us | 10.1 us at ss_cold | extraction, sign-off (powerup bench) |
+| Start-up in test mode from 0 V | | at most 25 us | 9.2 us | 10.2 us at ss_cold | extraction, sign-off (powerup bench) |
 
 Most of the gain error and the output's offset at vin = vref come from the two gates of S3. Open in phase 2,
 they couple out to vm by 0.66 fF beside Cf, which lowers the gain by 0.24 % and, since out sat at vcm when S3
@@ -89,13 +96,13 @@ cross-check and is part of the phase-1 figure.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Input-referred noise, rms | 236 uV | 172 uV | 258 uV | 292 uV | extraction, noise runs |
+| Input-referred noise, rms | 223 uV | 165 uV | 245 uV | 275 uV | extraction, noise runs |
 | Phase-2 loop part | 152 uV | 115 uV | 171 uV | 185 uV | extraction, noise runs |
-| Phase-1 sampled part | 180 uV | 128 uV | 193 uV | 226 uV | extraction, noise runs |
+| Phase-1 sampled part | 164 uV | 118 uV | 175 uV | 204 uV | extraction, noise runs |
 | kT/C formula alone | 73 uV | 61 uV | 75 uV | 85 uV | extraction, noise runs |
-| Output noise, rms | 0.94 mV | 0.69 mV | 1.03 mV | 1.17 mV | extraction, noise runs |
+| Output noise, rms | 0.89 mV | 0.66 mV | 0.98 mV | 1.10 mV | extraction, noise runs |
 
-At typical the output noise is 0.12 % of the 0.8 V full scale.
+At typical the output noise is 0.11 % of the 0.8 V full scale.
 
 ### OTA
 
@@ -110,20 +117,48 @@ At typical the output noise is 0.12 % of the 0.8 V full scale.
 | vcm headroom, every row of the OTA | ff, 1.62 V, 85 C (project row) | at least 50 mV | | 60 mV | extraction, sign-off (headroom bench) |
 | Phase margin, gain-of-4 loop | | at least 55 degrees | 64.3 degrees | 60.1 degrees at ff_hot | extraction, sign-off (loop bench) |
 | Phase margin, gain-of-4 loop, 30 samples | tt | at least 45 degrees | | 63.4 degrees | extraction, sign-off (loop bench) |
-| Phase margin, phase-1 follower | 2 pF, vm and Ccs | at least 45 degrees | 58.4 degrees | 51.7 degrees at ff_hot | extraction, sign-off (loop bench) |
-| Phase margin, test-mode follower | bus 1 kOhm, 10 pF | at least 45 degrees | 75.7 degrees | 71.5 degrees at ff_hot | extraction, sign-off (loop bench) |
-| The three margins without the MIM plate coupling | gain-of-4, phase-1 and test-mode loops | 55, 45, 45 degrees (project rows) | 63.9, 57.4, 75.4 degrees | 59.5, 50.4, 71.1 degrees at ff_hot | extraction with that coupling taken out, sign-off (loop_mim bench) |
+| Phase margin, phase-1 follower | 2 pF, vm and Ccs | at least 45 degrees | 63.3 degrees | 56.9 degrees at ff_hot | extraction, sign-off (loop bench) |
+| Phase margin, phase-1 follower without the next stage | its switch open, vm and Ccs | at least 45 degrees (project row) | 60.2 degrees | 52.5 degrees at ff_hot | extraction, sign-off (loop bench) |
+| Phase margin, test-mode follower | bus 1 kOhm, 10 pF | at least 45 degrees | 76.8 degrees | 72.8 degrees at ff_hot | extraction, sign-off (loop bench) |
+| The four margins without the MIM plate coupling | gain-of-4 loop, phase-1 follower with and without the next stage, test-mode follower | 55, 45, 45, 45 degrees (project rows) | 63.9, 62.3, 59.0, 76.6 degrees | 59.6, 55.7, 51.0, 72.5 degrees at ff_hot | extraction with that coupling taken out, sign-off (loop_mim bench) |
 | Input offset sigma, untrimmed | 30 samples, read on the bus | at most 3 mV (2 mV stretch) | 1.84 mV | | extraction, sign-off (offset bench) |
 | Input offset sigma, untrimmed | 300 samples at tt, drawn OTA, the other leaves as schematics | | 2.36 mV, 95 % interval 2.18 to 2.56 mV | | extraction of the OTA, `make offset-stat` (not repeated with the leaves drawn) |
 | Bus reading against the gain-loop offset | 30 samples | at most 0.3 mV | | 0.085 mV | extraction, sign-off (offset bench) |
 | Right-half-plane poles of the gain-of-4 loop | 30 samples, poles fitted to the driving-point impedances of out, sa and sb | none | 0 | 0 | extraction, sign-off (pz bench) |
+| Stability guard, alpha over alpha at the stability edge | current forced into sa and sb until the gain-of-4 loop counts a right-half-plane pole | at least 1.25 (project row) | 1.40 | 1.34 at ff_hot | extraction, sign-off (edge bench) |
 | Closed-loop pole pair of the gain-of-4 loop | 30 samples | | -1.08e7 +- 1.05e7j rad/s (damping 0.72) | damping 0.70 | extraction, pz bench (design notes) |
+
+### Stability edge and the enhanced transconductance
+
+The gain-of-4 loop turns unstable before alpha reaches 1. As alpha falls, the source-node pole,
+(alpha - 1) gm2 / Cp, drops into the loop's band and the closed-loop pair crosses the axis near alpha 1.2. The
+edge bench forces DC current into both source nodes, which lowers ID1 and alpha, and bisects for the forcing at
+which the pz bench first counts a right-half-plane pole. The enhancement itself shows in the transconductance
+with out held at vcm, against B gm1 / (alpha - 1) (Enz, "Gain and Bandwidth Enhancement", section 2.1,
+equation 2.8), with gm1 and alpha of each side and B the mirror's working current ratio from the same
+operating point.
+
+| Corner | Edge, forced current | alpha at the edge | Guard | Gm at 1 kHz | B | B gm1 / (alpha - 1) | Ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 0.404 uA | 1.185 | 1.40 | 143.7 uS | 2.775 | 152.6 uS | 0.94 |
+| ss_cold | 0.449 uA | 1.147 | 1.52 | 137.3 uS | 2.689 | 142.2 uS | 0.97 |
+| ss_hot | 0.394 uA | 1.169 | 1.38 | 143.4 uS | 2.841 | 148.1 uS | 0.97 |
+| ff_hot | 0.374 uA | 1.196 | 1.34 | 141.8 uS | 2.825 | 154.5 uS | 0.92 |
+
+Extraction; edge bench and alpha bench of the sign-off run. The guard is alpha without forcing over alpha at
+the edge.
+
+The pz bench fits poles to the driving-point impedances of out, sa and sb and counts a pole that two nodes
+place. A right-half-plane candidate, and any pair of Q above 10 on either side of the axis, is judged again on
+a finer sweep across it. For such a pair the side of the axis is the direction in which the response turns
+through the resonance (counterclockwise for a right-half-plane pole) and its real part is half the -3 dB width
+of the peak. A pair that the finer sweeps cannot place on one side fails the bench.
 
 ### Supply, switches and logic
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.67 uA (11.08 analog, 0.60 logic) | 12.89 uA at ff_hot, high RC | extraction, sign-off (stage bench); worst from `make crossings` |
+| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.69 uA (11.09 analog, 0.60 logic) | 12.91 uA at ff_hot, high RC | extraction, sign-off (stage bench); worst from `make crossings` |
 | S3 on-resistance at vcm | ss, 1.62 V, -40 C | at most 2 kOhm | | 1.50 kOhm | extraction, sign-off (switch bench) |
 | One switch from 0.4 V to 1.2 V | | at most 20 kOhm | 2.99 kOhm | 12.4 kOhm at ss_cold | extraction, sign-off (switch bench) |
 | Delay of the S3 dummy's inverter | into the dummy's enable, larger edge | at most 250 ps (project row) | 59.2 ps | 88.7 ps at ss_cold | extraction, sign-off of brosca_tg (inv bench) |
@@ -139,13 +174,13 @@ At typical the output noise is 0.12 % of the 0.8 V full scale.
 | Block | Area | Source |
 |---|---|---|
 | OTA core with Cc | 7427 um2 | drawing (`make layout`), sign-off of brosca_ota |
-| Capacitor array: Cs, Cf and 20 dummies in a 5 by 5 grid, with Ccs (4 units of 32 um by 32 um) beside it | 9522 um2 | drawing, sign-off of brosca_caparray |
+| Capacitor array: Cs, Cf and 20 dummies in a 5 by 5 grid, with Ccs (4 units of 36 um by 36 um, 10.5 pF) beside it | 11242 um2 | drawing, sign-off of brosca_caparray |
 | Bias mirror | 783 um2 | drawing, sign-off of brosca_bias |
 | Switches and mux, 13 transmission gates | 224 um2 (17.2 um2 a gate) | drawing, sign-off of brosca_tg |
 | S3 dummy's inverter | 4.1 um2 | drawing, sign-off of brosca_tg |
-| Drawn analog leaves together | 17961 um2 | sum of the drawings |
+| Drawn analog leaves together | 19681 um2 | sum of the drawings |
 | Phase logic | 611 um2 of cells in a 3600 um2 floorplan | routed layout, flow bench |
-| Whole stage | about 0.022 mm2 before the wiring between the blocks | the sum of the rows above |
+| Whole stage | about 0.023 mm2 before the wiring between the blocks | the sum of the rows above |
 
 ## Plots
 

@@ -252,16 +252,18 @@ crossed passives.
 
 | Crossing | Gain | UGF | Follower margin | vcm headroom | Droop | Output error | Supply current |
 |---|---|---|---|---|---|---|---|
-| ss_cold at 1.98 V | 73.3 dB | 4.90 MHz | 66.1 deg | 91 mV | 0.0030 % | 0.30 % | 10.59 uA |
-| ff_hot at 1.62 V | 62.7 dB | 4.72 MHz | 52.1 deg | 60 mV | 0.042 % | 0.53 % | 12.39 uA, over |
-| ss_cold, res and cap low | 71.1 dB | 5.15 MHz | 60.7 deg | 97 mV | 0.0059 % | 0.35 % | 10.39 uA |
-| ff_hot, res and cap high | 67.1 dB | 4.52 MHz | 58.0 deg | 326 mV | 0.0064 % | 0.31 % | 12.89 uA, over |
+| ss_cold at 1.98 V | 73.3 dB | 4.90 MHz | 70.1 deg | 91 mV | 0.0030 % | 0.26 % | 10.60 uA |
+| ff_hot at 1.62 V | 62.7 dB | 4.72 MHz | 57.5 deg | 60 mV | 0.042 % | 0.40 % | 12.40 uA, over |
+| ss_cold, res and cap low | 71.1 dB | 5.15 MHz | 65.2 deg | 97 mV | 0.0059 % | 0.32 % | 10.40 uA |
+| ff_hot, res and cap high | 67.1 dB | 4.52 MHz | 62.7 deg | 326 mV | 0.0064 % | 0.35 % | 12.91 uA, over |
 
-Every other row held at every crossing: the gain-of-4 margin (60.4 degrees or more), the test-mode margin
-(72.7 or more), the three margins without the MIM plate coupling (59.9, 50.8 and 72.4 degrees or more),
-settling (0.00020 % or less), S3 (1.55 kOhm or less), one switch (12.4 kOhm or less), start-up (15.7 us),
-test-mode start-up (10.0 us or less), and at the supply crossings the bias outputs against the schematic
-(0.0002 mV or less), the inverter's delay (64.7 ps or less) and Cs/Cf (3.99998).
+Every other row held at every crossing: the gain-of-4 margin (60.4 degrees or more), the follower's margin
+without the next stage (53.3 or more), the test-mode margin (74.0 or more), the four margins without the MIM
+plate coupling (59.9, 56.2, 51.8 and 73.7 degrees or more), settling (0.000023 % or less), S3 (1.55 kOhm or
+less), one switch (12.4 kOhm or less), start-up (15.7 us), test-mode start-up (10.1 us or less), and at the
+supply crossings the bias outputs against the schematic (0.0002 mV or less), the inverter's delay (64.7 ps or
+less) and Cs/Cf (3.99998). The output error is the value that the next stage's switch holds, and Ccs is
+10.5 pF ("Out read where the next stage takes it").
 
 - At ss_cold and 1.98 V the headroom window runs from 1074 mV to past 1615 mV, the end of the search, so only
   its low edge is known; at ff_hot with high passives it is 839 mV to 1587 mV (headroom bench in the same
@@ -270,8 +272,8 @@ test-mode start-up (10.0 us or less), and at the supply crossings the bias outpu
 - At ff_hot and 1.62 V the window used to close on vcm = 1.2 V (9 mV, before B = 3). It is now 60 mV about
   vcm = 1.165 V, and the project row cm_headroom_fast_low_supply holds it ("The vcm window at ff_hot and
   1.62 V").
-- The supply current row holds at typical only, where it is 11.67 uA (stage bench at tt). At the fast, hot
-  crossings the stage draws 12.39 uA and 12.89 uA with the same 0.5 uA reference; this stands in
+- The supply current row holds at typical only, where it is 11.69 uA (stage bench at tt). At the fast, hot
+  crossings the stage draws 12.40 uA and 12.91 uA with the same 0.5 uA reference; this stands in
   signoff/pending as crossing_supply_current.
 
 ## The headroom search at the crossings
@@ -345,7 +347,8 @@ why:
   across the candidate's resonance (or from a third to three times a real pole), each node's coarse and fine
   points are fitted together, and the candidate counts only if those fits again agree on a right-half-plane
   pole within 10 % of it; otherwise it is printed as rejected with the pole that the fits do agree on. The
-  other pole of a pair goes with its conjugate. With the planted fault both real poles were confirmed in
+  other pole of a pair goes with its conjugate. A pair of Q above 10 is judged on its finer sweep alone (see
+  "The pole check near the stability edge"). With the planted fault both real poles were confirmed in
   every sample (sign-off faults check and the pz bench on a patched copy, 30 samples). In the 30 samples at tt (pz bench, --samples 30, extracted OTA) 41 such poles
   were printed, every one from the out fit, between 60 and 4300 rad/s with real parts under 220 rad/s, most
   without their conjugate: the rounding that the rule is there for.
@@ -475,3 +478,118 @@ in a configuration of its own with one row on that block (`signoff run signoff/b
   ports (`rtl/brosca_phases_spice.tcl`). It gives the same 32 cells on the same nets as the converter it
   replaces. With the planted p1e_late slip the two merged outputs are joined by a 0 V source, so the netlist
   still builds.
+
+## The pole check near the stability edge
+
+With DC current forced into both source nodes the gain-of-4 loop's closed-loop pair walks right and crosses
+the axis with a Q of 50 or more. There the pz bench's confirmation failed in two ways. Its refit of the coarse
+and fine points together could move a right-half-plane pair onto the axis: at tt with 0.40 uA forced, on the
+OTA before the other leaves were drawn, the coarse fits placed the pair at +1.07e5 +- 1.41e7j rad/s, the refit
+at -727 rad/s, and rhp_poles read 0, while a kicked transient of the same deck grew and latched. On the drawn
+leaves the same refit stopped with "no fit meets the error limit" at 0.404, 0.405 and 0.406 uA (pz bench's
+script on scratch runs of the pz deck with the forcing written in).
+
+Fix: a pair whose Q is above 10, on either side of the axis, is judged on the finer sweep alone. We sweep
+8 real parts either side of its frequency (at least 2 % of it) with 201 points. The side of the axis is the
+direction in which each node's response turns through the resonance: a pole term r/(jw - p) runs once round
+a circle, clockwise for a left-half-plane pole and counterclockwise for a right-half-plane one, whatever r is.
+The value comes from a one-pole fit of the same points over a smooth background, whose real part is half the
+-3 dB width of the peak. The two must agree at two nodes or more. A peak narrower than four points of the
+sweep is swept again around itself, at most three sweeps in all, and a pair that no sweep decides fails the
+bench with its reason. Real poles and pairs of lower Q keep the refit, which the planted fault
+alpha_below_one still trips (two real poles at 6.0e6 and 2.3e7 rad/s).
+
+The mended bench against kicked transients of the same deck at tt (10 fC into out, growth of the peak-to-peak
+envelope from 5 us to 12 us, steps of at most 2 ns):
+
+| Forced current | Pair's real part, pz bench | Growth in the transient |
+|---|---|---|
+| 0.402 uA | -6.30e4 rad/s | -6.1e4 /s |
+| 0.403 uA | -3.44e4 rad/s | -3.0e4 /s |
+| 0.404 uA | -2.54e3 rad/s | +1.0e3 to +2.3e3 /s |
+| 0.405 uA | +2.94e4 rad/s | +3.6e4 /s |
+| 0.406 uA | +6.13e4 rad/s | +7.0e4 /s |
+| 0.407 uA | +9.33e4 rad/s | +1.05e5 /s |
+
+The two agree on the sign at five of the six points and on the rate to about 1e4 /s. At 0.404 uA the pair sits
+within 2e-4 of its frequency from the axis, and the transient grows slowly (+1.0e3 /s with a 1 fC kick,
++2.3e3 /s with 10 fC) where the AC sweep places it just left. Both put the crossing between 0.403 and 0.405 uA.
+
+The forced-current table in steps of 0.01 uA near the crossing (pz deck with the forcing written in, run by the
+edge bench's own point function, the pair's real part in rad/s from the finer sweep or, far from the axis,
+from the coarse fits):
+
+| Forced current | tt: alpha, pair | ss_hot: alpha, pair | ff_hot: alpha, pair |
+|---|---|---|---|
+| 0.34 uA | | | 1.235, -9.70e5 |
+| 0.35 uA | | | 1.224, -6.96e5 |
+| 0.36 uA | | 1.207, -9.71e5 | 1.213, -4.21e5 |
+| 0.37 uA | 1.226, -1.08e6 | 1.196, -6.86e5 | 1.202, -1.43e5 |
+| 0.38 uA | 1.214, -7.62e5 | 1.184, -3.99e5 | 1.191, +1.36e5 |
+| 0.39 uA | 1.202, -4.47e5 | 1.173, -1.10e5 | 1.180, +4.18e5 |
+| 0.40 uA | 1.190, -1.30e5 | 1.161, +1.81e5 | 1.169, +7.01e5 |
+| 0.41 uA | 1.178, +1.89e5 | 1.150, +4.73e5 | |
+| 0.42 uA | 1.166, +5.11e5 | 1.139, +7.67e5 | |
+| 0.43 uA | 1.154, +8.35e5 | | |
+
+The pair moves right by about 3.2e5 rad/s for each 0.01 uA, steadily through the axis, and the bench counts two
+right-half-plane poles exactly where its real part turns positive.
+
+## The stability edge at every corner
+
+The edge bench (`brosca/bench/edge.py`) runs the pz deck with a forcing into sa and sb and bisects it, ten
+halvings from 0 to 0.8 uA, for the forcing at which the pz bench first counts a right-half-plane pole. alpha
+comes from an operating-point print of the pairs in the same run. The guard is alpha without forcing over
+alpha at the stable end of the last bracket, and the project row asks for 1.25.
+
+At ss_cold the first cut reported a guard of -0.0003: from 0.40 to 0.482 uA the operating point had landed on a
+branch where the inp side of the cross-coupled pair is off and sa sits at 4.5 V, and the pz sweeps of that
+state count no right-half-plane pole. A continuation in ngspice, an op after each alter of the forcing in steps
+of 0.02 uA, followed the balanced branch to 0.26 uA and then jumped to the other one. The bench now takes the node voltages of the deck's .nodeset from the unforced run at the
+same corner, which finds the balanced branch at every forcing tried, and it fails a point whose two sides'
+alpha differ by more than 5 %.
+
+| Corner | Edge, forced current | alpha at the edge | Guard |
+|---|---|---|---|
+| tt | 0.404 uA | 1.185 | 1.40 |
+| ss_cold | 0.449 uA | 1.147 | 1.52 |
+| ss_hot | 0.394 uA | 1.169 | 1.38 |
+| ff_hot | 0.374 uA | 1.196 | 1.34 |
+
+(Edge bench at each corner, extraction.) The edge lies between alpha 1.15 and 1.20, so the specification's
+lower bound of 1.2 on alpha does not by itself keep the loop stable, and the design's alpha of 1.60 or more
+does, with the least guard at ff_hot.
+
+## Out read where the next stage takes it
+
+The stage bench read out 5 ns before the falling edge of p2, where the datasheet defines it. S5 opens about
+0.2 ns before the port falls, so out moves in between, and a next stage that samples at the edge takes another
+value. The bench now loads out with the next stage as it is: the 2 pF behind a brosca_tg that the p2 port
+drives, from a supply of its own, and judges the value held on that 2 pF 10 ns after the edge. At tt the held
+value differs from out 5 ns before the edge by -0.33 to +1.23 mV over the five levels, and the worst error
+against vref + 4 (vin - vref) went from 0.37 % to 0.33 % (stage bench). The step bench still reads out itself,
+because its rows are about settling, and so does the model bench's transistor stage, since the model's
+agreement row compares settled outputs.
+
+Out holds within 0.8 mV (0.1 % of full scale) of its value at the edge for 40 to 100 ns at 0.4 V and 0.6 V,
+and for no more than 0.1 ns at 1.2 V at every corner (stage bench, the hold_ns figure is the least of the five
+levels). At the top of the range the charge of S5 and of the next stage's own switch moves out by about 2 mV as
+they open. The next stage must therefore open its switch on the falling edge of p2 itself, as the bench's does.
+A p2 port that fell before S5 opens would give the next stage some hold time; we have not changed the logic
+for it.
+
+The first sign-off run after the fourth loop state was added read the vcm headroom at ff_hot and 1.62 V as
+50 mV, against 60 mV before. The headroom bench repeats the loop deck's states at each vcm of a batch, and only
+the new state set next_stage, so every point after the first ran the phase-2 loop without its 2 pF and read
+its margin near 30 degrees. Every state now sets every parameter that a state alters, a test checks that, and
+the headroom reads 60 mV again (headroom bench at both of its corners).
+
+With the next stage's switch open in phase 1, the phase-1 follower drives Ccs, Cc and the summing node without
+the 2 pF that the locked follower row counts. With Ccs at 8.3 pF its margin at ff_hot fell from 51.7 to
+45.9 degrees, and to 44.1 degrees without Magic's MIM plate coupling (loop and loop_mim decks at ff_hot with
+the 2 pF taken out, scratch runs). The loop bench now runs that state as well (figure pm_follower_open_deg,
+project rows phase_margin_follower_open and phase_margin_follower_open_mim). Ccs grew to four units of 36 um
+(10.5 pF), which restores the load that the follower had with the next stage. At ff_hot the margins now read
+56.9 degrees with the 2 pF and 52.5 without, and 55.7 and 51.0 without the plate coupling (loop and loop_mim
+benches at every corner, extraction). The array's area went from 9522 to 11242 um2. S6's zero with Ccs moves
+from about 30 MHz to about 22 MHz, still far above the follower's 2 MHz crossover.

@@ -126,7 +126,7 @@ At typical the output noise is 0.11 % of the 0.8 V full scale.
 | Bus reading against the gain-loop offset | 30 samples | at most 0.3 mV | | 0.085 mV | extraction, sign-off (offset bench) |
 | Right-half-plane poles of the gain-of-4 loop | 30 samples, poles fitted to the driving-point impedances of out, sa and sb | none | 0 | 0 | extraction, sign-off (pz bench) |
 | Stability guard, alpha over alpha at the stability edge | current forced into sa and sb until the gain-of-4 loop counts a right-half-plane pole | at least 1.25 (project row) | 1.40 | 1.34 at ff_hot | extraction, sign-off (edge bench) |
-| Closed-loop pole pair of the gain-of-4 loop | 30 samples | | -1.08e7 +- 1.05e7j rad/s (damping 0.72) | damping 0.70 | extraction, pz bench (design notes) |
+| Closed-loop pole pair of the gain-of-4 loop | 30 samples, out's fit | | -1.11e7 +- 9.88e6j rad/s (damping 0.75), nominal | real part -1.13e7 to -1.08e7 rad/s, damping 0.72 to 0.76 | extraction, sign-off (pz bench logs); nominal from `signoff sim ... pz --corner tt --samples 0` |
 
 ### Stability edge and the enhanced transconductance
 

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from brosca.measure import MeasureError, average, edges, first_time_within, settling_error_pct, value_at
+from brosca.measure import (MeasureError, average, edges, first_time_outside, first_time_within, settling_error_pct,
+                            value_at)
 
 TAU = 2e-9
 STEP_AT = 1e-9
@@ -62,6 +63,21 @@ def test_first_time_within_fails_when_never_settled():
     t, v = first_order_step(STEP, stop=5e-9, points=501)
     with pytest.raises(MeasureError, match="never settles"):
         first_time_within(t, v, STEP, 0.001, 0.0)
+
+
+def test_first_time_outside_band():
+    t = np.linspace(0.0, 10.0, 1001)
+    v = np.where(t < 3, 1.0, 1.0 + (t - 3))
+    # leaves 1 +- 0.25 at t = 3.25, between samples
+    assert first_time_outside(t, v, 1.0, 0.25, 0.0, 10.0) == pytest.approx(3.25)
+    assert first_time_outside(t, v, 1.0, 0.25, 5.0, 10.0) == 5.0
+    assert first_time_outside(t, v, 1.0, 0.25, 0.0, 3.2) is None
+
+
+def test_first_time_outside_needs_its_window_in_the_record():
+    t = np.linspace(0.0, 10.0, 101)
+    with pytest.raises(MeasureError, match="stop time"):
+        first_time_outside(t, t, 0.0, 0.1, 0.0, 11.0)
 
 
 def test_settling_needs_positive_full_scale():

@@ -1,5 +1,6 @@
 """edge figures: the forced current at which the gain-of-4 loop turns unstable, alpha there, and the guard."""
 
+import itertools
 import os
 import re
 from pathlib import Path
@@ -111,7 +112,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     sides = find_sides(Path(netlist).read_text())
-    count = iter(range(1000))
+    count = itertools.count()
     start = {}
 
     def evaluate(current):

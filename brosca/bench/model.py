@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from brosca.bench.common import (FULL_SCALE, GAIN, VCM, VREF, bench_deck, report, run_ngspice, strobes,
-                                 unit_capacitance)
+from brosca.bench.common import (BEFORE_EDGE, FULL_SCALE, GAIN, VCM, VREF, bench_deck, report, run_ngspice,
+                                 strobes, unit_capacitance)
 from brosca.measure import MeasureError, edges, read_raw, value_at
 from brosca.measure.linearity import agreement_pct, best_line, nonlinearity_pct
 from brosca.measure.response import unity_gain_frequency
@@ -23,7 +23,6 @@ RAMP_FRAMES = 101
 SLEW_RISE = (0.1e-6, 5.1e-6)
 SLEW_FALL = (5.1e-6, 10.1e-6)
 MIN_SLEW_MOVE = 0.3
-BEFORE_EDGE = 5e-9
 RUN_GUARD_S = 900
 
 # The transistor stage at six levels from -FS to +FS, none of them a level that a block run fits

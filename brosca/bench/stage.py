@@ -1,31 +1,12 @@
 """stage figures: worst held error over five input levels, start-up time, hold time of out, and supply current."""
 
-import numpy as np
-
 from brosca.bench.common import FULL_SCALE, GAIN, plots, report, strobes
-from brosca.measure import MeasureError, average, value_at, worst
+from brosca.measure import MeasureError, average, first_time_outside, value_at, worst
 
 LEVELS = 5
 # held settles within a nanosecond of the p2 edge, once the next stage's gate is off, and then only leaks
 HELD_AFTER_EDGE = 10e-9
 HOLD_BAND = 0.001 * FULL_SCALE
-
-
-def hold_time(time, out, edge, stop):
-    """Time from the p2 edge until out first leaves its value at the edge +- HOLD_BAND, searched up to stop."""
-    later = (time > edge) & (time < stop)
-    times = np.concatenate(([edge], time[later], [stop]))
-    values = np.concatenate(([value_at(time, out, edge)], out[later], [value_at(time, out, stop)]))
-    outside = np.abs(values - values[0]) > HOLD_BAND
-    if not outside.any():
-        raise MeasureError(f"out stays within {HOLD_BAND * 1e3:.1f} mV of its value at the p2 edge from "
-                           f"{edge * 1e6:.3f} us to {stop * 1e6:.3f} us")
-    first = int(np.argmax(outside))
-
-    # crossing between the last point inside the band and the first outside
-    bound = values[0] + HOLD_BAND if values[first] > values[0] else values[0] - HOLD_BAND
-    fraction = (bound - values[first - 1]) / (values[first] - values[first - 1])
-    return float(times[first - 1] + fraction * (times[first] - times[first - 1]) - edge)
 
 
 def frames_of(plot):
@@ -43,9 +24,13 @@ def frames_of(plot):
         sample = value_at(time, held, end + HELD_AFTER_EDGE)
         next_rise = rising[rising > end]
         stop = next_rise.min() if next_rise.size else time[-1]
-        hold = hold_time(time, out, end, stop)
 
         at_edge = value_at(time, out, end)
+        leaves = first_time_outside(time, out, at_edge, HOLD_BAND, end, stop)
+        if leaves is None:
+            raise MeasureError(f"out stays within {HOLD_BAND * 1e3:.1f} mV of its value at the p2 edge from "
+                               f"{end * 1e6:.3f} us to {stop * 1e6:.3f} us")
+        hold = leaves - end
         note = (f"* phase 2 ending at {end * 1e6:.3f} us: vin {vin:.4f} V, out {at_edge:.5f} V at the edge, "
                 f"held {sample:.5f} V, ideal {ideal:.5f} V, hold {hold * 1e9:.1f} ns")
         found.append((abs(sample - ideal) / FULL_SCALE * 100, end, hold, note))

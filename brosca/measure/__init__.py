@@ -13,4 +13,4 @@ from .response import (
     unity_gain_frequency,
     voltage_injection_ratio,
 )
-from .transient import average, edges, first_time_within, settling_error_pct, value_at
+from .transient import average, edges, first_time_outside, first_time_within, settling_error_pct, value_at

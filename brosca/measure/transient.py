@@ -78,6 +78,31 @@ def first_time_within(t, v, target, band, t_start):
     return float(times[last] + fraction * (times[last + 1] - times[last]))
 
 
+def first_time_outside(t, v, target, band, t_start, t_stop):
+    """Return the first time in [t_start, t_stop] at which v leaves target +- band, or None where it stays
+    inside to t_stop."""
+    t, v = _record(t, v)
+    if not band > 0:
+        raise MeasureError(f"band must be positive, got {band}")
+    _inside(t, t_start, "start time")
+    _inside(t, t_stop, "stop time")
+
+    later = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[later], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, v)], v[later], [np.interp(t_stop, t, v)]))
+    outside = np.abs(values - target) > band
+    if not outside.any():
+        return None
+    first = int(np.argmax(outside))
+    if first == 0:
+        return float(t_start)
+
+    # leave the band between the last inside point and the first outside one
+    edge = target + band if values[first] > target else target - band
+    fraction = (edge - values[first - 1]) / (values[first] - values[first - 1])
+    return float(times[first - 1] + fraction * (times[first] - times[first - 1]))
+
+
 def edges(t, v, threshold, rising=True):
     """Return the interpolated times where v crosses threshold (rising or falling) as an array.
 

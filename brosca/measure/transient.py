@@ -24,6 +24,14 @@ def _inside(t, time, what):
         raise MeasureError(f"{what} {time:.6g} s is outside the record ({t[0]:.6g} s to {t[-1]:.6g} s)")
 
 
+def _window(t, v, t0, t1):
+    """(times, values) of the record from t0 to t1, both ends interpolated."""
+    interior = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[interior], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[interior], [np.interp(t1, t, v)]))
+    return times, values
+
+
 def value_at(t, v, time):
     """Return v at `time`, linearly interpolated."""
     t, v = _record(t, v)
@@ -38,9 +46,7 @@ def average(t, v, t0, t1):
         raise MeasureError(f"averaging window [{t0:.6g}, {t1:.6g}] s is empty")
     _inside(t, t0, "window start")
     _inside(t, t1, "window end")
-    interior = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[interior], [t1]))
-    values = np.concatenate(([np.interp(t0, t, v)], v[interior], [np.interp(t1, t, v)]))
+    times, values = _window(t, v, t0, t1)
     area = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2.0)
     return float(area / (t1 - t0))
 
@@ -87,9 +93,7 @@ def first_time_outside(t, v, target, band, t_start, t_stop):
     _inside(t, t_start, "start time")
     _inside(t, t_stop, "stop time")
 
-    later = (t > t_start) & (t < t_stop)
-    times = np.concatenate(([t_start], t[later], [t_stop]))
-    values = np.concatenate(([np.interp(t_start, t, v)], v[later], [np.interp(t_stop, t, v)]))
+    times, values = _window(t, v, t_start, t_stop)
     outside = np.abs(values - target) > band
     if not outside.any():
         return None

@@ -481,7 +481,7 @@ in a configuration of its own with one row on that block (`signoff run signoff/b
 
 ## The pole check near the stability edge
 
-With DC current forced into both source nodes the gain-of-4 loop's closed-loop pair walks right and crosses
+Every figure in this section and the next is from the extraction (every analog leaf drawn). With DC current forced into both source nodes the gain-of-4 loop's closed-loop pair walks right and crosses
 the axis with a Q of 50 or more. There the pz bench's confirmation failed in two ways. Its refit of the coarse
 and fine points together could move a right-half-plane pair onto the axis: at tt with 0.40 uA forced, on the
 OTA before the other leaves were drawn, the coarse fits placed the pair at +1.07e5 +- 1.41e7j rad/s, the refit
@@ -562,7 +562,7 @@ does, with the least guard at ff_hot.
 
 ## Out read where the next stage takes it
 
-The stage bench read out 5 ns before the falling edge of p2, where the datasheet defines it. S5 opens about
+Every figure in this section is from the extraction with the phase logic's gate netlist. The stage bench read out 5 ns before the falling edge of p2, where the datasheet defines it. S5 opens about
 0.2 ns before the port falls, so out moves in between, and a next stage that samples at the edge takes another
 value. The bench now loads out with the next stage as it is: the 2 pF behind a brosca_tg that the p2 port
 drives, from a supply of its own, and judges the value held on that 2 pF 10 ns after the edge. At tt the held
@@ -583,6 +583,11 @@ The first sign-off run after the fourth loop state was added read the vcm headro
 the new state set next_stage, so every point after the first ran the phase-2 loop without its 2 pF and read
 its margin near 30 degrees. Every state now sets every parameter that a state alters, a test checks that, and
 the headroom reads 60 mV again (headroom bench at both of its corners).
+
+The same sign-off run stopped the model bench at tt: its transistor stage read frame ends through the stage
+bench's frame function, which had been renamed and now needs the held node that the model's deck does not
+write. The model bench now finds the frame ends from the p2 strobe itself, a known-answer test covers it, and
+its agreement reads 0.0060 % (model bench at tt).
 
 With the next stage's switch open in phase 1, the phase-1 follower drives Ccs, Cc and the summing node without
 the 2 pF that the locked follower row counts. With Ccs at 8.3 pF its margin at ff_hot fell from 51.7 to

@@ -1,11 +1,15 @@
 * BROSCA whole-stage harness: ramped supplies, bench pins through their source impedance, loads
-* The deck sets ramp, vdd, vref and vcm, and drives insource, clockgate, tensource, ts0source, ts1source.
+* The deck sets ramp, vdd, vref and vcm, and drives insource, clockgate, rstsource, tensource, ts0source, ts1source,
+* pdsource and refon (1 while the reference runs).
 .include ../cells/brosca_stage.spice
 
 * supplies and the bench reference current ramp up together from 0 V
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 pwl(0 0 {ramp} {vdd})
-iref vdda iref pwl(0 0 {ramp} 0.5u)
+
+* bench reference current from a supply of its own, so the stage's two supplies can be read apart from it
+vrefsupply refsupply 0 pwl(0 0 {ramp} {vdd})
+bref refsupply iref i = 0.5u * min(time / {ramp}, 1) * v(refon)
 
 * reference pins through 100 Ohm, the signal through 10 kOhm
 vrefsource refsource 0 pwl(0 0 {ramp} {vref})
@@ -19,14 +23,14 @@ vclockpulse clockpulse 0 pulse(0 1 {ramp + 0.1u} 1n 1n 155.25n 312.5n)
 bclock clocksource 0 v = {vdd} * v(clockpulse) * v(clockgate)
 rclk clocksource clk 1k
 
-* reset released 1 us after the ramp, digital pins through 1 kOhm
-vrstsource rstsource 0 pwl(0 0 {ramp + 1u} 0 {ramp + 1.001u} {vdd})
+* digital pins through 1 kOhm
 rrst rstsource rst_n 1k
 rten tensource test_en 1k
 rts0 ts0source test_sel0 1k
 rts1 ts1source test_sel1 1k
+rpd pdsource pd 1k
 
-xstage vdda 0 vddd 0 vin vref vcm iref out bus clk rst_n test_en test_sel0 test_sel1 p2 brosca_stage
+xstage vdda 0 vddd 0 vin vref vcm iref out bus clk rst_n test_en test_sel0 test_sel1 pd p2 brosca_stage
 
 * next stage: its 2 pF behind its sampling switch, closed while p2 is high
 * The switch has a supply of its own, so its inverter is not counted in the stage's current. brosca_tg comes in

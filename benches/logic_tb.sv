@@ -7,25 +7,33 @@ module logic_tb;
   localparam realtime PERIOD = 2 * HALF_PERIOD;
   localparam realtime EDGE_TOLERANCE = 5.0;
   localparam int FRAME_TICKS = 16;
-  localparam int MAX_CYCLES = 2000;
+  localparam int MAX_CYCLES = 6000;
   localparam int LEVEL_COUNT = 17;
   // Settling time after an asynchronous reset, room for the unit delays of the cell models
   localparam realtime RESET_SETTLE = 5.0;
+  // pd falling to the first p2 fall: half a tick to the edge that takes pd, one edge out of sleep,
+  // the phase-1 frame and ticks 0 to 14 of the next frame make 32.5 ticks
+  localparam realtime WAKE_LIMIT = 33 * PERIOD;
+  localparam realtime P2_WIDTH = 9 * PERIOD;
 
   // Expected tick pattern in normal operation, tick 0 first
   localparam string P1_PATTERN  = "1111100000000000";
   localparam string P1E_PATTERN = "1111000000000000";
   localparam string P2_PATTERN  = "0000001111111110";
+  localparam string HOLD_PATTERN = "1111111111111111";
+  localparam string LOW_PATTERN  = "0000000000000000";
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       test_en = 1'b0;
   logic [1:0] test_sel = 2'b00;
+  logic       pd = 1'b0;
   logic       p1;
   logic       p1e;
   logic       p2;
   logic       en_out;
   logic       en_vbn;
+  logic       sleep;
 
   int    failures = 0;
   int    unknown_outputs = 0;
@@ -39,18 +47,27 @@ module logic_tb;
   always #(HALF_PERIOD) clk = ~clk;
 
   // Reference model
-  // Runs on the same edges as the design and is read only at falling clock edges.
+  // Runs on the same edges as the design and is read only at falling clock edges. While asleep
+  // the tick stays at 15 and pd is taken on every edge. model_first marks the phase-1 frame after
+  // reset or sleep, and model_pending asks for it at the next frame boundary.
   int model_tick = 15;
   bit model_test = 1'b0;
+  bit model_first = 1'b0;
+  bit model_pending = 1'b1;
+  bit model_sleep = 1'b0;
   bit model_out = 1'b0;
   bit model_vbn = 1'b0;
+
+  function automatic bit model_hold;
+    return model_test || model_first;
+  endfunction
 
   task automatic expect_true(input bit condition, input string what);
     checks++;
     if (!condition) begin
       failures++;
-      $display("FAIL %s (t=%0.2f ns, tick %0d, p1=%b p1e=%b p2=%b en_out=%b en_vbn=%b)",
-               what, $realtime, model_tick, p1, p1e, p2, en_out, en_vbn);
+      $display("FAIL %s (t=%0.2f ns, tick %0d, p1=%b p1e=%b p2=%b en_out=%b en_vbn=%b sleep=%b)",
+               what, $realtime, model_tick, p1, p1e, p2, en_out, en_vbn, sleep);
     end
   endtask
 
@@ -62,11 +79,25 @@ module logic_tb;
     if (!rst_n) begin
       model_tick = 15;
       model_test = 1'b0;
+      model_first = 1'b0;
+      model_pending = 1'b1;
+      model_sleep = 1'b0;
+      model_out = 1'b0;
+      model_vbn = 1'b0;
+    end else if (model_sleep) begin
+      model_sleep = pd;
+    end else if (model_tick == 15 && pd) begin
+      model_sleep = 1'b1;
+      model_pending = 1'b1;
+      model_test = 1'b0;
+      model_first = 1'b0;
       model_out = 1'b0;
       model_vbn = 1'b0;
     end else begin
       if (model_tick == 15) begin
         model_test = test_en;
+        model_first = model_pending;
+        model_pending = 1'b0;
         if (!test_en || test_sel == 2'b00 || test_sel == 2'b11) begin
           model_out = 1'b0;
           model_vbn = 1'b0;
@@ -85,11 +116,12 @@ module logic_tb;
   // Outputs against the model, mid-tick
   always @(negedge clk) begin
     if (armed && rst_n) begin
-      expect_true(p1 === (model_test || pattern_bit(P1_PATTERN, model_tick)), "p1 follows the model");
-      expect_true(p1e === (model_test || pattern_bit(P1E_PATTERN, model_tick)), "p1e follows the model");
-      expect_true(p2 === (!model_test && pattern_bit(P2_PATTERN, model_tick)), "p2 follows the model");
+      expect_true(p1 === (model_hold() || pattern_bit(P1_PATTERN, model_tick)), "p1 follows the model");
+      expect_true(p1e === (model_hold() || pattern_bit(P1E_PATTERN, model_tick)), "p1e follows the model");
+      expect_true(p2 === (!model_hold() && pattern_bit(P2_PATTERN, model_tick)), "p2 follows the model");
       expect_true(en_out === model_out, "en_out follows the model");
       expect_true(en_vbn === model_vbn, "en_vbn follows the model");
+      expect_true(sleep === model_sleep, "sleep follows the model");
     end
   end
 
@@ -103,21 +135,72 @@ module logic_tb;
   end
 
   // p1e falls one tick before p1
-  // Falls caused by reset are left out, because reset drops both at once.
+  // Falls caused by reset or by the edge that enters sleep are left out, because both drop p1 and
+  // p1e at once. The model has taken that edge before a flip-flop output moves.
   realtime p1e_fall_time = -1.0;
   int      p1_falls = 0;
 
   always @(negedge p1e) begin
-    if (armed && rst_n) p1e_fall_time = $realtime;
+    if (armed && rst_n && !model_sleep) p1e_fall_time = $realtime;
   end
 
   always @(negedge p1) begin
-    if (armed && rst_n) begin
+    if (armed && rst_n && !model_sleep) begin
       p1_falls++;
       expect_true(p1e_fall_time >= 0.0 &&
                   $realtime - p1e_fall_time > PERIOD - EDGE_TOLERANCE &&
                   $realtime - p1e_fall_time < PERIOD + EDGE_TOLERANCE,
                   "p1e falls one tick before p1");
+    end
+  end
+
+  // Every p2 pulse lasts 9 ticks, unless reset ends it
+  realtime p2_rise_time = -1.0;
+  int      p2_pulses = 0;
+
+  always @(posedge p2) begin
+    if (armed && rst_n) p2_rise_time = $realtime;
+  end
+
+  always @(negedge p2) begin
+    if (armed && rst_n) begin
+      p2_pulses++;
+      expect_true(p2_rise_time >= 0.0 &&
+                  $realtime - p2_rise_time > P2_WIDTH - EDGE_TOLERANCE &&
+                  $realtime - p2_rise_time < P2_WIDTH + EDGE_TOLERANCE,
+                  $sformatf("p2 pulse lasts 9 ticks (%.1f ns)", $realtime - p2_rise_time));
+    end
+    p2_rise_time = -1.0;
+  end
+
+  int phase_rises = 0;
+
+  always @(posedge p1 or posedge p1e or posedge p2) begin
+    if (armed) phase_rises++;
+  end
+
+  // Clock gate outputs while asleep
+  // An edge counts as asleep when sleep is high as it arrives; sleep itself moves only after the edge.
+  int asleep_clock_edges = 0;
+  int asleep_gate_edges = 0;
+  int sleep_intervals = 0;
+
+  always @(posedge clk) begin
+    if (armed && rst_n && sleep === 1'b1) asleep_clock_edges++;
+  end
+
+  always @(posedge dut.run_gate.GCLK or posedge dut.frame_gate.GCLK) begin
+    if (armed && rst_n && sleep === 1'b1) asleep_gate_edges++;
+  end
+
+  always @(negedge sleep) begin
+    if (armed) begin
+      sleep_intervals++;
+      expect_true(asleep_gate_edges == 0,
+                  $sformatf("no gate edges while asleep (%0d over %0d clock edges)", asleep_gate_edges,
+                            asleep_clock_edges));
+      asleep_clock_edges = 0;
+      asleep_gate_edges = 0;
     end
   end
 
@@ -139,7 +222,6 @@ module logic_tb;
   real out;
   real vin_sampled = VREF;
   int  level_index = 0;
-  int  frames_since_reset = 0;
   int  test_ticks = 0;
   int  model_samples = 0;
   int  follower_checks = 0;
@@ -147,7 +229,7 @@ module logic_tb;
   real worst_follower = 0.0;
 
   brosca_stage_model stage (
-    .vin(vin), .vref(vref), .vcm(vcm), .p1(p1), .p1e(p1e), .p2(p2), .out(out)
+    .vin(vin), .vref(vref), .vcm(vcm), .p1(p1), .p1e(p1e), .p2(p2), .sleep(sleep), .out(out)
   );
 
   function automatic bit finite(input real value);
@@ -171,17 +253,9 @@ module logic_tb;
     if (rst_n) vin_sampled = vin;
   end
 
-  always @(negedge rst_n) frames_since_reset = 0;
-
-  // Settled output at each p2 fall
-  // The first frame after a reset is left out. Reset opens every switch and the model's OTA then
-  // runs open loop (from time zero vm does not start at vcm), so out can drift far from vcm and
-  // the first phase 1 spends most of its time slewing back.
+  // Settled output at each p2 fall, the first after reset or wake-up included
   always @(negedge p2) begin
-    if (armed && rst_n) begin
-      if (frames_since_reset > 0) check_output();
-      frames_since_reset++;
-    end
+    if (armed && rst_n) check_output();
   end
 
   task automatic check_output;
@@ -218,7 +292,7 @@ module logic_tb;
   // Unknown outputs
   // Checked at every clock edge once reset has been asserted, and right after each assertion.
   task automatic check_known(input string when);
-    if ((^{p1, p1e, p2, en_out, en_vbn}) === 1'bx) begin
+    if ((^{p1, p1e, p2, en_out, en_vbn, sleep}) === 1'bx) begin
       unknown_outputs++;
       expect_true(1'b0, {"unknown output ", when});
     end
@@ -256,7 +330,8 @@ module logic_tb;
   endtask
 
   // Takes the present falling edge as tick 0
-  task automatic record_frame(input string label);
+  task automatic record_ticks(input string label, input string p1_expected, input string p1e_expected,
+                              input string p2_expected);
     string p1_seen;
     string p1e_seen;
     string p2_seen;
@@ -269,10 +344,21 @@ module logic_tb;
       p1e_seen = {p1e_seen, p1e === 1'b1 ? "1" : "0"};
       p2_seen = {p2_seen, p2 === 1'b1 ? "1" : "0"};
       expect_true(en_out === 1'b0 && en_vbn === 1'b0, {label, ": bus released"});
+      expect_true(sleep === 1'b0, {label, ": awake"});
     end
-    expect_true(p1_seen == P1_PATTERN, {label, ": p1 ticks ", p1_seen});
-    expect_true(p1e_seen == P1E_PATTERN, {label, ": p1e ticks ", p1e_seen});
-    expect_true(p2_seen == P2_PATTERN, {label, ": p2 ticks ", p2_seen});
+    expect_true(p1_seen == p1_expected, {label, ": p1 ticks ", p1_seen});
+    expect_true(p1e_seen == p1e_expected, {label, ": p1e ticks ", p1e_seen});
+    expect_true(p2_seen == p2_expected, {label, ": p2 ticks ", p2_seen});
+  endtask
+
+  task automatic record_frame(input string label);
+    record_ticks(label, P1_PATTERN, P1E_PATTERN, P2_PATTERN);
+  endtask
+
+  // The frame after reset or wake-up: phase 1 throughout, no p2
+  task automatic record_first_frame(input string label);
+    expect_true(model_tick == 0, {label, ": starts at tick 0"});
+    record_ticks(label, HOLD_PATTERN, HOLD_PATTERN, LOW_PATTERN);
   endtask
 
   task automatic check_static_test_frame(input string label, input bit out_expected, input bit vbn_expected);
@@ -289,7 +375,7 @@ module logic_tb;
     bit test_before;
     bit out_before;
     bit vbn_before;
-    test_before = model_test;
+    test_before = model_hold();
     out_before = en_out;
     vbn_before = en_vbn;
     while (model_tick != 15) begin
@@ -297,7 +383,56 @@ module logic_tb;
       expect_true(p1 === (test_before || pattern_bit(P1_PATTERN, model_tick)), {label, ": p1 unchanged before tick 15"});
       expect_true(p2 === (!test_before && pattern_bit(P2_PATTERN, model_tick)), {label, ": p2 unchanged before tick 15"});
       expect_true(en_out === out_before && en_vbn === vbn_before, {label, ": enables unchanged before tick 15"});
+      expect_true(sleep === 1'b0, {label, ": awake before tick 15"});
     end
+  endtask
+
+  // Power-down helpers
+  task automatic check_asleep(input string label, input int ticks);
+    for (int tick = 0; tick < ticks; tick++) begin
+      @(negedge clk);
+      expect_true(sleep === 1'b1, {label, ": sleep high"});
+      expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0, {label, ": phases low while asleep"});
+      expect_true(en_out === 1'b0 && en_vbn === 1'b0, {label, ": bus released while asleep"});
+    end
+  endtask
+
+  // pd raised at a falling edge in the given tick: the frame runs to its end, then sleep
+  task automatic enter_sleep(input string label, input int tick, input int asleep_ticks);
+    wait_tick(tick);
+    pd = 1'b1;
+    check_no_change_until_boundary(label);
+    check_asleep(label, asleep_ticks);
+  endtask
+
+  // Bounded wait, so that a design which never gives the edge fails a check instead of the watchdog
+  task automatic wait_p2_fall(input int max_ticks, output bit seen);
+    seen = 1'b0;
+    fork
+      begin
+        @(negedge p2);
+        seen = 1'b1;
+      end
+      repeat (max_ticks) @(negedge clk);
+    join_any
+    disable fork;
+  endtask
+
+  // pd dropped at a falling edge while asleep: sleep falls at the next edge, the edge after it is
+  // tick 0 of a phase-1 frame, and normal frames follow
+  task automatic wake(input string label);
+    realtime released;
+    bit      seen;
+    pd = 1'b0;
+    released = $realtime;
+    @(negedge clk);
+    expect_true(sleep === 1'b0 && p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0,
+                {label, ": sleep low, phases still low one edge after pd falls"});
+    @(negedge clk);
+    record_first_frame({label, ": first frame after wake"});
+    wait_p2_fall(2 * FRAME_TICKS, seen);
+    expect_true(seen && $realtime - released < WAKE_LIMIT,
+                $sformatf("%s: first p2 fall %.0f ns after pd falls", label, $realtime - released));
   endtask
 
   // Scenarios
@@ -306,10 +441,10 @@ module logic_tb;
     rst_n = 1'b0;
     armed = 1'b1;
     #(RESET_SETTLE);
-    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0 && en_out === 1'b0 && en_vbn === 1'b0,
+    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0 && en_out === 1'b0 && en_vbn === 1'b0 && sleep === 1'b0,
                 "reset: outputs low without a clock edge");
     repeat (3) @(negedge clk);
-    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0 && en_out === 1'b0 && en_vbn === 1'b0,
+    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0 && en_out === 1'b0 && en_vbn === 1'b0 && sleep === 1'b0,
                 "reset: outputs held low");
 
     // Release between edges, then tick 0 after exactly one rising edge
@@ -320,7 +455,9 @@ module logic_tb;
     @(negedge clk);
     expect_true(p1 === 1'b1 && p1e === 1'b1 && p2 === 1'b0 && model_tick == 0,
                 "reset: tick 0 one clock after release");
-    record_frame("first frame after reset");
+    record_first_frame("first frame after reset");
+    @(negedge clk);
+    record_frame("second frame after reset");
   endtask
 
   task automatic run_pattern;
@@ -334,20 +471,25 @@ module logic_tb;
   endtask
 
   // Asynchronous reset in mid-tick, inputs cleared while it is held
-  task automatic pulse_reset(input string label, input int tick);
-    wait_tick(tick);
+  task automatic assert_reset(input string label);
     #(HALF_PERIOD / 2);
     rst_n = 1'b0;
     #(RESET_SETTLE);
-    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0 && en_out === 1'b0 && en_vbn === 1'b0,
-                {label, ": outputs low at once"});
+    expect_true(p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0 && en_out === 1'b0 && en_vbn === 1'b0 && sleep === 1'b0,
+                {label, ": outputs and sleep low at once"});
     test_en = 1'b0;
     test_sel = 2'b00;
+  endtask
+
+  task automatic pulse_reset(input string label, input int tick);
+    wait_tick(tick);
+    assert_reset(label);
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     @(negedge clk);
     expect_true(model_tick == 0 && p1 === 1'b1 && p1e === 1'b1 && p2 === 1'b0,
                 {label, ": tick 0 one clock after release"});
+    record_first_frame({label, ": first frame"});
     check_frame_pattern({label, ": next frame"});
   endtask
 
@@ -438,6 +580,91 @@ module logic_tb;
     pulse_reset("reset in test mode", 8);
   endtask
 
+  // pd at every tick of a normal frame, asleep for a little longer each time. A pd pulse that ends
+  // before tick 15 is not seen.
+  task automatic run_pd_every_tick;
+    for (int tick = 0; tick < FRAME_TICKS; tick++) begin
+      enter_sleep($sformatf("pd at tick %0d", tick), tick, 3 + tick);
+      wake($sformatf("wake after pd at tick %0d", tick));
+    end
+
+    wait_tick(3);
+    pd = 1'b1;
+    wait_tick(12);
+    pd = 1'b0;
+    check_frame_pattern("pd pulse inside a frame is not taken");
+  endtask
+
+  // pd in test mode with each bus selection: the test frame ends, then sleep with the bus released.
+  // With out on the bus, test mode is kept through sleep and the bus comes back in the first frame.
+  task automatic run_pd_in_test_mode;
+    for (int code = 0; code < 4; code++) begin
+      string label;
+      label = $sformatf("pd in test mode, select %02b", code[1:0]);
+      wait_tick(2);
+      test_en = 1'b1;
+      test_sel = code[1:0];
+      wait_frame_end;
+      check_static_test_frame(label, code == 1, code == 2);
+      enter_sleep(label, 6 + code, FRAME_TICKS);
+      if (code == 1) begin
+        pd = 1'b0;
+        @(negedge clk);
+        expect_true(sleep === 1'b0 && en_out === 1'b0, {label, ": bus still released one edge after pd falls"});
+        check_static_test_frame({label, ", first frame after wake"}, 1'b1, 1'b0);
+        wait_tick(5);
+        test_en = 1'b0;
+        test_sel = 2'b00;
+        check_no_change_until_boundary({label, ", exit"});
+        check_frame_pattern({label, ", normal after exit"});
+      end else begin
+        test_en = 1'b0;
+        test_sel = 2'b00;
+        wake(label);
+      end
+    end
+  endtask
+
+  // Reset and power-down together
+  task automatic run_pd_with_reset;
+    int rises_before;
+
+    // pd released while reset is held
+    enter_sleep("pd released in reset", 9, 5);
+    assert_reset("pd released in reset");
+    @(negedge clk);
+    pd = 1'b0;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    @(negedge clk);
+    record_first_frame("pd released in reset: first frame");
+    check_frame_pattern("pd released in reset: next frame");
+
+    // Reset pulsed while asleep, pd kept high: asleep again at the first edge, no phase pulse
+    enter_sleep("reset while asleep", 4, 7);
+    rises_before = phase_rises;
+    assert_reset("reset while asleep");
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    @(posedge clk);
+    #(HALF_PERIOD / 2);
+    expect_true(sleep === 1'b1, "reset while asleep: asleep at the first edge");
+    check_asleep("reset while asleep", FRAME_TICKS);
+    expect_true(phase_rises == rises_before, "reset while asleep: no phase pulse");
+    wake("reset while asleep");
+
+    // pd high through reset release, from a running frame
+    wait_tick(11);
+    rises_before = phase_rises;
+    assert_reset("pd through reset release");
+    pd = 1'b1;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    check_asleep("pd through reset release", 2 * FRAME_TICKS);
+    expect_true(phase_rises == rises_before, "pd through reset release: no phase pulse");
+    wake("pd through reset release");
+  endtask
+
   // Watchdog in clock cycles
   // A hang ends the run without a summary, so it cannot be read as a count of failed checks.
   always @(posedge clk) begin
@@ -457,6 +684,8 @@ module logic_tb;
     $display("follower_checks %0d", follower_checks);
     $display("worst_follower_mv %.3f", worst_follower * 1e3);
 `endif
+    $display("p2_pulses %0d", p2_pulses);
+    $display("sleep_intervals %0d", sleep_intervals);
     $display("unknown_outputs %0d", unknown_outputs);
     $display("failures %0d", failures);
     $finish;
@@ -473,9 +702,16 @@ module logic_tb;
       run_bus_select;
       run_reset_in_phase_2;
       run_reset_in_test_mode;
+      run_pd_every_tick;
+      run_pd_in_test_mode;
+      run_pd_with_reset;
       run_levels;
     end else if (scenario == "midframe_request") begin
       run_midframe_request;
+    end else if (scenario == "power_down") begin
+      run_pd_every_tick;
+      run_pd_in_test_mode;
+      run_pd_with_reset;
     end else begin
       failures++;
       $display("FAIL unknown scenario %s", scenario);

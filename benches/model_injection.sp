@@ -8,7 +8,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 0.5u
-xbias iref vbn vbnc vbpc vdd 0 brosca_bias
+xbias iref vbn vbnc vbpc 0 vdd 0 brosca_bias
 vcm cm 0 {vcm}
 xdut cm vm out vbn vbnc vbpc vdd 0 brosca_ota
 cload out 0 2p
@@ -19,7 +19,7 @@ bclock clocksource 0 v = {vdd} * v(clockpulse)
 rclk clocksource clk 1k
 vrst rstsource 0 pwl(0 0 400n 0 401n {vdd})
 rrst rstsource rst_n 1k
-xphases clk rst_n 0 0 0 p1 p1e p2 en_out en_vbn vdd 0 brosca_phases
+xphases clk rst_n 0 0 0 0 p1 p1e p2 en_out en_vbn sleep vdd 0 brosca_phases
 cwp1 p1 0 5f
 cwp1e p1e 0 5f
 cwp2 p2 0 5f
@@ -34,7 +34,7 @@ xcaps vin vref vm out p1 p1e p2 vdd 0 brosca_caps
 
 .control
 option reltol=1e-5
-tran 10n 2.1u
+tran 10n 7.1u
 write injection.raw v(vm) v(p1) v(p1e)
 .endc
 .end

@@ -13,18 +13,19 @@ module model_tb;
   logic p2;
   logic en_out;
   logic en_vbn;
+  logic sleep;
   real  vin;
   real  vref;
   real  vcm;
   real  out;
 
   brosca_phases phases (
-    .clk(clk), .rst_n(rst_n), .test_en(1'b0), .test_sel(2'b00),
-    .p1(p1), .p1e(p1e), .p2(p2), .en_out(en_out), .en_vbn(en_vbn)
+    .clk(clk), .rst_n(rst_n), .test_en(1'b0), .test_sel(2'b00), .pd(1'b0),
+    .p1(p1), .p1e(p1e), .p2(p2), .en_out(en_out), .en_vbn(en_vbn), .sleep(sleep)
   );
 
   brosca_stage_model stage (
-    .vin(vin), .vref(vref), .vcm(vcm), .p1(p1), .p1e(p1e), .p2(p2), .out(out)
+    .vin(vin), .vref(vref), .vcm(vcm), .p1(p1), .p1e(p1e), .p2(p2), .sleep(sleep), .out(out)
   );
 
   always #(HALF_PERIOD) clk = ~clk;

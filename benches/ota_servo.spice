@@ -8,7 +8,7 @@
 * supply and bias
 vdd vdd 0 {vdd}
 iref vdd iref 0.5u
-xbias iref vbn vbnc vbpc vdd 0 brosca_bias
+xbias iref vbn vbnc vbpc 0 vdd 0 brosca_bias
 
 * input at vcm with the AC drive on inp
 * The step's 10 ns edges are still 20 times faster than the output can follow. With 1 ns edges the reversal at

@@ -4,6 +4,9 @@
 .param vdd=1.8 vref=0.8 vcm=1.165 ramp=5u
 
 vinsource insource 0 pwl(0 0 {ramp} {vref})
+vrstsource rstsource 0 pwl(0 0 {ramp + 1u} 0 {ramp + 1.001u} {vdd})
+vpdsource pdsource 0 0
+vrefon refon 0 1
 vclockgate clockgate 0 1
 vtensource tensource 0 pwl(0 0 {ramp} {vdd})
 vts0source ts0source 0 pwl(0 0 {ramp} {vdd})

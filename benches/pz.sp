@@ -12,7 +12,7 @@
 * supply, bias and the bench pins
 vdd vdd 0 {vdd}
 iref vdd iref 0.5u
-xbias iref vbn vbnc vbpc vdd 0 brosca_bias
+xbias iref vbn vbnc vbpc 0 vdd 0 brosca_bias
 vcmsource cmsource 0 {vcm}
 rcm cmsource vcm 100
 vrefsource refsource 0 {vref}

@@ -3,9 +3,10 @@
 
 .param vdd=1.8 vref=0.8 vcm=1.165 ramp=2u
 
-* One frame in test mode from reset, left at the tick 15 near 7.7 us, so the follower charges the phase-1
-* compensation capacitor to vcm before the first sample. The first frame after reset is lost without it.
-vtensource tensource 0 pwl(0 0 {ramp} {vdd} 6u {vdd} 6.001u 0)
+vrstsource rstsource 0 pwl(0 0 {ramp + 1u} 0 {ramp + 1.001u} {vdd})
+vpdsource pdsource 0 0
+vrefon refon 0 1
+vtensource tensource 0 0
 vts0source ts0source 0 0
 vts1source ts1source 0 0
 

@@ -53,7 +53,7 @@ def deck(ota, devices, kit):
 .temp 27
 vdd vdd 0 1.8
 iref vdd iref 0.5u
-xbias iref vbn vbnc vbpc vdd 0 brosca_bias
+xbias iref vbn vbnc vbpc 0 vdd 0 brosca_bias
 vcm inp 0 {VCM}
 xdut inp out out vbn vbnc vbpc vdd 0 brosca_ota
 cload out 0 2p

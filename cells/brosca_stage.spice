@@ -5,16 +5,19 @@
 .include brosca_caps.spice
 .include brosca_mux.spice
 
-.subckt brosca_stage vdda vssa vddd vssd vin vref vcm iref out bus clk rst_n test_en test_sel0 test_sel1 p2
+.subckt brosca_stage vdda vssa vddd vssd vin vref vcm iref out bus clk rst_n test_en test_sel0 test_sel1 pd p2
 
 * analog core
-xbias iref vbn vbnc vbpc vdda vssa brosca_bias
+xbias iref vbn vbnc vbpc sleep vdda vssa brosca_bias
 xota vcm vm out vbn vbnc vbpc vdda vssa brosca_ota
 xcaps vin vref vm out p1 p1e p2i vdda vssa brosca_caps
 xmux out vbn bus en_out en_vbn vdda vssa brosca_mux
 
+* out to vssa in power-down, where the OTA leaves it floating
+xpdout out vssa sleep vdda vssa brosca_tg
+
 * phase logic on the digital supply
-xphases clk rst_n test_en test_sel0 test_sel1 p1 p1e p2i en_out en_vbn vddd vssd brosca_phases
+xphases clk rst_n test_en test_sel0 test_sel1 pd p1 p1e p2i en_out en_vbn sleep vddd vssd brosca_phases
 
 * p2 to the next stage, buffered so its wiring does not load the S2 and S5 enables
 * out is valid at the falling edge of p2.
@@ -26,4 +29,5 @@ cwout out vssa 10f
 cwp1 p1 vssd 5f
 cwp1e p1e vssd 5f
 cwp2i p2i vssd 5f
+cwsleep sleep vssd 5f
 .ends brosca_stage

@@ -11,7 +11,8 @@ The G rows come from a review of the B = 3 design, its phase-1 compensation and 
 specification and the plan. Several of its estimates were by hand and were then set against the runs that
 the last column names. The H rows are cases that the drawing of the bias mirror, the switches, the S3
 dummy's inverter and the capacitor array found, by simulation of their extraction. R12 and R13 come from a
-review of the design as built, which ran the pz, stage and loop benches. The last column names the
+review of the design as built, which ran the pz, stage and loop benches, and R15 to R18 from a review of the
+plan's power-down, read before it was built. The last column names the
 sign-off row, bench or test that covers each case. Rows are judged by ``signoff run`` on each configuration in
 ``signoff/``.
 
@@ -111,6 +112,43 @@ sign-off row, bench or test that covers each case. Rows are judged by ``signoff 
      - Stage bench, rows ``function_typical``, ``function`` and ``startup``, figure ``hold_ns``;
        ``tests/test_bench_scripts.py``; loop and loop_mim benches, project rows
        ``phase_margin_follower_open`` and ``phase_margin_follower_open_mim`` at every corner.
+   * - R15
+     - With pd as an asynchronous clear, pd arriving 0.42 us into a phase 2 with vin at -FS would drop p2 while
+       out still slews near 0.53 V, and the next stage would store a reading 17 % of full scale wrong.
+     - risks a row
+     - pd is taken at the end of tick 15, like test_en, and the phases go low on that edge, so a phase 2 that
+       has started ends on its own edge. The clock gate closes from the next edge.
+     - Powerdown bench (pd rises 0.42 us into a -FS phase 2), project row ``power_down_samples`` at every
+       corner; logic bench, row ``logic_bench`` (pd requested at every tick, every p2 pulse 9 ticks long);
+       ``tests/test_phases.py`` (pd taken on every edge is caught).
+   * - R16
+     - Out pulled to vssa in power-down, with Ccs kept at vcm by a hold switch, would share charge with Ccs
+       when S6 closes, and the bias lines need about 1 us each to charge. At ss_cold the follower could not
+       reach vcm within the 1.25 us of p1e, so the first frame after wake-up would be wrong.
+     - risks a row
+     - After reset and after pd falls the logic holds phase 1 for one whole frame before its first phase 2,
+       so 6.25 us pass before p1e falls. No Ccs hold switch is built. The step bench's warm-up frame in test
+       mode is gone.
+     - Powerdown and powerdown_test benches, project rows ``wake_up``, ``wake_up_reset``,
+       ``power_down_samples`` and ``power_down_test_samples`` at every corner; stage bench, rows ``startup``
+       and ``function``, which now count the first strobe after reset; logic bench.
+   * - R17
+     - The vbpc stack's NMOS had its gate on iref, so with the reference kept running in power-down it would
+       sink 0.25 uA through the vbpc pull-up, and a bench with the reference off would never see it.
+     - bench measures the wrong thing
+     - The reference diode is shorted to vssa in power-down, so a reference kept running flows to vssa, and
+       the NMOS's gate moved to vbn, which is pulled to vssa too. The powerdown bench feeds iref from a
+       supply of its own and reads vdda and vddd with the reference on and off.
+     - Project rows ``power_down_current`` and ``power_down_current_no_reference`` at tt; fault
+       ``counter_free_clock``; bias bench, figure ``off_current_na``.
+   * - R18
+     - The supply current budget added up to 11.7 uA at tt with no room to reach 11.0 uA, and the clock gate
+       draws about 47 nA on the running clock in power-down too.
+     - minor
+     - The budget states the sum, with an aim of 11.3 uA from the logic and the stacks that does not slow the
+       wake-up. The vbnc stack runs on half its current, and the logic counts in Gray code. The aim is
+       missed at 11.55 uA (design notes, "Supply current against its aim").
+     - Stage bench, row ``supply_current`` at tt; powerdown bench, the power-down rows count the clock gate.
    * - B1
      - At ss_cold the test-mode follower powered up from out = vm = bus = 0 V stays at 0 V: the inn-side M1
        is off and the enhanced Gm has reversed sign. Confirmed in simulation.

@@ -33,3 +33,8 @@ export BROSCA_SDC = $(SDC_FILE)
 # Limits
 export NUM_CORES = 1
 export DETAILED_ROUTE_END_ITERATION = 20
+
+# Clock tree
+# The free and the gated clocks need no balancing at 3.2 MHz. Balanced, they got 23 clkbuf_8 with delay
+# chains, which would draw more than the logic itself.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -delay_buffer_derate 0 -buf_list sky130_fd_sc_hd__clkbuf_1

@@ -5,7 +5,7 @@ create_clock -name clk -period 312.5 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-set inputs [get_ports {rst_n test_en test_sel[*]}]
+set inputs [get_ports {rst_n test_en test_sel[*] pd}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs

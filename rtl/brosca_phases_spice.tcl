@@ -34,6 +34,9 @@ yosys hierarchy -check -top brosca_phases
 
 # Bus bits as test_sel0 and test_sel1, and every net free of the dot that write_spice puts before a bit index
 yosys splitnets -ports -format _
+
+# Aliased bits would come out as 0 V sources, so each alias is merged into one net
+yosys opt_clean -purge
 yosys cd brosca_phases
 yosys rename test_sel_0 test_sel0
 yosys rename test_sel_1 test_sel1

@@ -3,7 +3,8 @@
 // so out follows from Cs, Cf, Ct, the coupling of the open S3 from out to vm, and the OTA's input voltage at
 // each output level. The OTA is one pole at its unity-gain frequency with slew limits, and its static input
 // voltage at each output level comes from the simulated DC transfer, which carries the offset and the finite
-// gain of that corner.
+// gain of that corner. In power-down (sleep high) the OTA is off and out is pulled to vssa while every
+// switch is open; the bias start-up after sleep falls is not modelled.
 // Every parameter is read at time zero from the file named by +model_params=FILE (written by the model
 // bench from block simulations); a missing or unreadable value stops the run.
 `timescale 1ns / 1ps
@@ -17,6 +18,7 @@ module brosca_stage_model #(
   input  logic p1,
   input  logic p1e,
   input  logic p2,
+  input  logic sleep,
   output real  out
 );
 
@@ -147,9 +149,13 @@ module brosca_stage_model #(
     s3_before = p1e;
 
     // The output is held inside the levels of the simulated transfer, which stand in for the rails.
-    out = out + output_rate(vcm - vm, out) * STEP_NS * 1.0e-9;
-    if (out < level[0]) out = level[0];
-    if (out > level[points - 1]) out = level[points - 1];
+    if (sleep) begin
+      out = 0.0;
+    end else begin
+      out = out + output_rate(vcm - vm, out) * STEP_NS * 1.0e-9;
+      if (out < level[0]) out = level[0];
+      if (out > level[points - 1]) out = level[points - 1];
+    end
   end
 
 endmodule

@@ -76,13 +76,13 @@ def stage_plot(frames):
     return make_plot(time, {"v(p2)": p2, "v(out)": out})
 
 
-def test_transistor_levels_read_before_each_edge_but_the_first(tmp_path):
-    write_raw(tmp_path / "stage.raw", [stage_plot(len(model.LEVELS) + 1)])
+def test_transistor_levels_read_before_each_edge(tmp_path):
+    write_raw(tmp_path / "stage.raw", [stage_plot(len(model.LEVELS))])
     levels = model.transistor_levels(tmp_path)
-    assert levels == pytest.approx([0.1 * number for number in range(1, len(model.LEVELS) + 1)])
+    assert levels == pytest.approx([0.1 * number for number in range(len(model.LEVELS))])
 
 
 def test_transistor_levels_need_every_frame(tmp_path):
-    write_raw(tmp_path / "stage.raw", [stage_plot(len(model.LEVELS))])
+    write_raw(tmp_path / "stage.raw", [stage_plot(len(model.LEVELS) - 1)])
     with pytest.raises(MeasureError, match="whole phases 2"):
         model.transistor_levels(tmp_path)

@@ -238,17 +238,17 @@ def settling_run(errors_pct, windows=STEP_WINDOWS, time=STEP_TIME):
     return make_plot(time, {"v(out)": out, "v(p2)": strobe(time, windows)})
 
 
-# stage: a warm-up and five levels with known errors and hold times
+# stage: five levels from the first frame after reset, with known errors and hold times
 
 STAGE_TIME = grid(36.2e-6, 5e-9)
-STAGE_ENDS = tuple((10.7 + 5 * index) * 1e-6 for index in range(6))
-STAGE_STARTS = tuple(end - 2.8e-6 for end in STAGE_ENDS)
-STAGE_LEVELS = (0.8, 0.7, 0.75, 0.8, 0.85, 0.9)
+STAGE_ENDS = tuple((15.7 + 5 * index) * 1e-6 for index in range(5))
+STAGE_LEVELS = (0.7, 0.75, 0.8, 0.85, 0.9)
 STAGE_VREF = 0.8
 IDD_UA = 12.0
+REFERENCE_UA = 0.5
 # what the next stage's gate adds to its held value, and how long out stays put after the p2 edge
-STAGE_KICKS_MV = (0.1, 0.3, -0.2, 0.5, -0.4, 0.2)
-STAGE_DELAYS_NS = (5, 45, 30, 60, 20, 40)
+STAGE_KICKS_MV = (0.3, -0.2, 0.5, -0.4, 0.2)
+STAGE_DELAYS_NS = (45, 30, 60, 20, 40)
 HELD_AFTER = 10e-9
 HOLD_BAND = 0.8e-3
 SLEW = 1e6
@@ -256,7 +256,7 @@ REST = 0.5
 
 
 def stage_run(errors_pct, ends=STAGE_ENDS, kicks_mv=STAGE_KICKS_MV, delays_ns=STAGE_DELAYS_NS, droop=0.0):
-    """Each level is applied part-way through the phase 2 before its frame, as in the bench.
+    """Each level is applied part-way through the frame before its own, as in the bench.
 
     errors_pct sets what the next stage holds; out sits kicks_mv below it in the second half of phase 2,
     then leaves delays_ns after the p2 edge towards REST at SLEW. held follows out in phase 2, takes the
@@ -264,8 +264,8 @@ def stage_run(errors_pct, ends=STAGE_ENDS, kicks_mv=STAGE_KICKS_MV, delays_ns=ST
     """
     time = STAGE_TIME
     starts = [end - 2.8e-6 for end in ends]
-    changes = np.array(starts) + 1.5e-6
-    levels = np.array(STAGE_LEVELS + (STAGE_LEVELS[-1],))
+    changes = np.array(starts) - 3.5e-6
+    levels = np.array((STAGE_VREF,) + STAGE_LEVELS)
     insource = levels[np.searchsorted(changes, time, side="right")]
 
     out = np.full_like(time, REST)
@@ -295,8 +295,9 @@ def stage_run(errors_pct, ends=STAGE_ENDS, kicks_mv=STAGE_KICKS_MV, delays_ns=ST
         "v(p2)": strobe(time, list(zip(starts, ends))),
         "v(insource)": insource,
         "v(vref)": STAGE_VREF,
-        "i(vdda)": -(supply - 2.5e-6),
+        "i(vdda)": -(supply - 2.5e-6 - REFERENCE_UA * 1e-6),
         "i(vddd)": -2.5e-6,
+        "i(vrefsupply)": np.full_like(time, -REFERENCE_UA * 1e-6),
     })
 
 
@@ -315,8 +316,8 @@ def expected_frames(errors, kicks_mv=STAGE_KICKS_MV, delays_ns=STAGE_DELAYS_NS):
 
 
 @pytest.mark.parametrize("errors, startup", [
-    ((35.0, 2.5, -0.6, 0.9, -0.15, 0.4), STAGE_ENDS[2]),
-    ((35.0, 0.4, -0.15, 0.9, -0.6, 2.5), STAGE_ENDS[1]),
+    ((2.5, -0.6, 0.9, -0.15, 0.4), STAGE_ENDS[1]),
+    ((0.4, -0.15, 0.9, -0.6, 2.5), STAGE_ENDS[0]),
 ], ids=["worst-first", "worst-last"])
 def test_stage_worst_frame_startup_and_current(errors, startup):
     notes, values = figures(stage.figures(stage_run(errors)))
@@ -331,69 +332,74 @@ def test_stage_worst_frame_startup_and_current(errors, startup):
 
 
 def test_stage_main_reads_raw_file(tmp_path, monkeypatch, capsys):
-    write_raw(tmp_path / "stage.raw", [stage_run((35.0, 2.5, -0.6, 0.9, -0.15, 0.4))])
+    write_raw(tmp_path / "stage.raw", [stage_run((2.5, -0.6, 0.9, -0.15, 0.4))])
     notes, values = figures(run_main(stage, tmp_path, monkeypatch, capsys))
-    assert len(notes) == 6
+    assert len(notes) == 5
     assert values == pytest.approx({"function_err_pct": 2.5, "startup_us": 20.7, "hold_ns": 20.8, "idd_ua": IDD_UA,
                                     "idd_analog_ua": IDD_UA - 2.5, "idd_digital_ua": 2.5}, rel=1e-6)
 
 
 def test_stage_judges_the_held_value():
-    # out at the edge is 0.7 mV under held in the level frames, so out alone would read 0.4125 % at worst
-    errors, kicks = (35.0, 0.5, -0.3, 0.2, 0.1, 0.4), (0.0, 0.7, 0.7, 0.7, 0.7, 0.7)
+    # out at the edge is 0.7 mV under held, so out alone would read 0.4125 % at worst
+    errors, kicks = (0.5, -0.3, 0.2, 0.1, 0.4), (0.7, 0.7, 0.7, 0.7, 0.7)
     notes, values = figures(stage.figures(stage_run(errors, kicks_mv=kicks, droop=20e3)))
 
     assert notes == [note for note, _ in expected_frames(errors, kicks_mv=kicks)]
     assert values["function_err_pct"] == pytest.approx(0.5, rel=1e-6)
-    assert values["startup_us"] == pytest.approx(STAGE_ENDS[1] * 1e6, abs=1e-6)
+    assert values["startup_us"] == pytest.approx(STAGE_ENDS[0] * 1e6, abs=1e-6)
 
 
 @pytest.mark.parametrize("rotation", [0, 2, 4])
-def test_stage_hold_is_the_shortest_level_frame(rotation):
-    # the warm-up frame holds for 5.8 ns, the shortest of all, and does not count
-    delays = STAGE_DELAYS_NS[:1] + STAGE_DELAYS_NS[1:][rotation:] + STAGE_DELAYS_NS[1:][:rotation]
-    errors = (35.0, 2.5, -0.6, 0.9, -0.15, 0.4)
+def test_stage_hold_is_the_shortest_frame(rotation):
+    delays = STAGE_DELAYS_NS[rotation:] + STAGE_DELAYS_NS[:rotation]
+    errors = (2.5, -0.6, 0.9, -0.15, 0.4)
     notes, values = figures(stage.figures(stage_run(errors, delays_ns=delays)))
 
     frames = expected_frames(errors, delays_ns=delays)
     assert notes == [note for note, _ in frames]
-    assert frames[0][1] == pytest.approx(5.8)
-    assert values["hold_ns"] == pytest.approx(min(hold for _, hold in frames[1:]), abs=1e-3)
+    assert values["hold_ns"] == pytest.approx(min(hold for _, hold in frames), abs=1e-3)
 
 
 def test_stage_out_that_leaves_at_the_edge_holds_for_its_slew_alone():
-    delays = (5, 45, 30, 0, 20, 40)
-    notes, values = figures(stage.figures(stage_run((35.0, 2.5, -0.6, 0.9, -0.15, 0.4), delays_ns=delays)))
+    delays = (45, 30, 0, 20, 40)
+    notes, values = figures(stage.figures(stage_run((2.5, -0.6, 0.9, -0.15, 0.4), delays_ns=delays)))
     assert values["hold_ns"] == pytest.approx(0.8, abs=1e-3)
-    assert notes[3].endswith("hold 0.8 ns")
+    assert notes[2].endswith("hold 0.8 ns")
 
 
 def test_stage_out_that_never_leaves_its_edge_value_fails():
-    delays = (5, 45, 30, 60, 20, 1000)
+    delays = (45, 30, 60, 20, 1000)
     with pytest.raises(MeasureError, match="stays within 0.8 mV"):
-        stage.figures(stage_run((35.0, 2.5, -0.6, 0.9, -0.15, 0.4), delays_ns=delays))
+        stage.figures(stage_run((2.5, -0.6, 0.9, -0.15, 0.4), delays_ns=delays))
 
 
-def test_stage_needs_six_frames():
-    with pytest.raises(MeasureError, match="expected 6 phases 2"):
-        stage.figures(stage_run((35.0, 2.5, -0.6, 0.9, -0.15), ends=STAGE_ENDS[:5]))
+def test_stage_needs_five_frames():
+    with pytest.raises(MeasureError, match="expected 5 phases 2"):
+        stage.figures(stage_run((2.5, -0.6, 0.9, -0.15), ends=STAGE_ENDS[:4]))
+
+
+def test_stage_wrong_first_frame_counts():
+    # the first strobe after reset is 1.2 % off: the start-up moves to the second and the error counts
+    notes, values = figures(stage.figures(stage_run((1.2, -0.6, 0.9, -0.15, 0.4))))
+    assert values["function_err_pct"] == pytest.approx(1.2, rel=1e-6)
+    assert values["startup_us"] == pytest.approx(STAGE_ENDS[1] * 1e6, abs=1e-6)
 
 
 def test_stage_needs_a_correct_frame():
     with pytest.raises(MeasureError, match="within 1%"):
-        stage.figures(stage_run((35.0, 2.5, -1.6, 1.9, -1.15, 1.4)))
+        stage.figures(stage_run((2.5, -1.6, 1.9, -1.15, 1.4)))
 
 
 def test_stage_strobe_high_at_the_start_fails():
-    plot = stage_run((35.0, 2.5, -0.6, 0.9, -0.15, 0.4))
+    plot = stage_run((2.5, -0.6, 0.9, -0.15, 0.4))
     plot.vectors["v(p2)"][:100] = 1.8
     with pytest.raises(MeasureError, match="starts before the record"):
         stage.figures(plot)
 
 
-@pytest.mark.parametrize("vector", ["i(vddd)", "v(held)"])
+@pytest.mark.parametrize("vector", ["i(vddd)", "i(vrefsupply)", "v(held)"])
 def test_stage_missing_vector_prints_nothing(vector, tmp_path, monkeypatch, capsys):
-    plot = stage_run((35.0, 2.5, -0.6, 0.9, -0.15, 0.4))
+    plot = stage_run((2.5, -0.6, 0.9, -0.15, 0.4))
     del plot.vectors[vector]
     plot.names.remove(vector)
     write_raw(tmp_path / "stage.raw", [plot])

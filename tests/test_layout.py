@@ -11,7 +11,7 @@ METAL_TEXT = {68, 69, 70, 71}
 # each drawn block and the ports that its schematic gives
 PORTS = {
     "brosca_ota": ("inp", "inn", "out", "vbn", "vbnc", "vbpc", "vdd", "vss"),
-    "brosca_bias": ("iref", "vbn", "vbnc", "vbpc", "vdd", "vss"),
+    "brosca_bias": ("iref", "vbn", "vbnc", "vbpc", "pd", "vdd", "vss"),
     "brosca_tg": ("a", "b", "en", "vdd", "vss"),
     "brosca_inv": ("a", "y", "vdd", "vss"),
     "brosca_caparray": ("vm", "cs", "cf", "comp", "vss"),

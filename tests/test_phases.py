@@ -13,8 +13,12 @@ RTL = ROOT / "rtl" / "brosca_phases.sv"
 SCRIPT = ROOT / "rtl" / "brosca_phases.ys"
 BENCH = ROOT / "benches" / "logic_tb.sv"
 TO_SPICE = ROOT / "rtl" / "brosca_phases_spice.tcl"
-SUMMARY = ("scenario", "checks", "unknown_outputs", "failures")
+SUMMARY = ("scenario", "checks", "p2_pulses", "sleep_intervals", "unknown_outputs", "failures")
 HANG_GUARD = 120
+
+# just above the present netlist: 11 flops, 2 clock gates and the logic between them
+FLOPS_MAX = 11
+CELLS_MAX = 40
 
 
 def tool(name):
@@ -34,11 +38,13 @@ def kit_dir():
     return path
 
 
-def run_bench(work, sources, defines=(), plusargs=()):
+# The RTL's clock gates and the gate netlist both run on the kit's functional cell models
+def run_bench(work, sources, plusargs=()):
+    models = kit_dir() / "verilog"
     image = work / "bench.vvp"
     compiled = subprocess.run(
-        [tool("iverilog"), "-g2012", *[f"-D{define}" for define in defines], "-o", str(image),
-         str(BENCH), *map(str, sources)],
+        [tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "logic_tb", "-o", str(image),
+         str(BENCH), *map(str, sources), str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")],
         capture_output=True, text=True, timeout=HANG_GUARD)
     if compiled.returncode != 0:
         pytest.fail(f"iverilog failed:\n{compiled.stderr}")
@@ -59,11 +65,14 @@ def run_bench(work, sources, defines=(), plusargs=()):
     return summary
 
 
-def mutate(work, original, replacement):
+def mutate(work, *changes):
+    """The RTL with each (original, replacement) made, every original found exactly once."""
     text = RTL.read_text()
-    assert text.count(original) == 1, f"mutation target not found once: {original!r}"
+    for original, replacement in changes:
+        assert text.count(original) == 1, f"mutation target not found once: {original!r}"
+        text = text.replace(original, replacement)
     path = work / "brosca_phases_mutant.sv"
-    path.write_text(text.replace(original, replacement))
+    path.write_text(text)
     return path
 
 
@@ -72,7 +81,9 @@ def mutate(work, original, replacement):
 def test_rtl_passes_bench(tmp_path):
     result = run_bench(tmp_path, [RTL])
     assert result["scenario"] == "all"
-    assert result["checks"] > 2000
+    assert result["checks"] > 15000
+    assert result["sleep_intervals"] >= 23
+    assert result["p2_pulses"] > 50
     assert result["unknown_outputs"] == 0
     assert result["failures"] == 0, "\n".join(result["fail_lines"][:20])
 
@@ -82,23 +93,38 @@ def test_midframe_request_waits_for_tick_15(tmp_path):
     assert result["scenario"] == "midframe_request"
     assert result["failures"] == 0, "\n".join(result["fail_lines"][:20])
 
-    # Same request against a design that samples test_en on every edge
-    eager = mutate(tmp_path, "else if (frame_end) test_mode <= test_en;", "else test_mode <= test_en;")
+    # Same request against a design whose hold flop takes test_en on every edge
+    eager = mutate(tmp_path, ("always_ff @(posedge clk_frame or negedge rst_n) begin\n    if (!rst_n) hold",
+                              "always_ff @(posedge clk_run or negedge rst_n) begin\n    if (!rst_n) hold"))
     result = run_bench(tmp_path, [eager], plusargs=["+scenario=midframe_request"])
     assert any("unchanged before tick 15" in line for line in result["fail_lines"])
 
 
-@pytest.mark.parametrize("original, replacement, expected", [
-    ("&& !en_vbn;", ";", "break frame"),
-    ("(tick_next <= 4'd3)", "(tick_next <= 4'd4)", "p1e falls one tick before p1"),
-    ("if (!rst_n) tick <= 4'd15;", "if (!rst_n) tick <= 4'd0;", "first frame after reset"),
-    ("(test_sel == SEL_OUT)", "test_sel[0]", "11 releases the bus"),
-    ("(tick_next <= 4'd14)", "(tick_next <= 4'd15)", "p2 ticks"),
-    ("(tick_next >= 4'd6)", "(tick_next >= 4'd4)", "p1 and p2 high together"),
-    ("      p2  <= 1'b0;\n    end else", "    end else", "unknown output"),
-])
-def test_bench_catches_faulty_design(tmp_path, original, replacement, expected):
-    result = run_bench(tmp_path, [mutate(tmp_path, original, replacement)])
+def test_power_down_scenarios_pass(tmp_path):
+    result = run_bench(tmp_path, [RTL], plusargs=["+scenario=power_down"])
+    assert result["scenario"] == "power_down"
+    assert result["sleep_intervals"] >= 23
+    assert result["failures"] == 0, "\n".join(result["fail_lines"][:20])
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ([("&& !en_vbn;", ";")], "break frame"),
+    ([("(tick_next <= 4'd3)", "(tick_next <= 4'd4)")], "p1e falls one tick before p1"),
+    ([("if (!rst_n) count <= 4'd0;", "if (!rst_n) count <= 4'd1;")], "second frame after reset"),
+    ([("(test_sel == SEL_OUT)", "test_sel[0]")], "11 releases the bus"),
+    ([("(tick_next <= 4'd14)", "(tick_next <= 4'd15)")], "p2 ticks"),
+    ([("(tick_next >= 4'd6)", "(tick_next >= 4'd4)")], "p1 and p2 high together"),
+    ([("      p2  <= 1'b0;\n    end else", "    end else")], "unknown output"),
+    # pd acting on every edge, as a clear
+    ([("assign go_sleep = frame_end && pd;", "assign go_sleep = pd;"),
+      ("else if (frame_end) sleep <= pd;", "else sleep <= pd;")], "p2 pulse lasts 9 ticks"),
+    ([("test_en || pd || (hold && !p1)", "test_en || (hold && !p1)")], "first frame after wake"),
+    ([(".GATE(!sleep)", ".GATE(1'b1)")], "no gate edges while asleep"),
+    ([("else if (frame_end) sleep <= pd;", "else if (frame_end) sleep <= 1'b0;")], "sleep high"),
+], ids=["break_frame", "p1e_late", "reset_tick", "select_11", "p2_long", "overlap", "p2_no_reset",
+        "pd_every_edge", "no_wake_frame", "gate_open_asleep", "sleep_not_set"])
+def test_bench_catches_faulty_design(tmp_path, changes, expected):
+    result = run_bench(tmp_path, [mutate(tmp_path, *changes)])
     assert result["failures"] > 0
     assert any(expected in line for line in result["fail_lines"]), "\n".join(result["fail_lines"][:20])
 
@@ -138,9 +164,9 @@ def gate_level(tmp_path_factory):
 
 def test_netlist_passes_bench(gate_level):
     work, verilog, _ = gate_level
-    models = kit_dir() / "verilog"
-    result = run_bench(work, [verilog, models / "primitives.v", models / "sky130_fd_sc_hd.v"],
-                       defines=["FUNCTIONAL", "UNIT_DELAY=#1"])
+    result = run_bench(work, [verilog])
+    assert result["scenario"] == "all"
+    assert result["sleep_intervals"] >= 23
     assert result["unknown_outputs"] == 0
     assert result["failures"] == 0, "\n".join(result["fail_lines"][:20])
 
@@ -149,16 +175,18 @@ def test_netlist_is_small(gate_level):
     _, verilog, _ = gate_level
     cells = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", verilog.read_text(), re.M)
     flops = [cell for cell in cells if re.match(r"sky130_fd_sc_hd__df", cell)]
-    assert len(flops) <= 12
-    assert len(cells) <= 45
-    assert not [cell for cell in cells if re.search(r"lpflow|clkp|sdf", cell)]
+    gates = [cell for cell in cells if re.search(r"clkp", cell)]
+    assert len(flops) <= FLOPS_MAX
+    assert len(cells) <= CELLS_MAX
+    assert gates == ["sky130_fd_sc_hd__dlclkp_1"] * 2
+    assert not [cell for cell in cells if re.search(r"lpflow|sdf", cell)]
 
 
 def test_spice_subcircuit(gate_level):
     _, verilog, spice = gate_level
     lines = [line for line in spice.read_text().splitlines() if line.strip() and not line.startswith("*")]
-    assert lines[0] == (".SUBCKT brosca_phases clk rst_n test_en test_sel0 test_sel1 "
-                        "p1 p1e p2 en_out en_vbn vdd vss")
+    assert lines[0] == (".SUBCKT brosca_phases clk rst_n test_en test_sel0 test_sel1 pd "
+                        "p1 p1e p2 en_out en_vbn sleep vdd vss")
     assert lines[-1] == ".ENDS brosca_phases"
     instances = lines[1:-1]
     assert len(instances) == len(re.findall(r"^\s*sky130_fd_sc_hd__\w+\s+\S+\s*\(", verilog.read_text(), re.M))
@@ -167,7 +195,12 @@ def test_spice_subcircuit(gate_level):
     assert kit_ports("sky130_fd_sc_hd__dfrtp_1") == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
     p1_flop = [line.split() for line in instances if line.split()[-2] == "p1"]
     assert len(p1_flop) == 1
-    assert p1_flop[0][1] == "clk" and p1_flop[0][3] == "rst_n" and p1_flop[0][4:8] == ["vss", "vss", "vdd", "vdd"]
+    assert p1_flop[0][1] == "clk_run" and p1_flop[0][3] == "rst_n" and p1_flop[0][4:8] == ["vss", "vss", "vdd", "vdd"]
+
+    # only the sleep flop and the run gate on the bench clock
+    assert kit_ports("sky130_fd_sc_hd__dlclkp_1") == ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
+    on_clock = sorted((fields[-1], fields[-2]) for fields in map(str.split, instances) if fields[1] == "clk")
+    assert on_clock == [("sky130_fd_sc_hd__dfrtp_1", "sleep"), ("sky130_fd_sc_hd__dlclkp_1", "clk_run")]
     for fields in map(str.split, instances):
         assert fields[0].startswith("X")
         assert len(fields) == len(kit_ports(fields[-1])) + 2

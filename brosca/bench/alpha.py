@@ -12,7 +12,7 @@ DECK = """* alpha: OTA follower at vcm
 .include "{netlist}"
 vdd vdd 0 {{vdd}}
 iref vdd iref 0.5u
-xbias iref vbn vbnc vbpc vdd 0 brosca_bias
+xbias iref vbn vbnc vbpc 0 vdd 0 brosca_bias
 vcm inp 0 {vcm}
 xdut inp out out vbn vbnc vbpc vdd 0 brosca_ota
 cload out 0 2p
@@ -32,7 +32,7 @@ GM_DECK = """* OTA transconductance with out held at vcm
 .include "{netlist}"
 vdd vdd 0 {{vdd}}
 iref vdd iref 0.5u
-xbias iref vbn vbnc vbpc vdd 0 brosca_bias
+xbias iref vbn vbnc vbpc 0 vdd 0 brosca_bias
 vinp inp 0 dc {vcm} ac 1
 vinn inn 0 {vcm}
 vout out 0 {vcm}

@@ -14,12 +14,26 @@ from brosca.measure import MeasureError, RawError, edges, emit, read_raw
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# The phase logic instantiates the kit's clock gate, which Icarus runs as the kit's own functional model
+KIT_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+KIT_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
 # a hung simulation, not a slow one: the longest deck here takes about four minutes
 RUN_GUARD_S = 1800
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def kit_models():
+    """The kit's Verilog cell models, from PDK_ROOT."""
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    paths = [folder / name for name in KIT_MODELS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError(f"the kit's cell models are missing: {', '.join(missing)}")
+    return paths
 
 
 def run_folder():

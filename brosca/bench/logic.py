@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from brosca.bench.common import report
+from brosca.bench.common import KIT_DEFINES, kit_models, report
 from brosca.bench.model import parameters, write_parameters
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -17,7 +17,7 @@ SOURCES = [ROOT / "benches" / "logic_tb.sv", ROOT / "rtl" / "brosca_phases.sv", 
 COMPILE_GUARD_S = 120
 RUN_GUARD_S = 900
 
-COUNTS = ("checks", "model_samples", "follower_checks", "unknown_outputs", "failures")
+COUNTS = ("checks", "model_samples", "follower_checks", "p2_pulses", "sleep_intervals", "unknown_outputs", "failures")
 ERRORS = ("worst_error_mv", "worst_follower_mv")
 SHOWN_FAILURES = 5
 
@@ -48,7 +48,7 @@ def summary(output):
             raise BenchError(f"'{key} {found[key]}' is not a number") from None
 
     # a run that checked nothing of the model is not a pass
-    for key in ("checks", "model_samples", "follower_checks"):
+    for key in ("checks", "model_samples", "follower_checks", "sleep_intervals"):
         if found[key] == 0:
             raise BenchError(f"the run made no {key.replace('_', ' ')}")
 
@@ -67,7 +67,8 @@ def figure_lines(result):
 
     lines = [f"* {result['checks']} checks, {result['model_samples']} model samples within "
              f"{millivolts(result['worst_error_mv'])} of vref + 4 (vin - vref), "
-             f"{result['follower_checks']} test-mode ticks within {millivolts(result['worst_follower_mv'])} of vcm"]
+             f"{result['follower_checks']} test-mode ticks within {millivolts(result['worst_follower_mv'])} of vcm, "
+             f"{result['p2_pulses']} p2 pulses, {result['sleep_intervals']} power-downs"]
     lines += [f"* {line}" for line in result["fail_lines"][:SHOWN_FAILURES]]
     if result["failures"] > SHOWN_FAILURES:
         lines.append(f"* {result['failures'] - SHOWN_FAILURES} more FAIL lines in logic.log")
@@ -106,7 +107,8 @@ def main():
 
     # Testbench
     image = folder / "logic.vvp"
-    run([tools["iverilog"], "-g2012", "-DSTAGE_MODEL", "-o", str(image), *map(str, SOURCES)],
+    run([tools["iverilog"], "-g2012", "-DSTAGE_MODEL", *KIT_DEFINES, "-s", "logic_tb", "-o", str(image),
+         *map(str, SOURCES + kit_models())],
         folder / "compile.log", COMPILE_GUARD_S, folder)
     output = run([tools["vvp"], "-n", str(image), f"+model_params={params}"],
                  folder / "logic.log", RUN_GUARD_S, folder)

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from brosca.bench.common import (BEFORE_EDGE, FULL_SCALE, GAIN, VCM, VREF, bench_deck, report, run_ngspice,
-                                 strobes, unit_capacitance)
+from brosca.bench.common import (BEFORE_EDGE, FULL_SCALE, GAIN, KIT_DEFINES, VCM, VREF, bench_deck, kit_models,
+                                 report, run_ngspice, strobes, unit_capacitance)
 from brosca.measure import MeasureError, edges, read_raw, value_at
 from brosca.measure.linearity import agreement_pct, best_line, nonlinearity_pct
 from brosca.measure.response import unity_gain_frequency
@@ -108,7 +108,7 @@ def ratios(folder):
 # Switches: the charge left on vm when S3 opens, with the OTA on out as in the stage
 
 def injection_jump(folder):
-    """Step of vm from just before p1e falls to just before p1 falls, the first frame after reset."""
+    """Step of vm from just before p1e falls to just before p1 falls, in the first frame with a phase 2."""
     (plot,) = read_raw(Path(folder) / "injection.raw")
     time, vm = plot.scale.real, plot.get("v(vm)")
     threshold = plot.get("v(p1)").max() / 2
@@ -159,7 +159,8 @@ def run_model(folder, params, name, plusargs):
     folder = Path(folder).resolve()
     image = folder / "model.vvp"
     if not image.exists():
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, MODEL_SOURCES)],
+        compiled = subprocess.run(["iverilog", "-g2012", *KIT_DEFINES, "-s", "model_tb", "-o", str(image),
+                                   *map(str, MODEL_SOURCES + kit_models())],
                                   capture_output=True, text=True, timeout=RUN_GUARD_S)
         if compiled.returncode != 0:
             raise RuntimeError(f"iverilog failed:\n{compiled.stderr}")
@@ -179,14 +180,14 @@ def run_model(folder, params, name, plusargs):
 # Transistor stage at typical
 
 def transistor_levels(folder):
-    """Settled outputs of the transistor stage at LEVELS, in order."""
+    """Settled outputs of the transistor stage at LEVELS, in order, from the first phase 2 after reset."""
     (plot,) = read_raw(Path(folder) / "stage.raw")
     rising, falling = strobes(plot)
-    if len(falling) != len(LEVELS) + 1 or rising.size != falling.size or np.any(rising >= falling):
-        raise MeasureError(f"expected {len(LEVELS) + 1} whole phases 2, found {len(rising)} rising and "
+    if len(falling) != len(LEVELS) or rising.size != falling.size or np.any(rising >= falling):
+        raise MeasureError(f"expected {len(LEVELS)} whole phases 2, found {len(rising)} rising and "
                            f"{len(falling)} falling p2 edges")
     time, out = plot.scale.real, plot.get("v(out)")
-    return np.array([value_at(time, out, end - BEFORE_EDGE) for end in falling[1:]])
+    return np.array([value_at(time, out, end - BEFORE_EDGE) for end in falling])
 
 
 # Figures

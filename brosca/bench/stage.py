@@ -1,4 +1,5 @@
-"""stage figures: worst held error over five input levels, start-up time, hold time of out, and supply current."""
+"""stage figures: worst held error over five input levels from the first strobe after reset, start-up time, hold
+time of out, and supply current."""
 
 from brosca.bench.common import FULL_SCALE, GAIN, plots, report, strobes
 from brosca.measure import MeasureError, average, first_time_outside, value_at, worst
@@ -9,19 +10,26 @@ HELD_AFTER_EDGE = 10e-9
 HOLD_BAND = 0.001 * FULL_SCALE
 
 
+def held_sample(plot, rising, end):
+    """(error in % of full scale, vin, held value, ideal value) of the sample that the next stage takes at the p2
+    fall at end. The input is read where that phase 2 starts, because each deck moves it inside a phase 2."""
+    time = plot.scale.real
+    if not (rising < end).any():
+        raise MeasureError(f"phase 2 ending at {end * 1e6:.3f} us starts before the record")
+    start = rising[rising < end].max()
+    vin, vref = value_at(time, plot.get("v(insource)"), start), value_at(time, plot.get("v(vref)"), end)
+    ideal = vref + GAIN * (vin - vref)
+    sample = value_at(time, plot.get("v(held)"), end + HELD_AFTER_EDGE)
+    return abs(sample - ideal) / FULL_SCALE * 100, vin, sample, ideal
+
+
 def frames_of(plot):
     """(error in % of full scale, end time, hold time, note) for each phase 2 of the run, in order."""
-    time, out, held = plot.scale.real, plot.get("v(out)"), plot.get("v(held)")
+    time, out = plot.scale.real, plot.get("v(out)")
     rising, falling = strobes(plot)
     found = []
     for end in falling:
-        if not (rising < end).any():
-            raise MeasureError(f"phase 2 ending at {end * 1e6:.3f} us starts before the record")
-        start = rising[rising < end].max()
-        vin, vref = value_at(time, plot.get("v(insource)"), start), value_at(time, plot.get("v(vref)"), end)
-        ideal = vref + GAIN * (vin - vref)
-
-        sample = value_at(time, held, end + HELD_AFTER_EDGE)
+        error, vin, sample, ideal = held_sample(plot, rising, end)
         next_rise = rising[rising > end]
         stop = next_rise.min() if next_rise.size else time[-1]
 
@@ -33,29 +41,29 @@ def frames_of(plot):
         hold = leaves - end
         note = (f"* phase 2 ending at {end * 1e6:.3f} us: vin {vin:.4f} V, out {at_edge:.5f} V at the edge, "
                 f"held {sample:.5f} V, ideal {ideal:.5f} V, hold {hold * 1e9:.1f} ns")
-        found.append((abs(sample - ideal) / FULL_SCALE * 100, end, hold, note))
+        found.append((error, end, hold, note))
     return found
 
 
 def figures(plot):
     """Lines to print for the transient plot of the whole stage."""
     frames = frames_of(plot)
-    if len(frames) != LEVELS + 1:
-        raise MeasureError(f"expected {LEVELS + 1} phases 2 (a warm-up and {LEVELS} levels), found {len(frames)}")
+    if len(frames) != LEVELS:
+        raise MeasureError(f"expected {LEVELS} phases 2, one a level, found {len(frames)}")
     errors = [(error, end) for error, end, _, _ in frames]
 
     correct = [end for error, end in errors if error <= 1.0]
     if not correct:
         raise MeasureError("no phase 2 ends with the held output within 1% of full scale")
 
-    # the warm-up frame's output is not yet valid, so its hold time does not count
-    hold = min(hold for _, _, hold, _ in frames[1:])
+    hold = min(hold for _, _, hold, _ in frames)
 
+    # the bench's reference current counts with the analog supply
     time, first, last = plot.scale.real, errors[0][1], errors[-1][1]
-    analog = average(time, -plot.get("i(vdda)"), first, last)
+    analog = average(time, -plot.get("i(vdda)") - plot.get("i(vrefsupply)"), first, last)
     digital = average(time, -plot.get("i(vddd)"), first, last)
     return [note for _, _, _, note in frames] + [
-        ("function_err_pct", worst(errors[1:], lowest=False).value),
+        ("function_err_pct", worst(errors, lowest=False).value),
         ("startup_us", correct[0] * 1e6),
         ("hold_ns", hold * 1e9),
         ("idd_ua", (analog + digital) * 1e6),

@@ -4,7 +4,7 @@ BROSCA is a switched-capacitor amplifier with a non-inverting gain of 4 for the 
 optical-transceiver controller, in SKY130 with 1.8 V devices. It samples vin against vref once a frame at
 200 kHz and gives out = vref + 4 (vin - vref), valid at the falling edge of p2, into the 2 pF input of the next
 stage. The OTA's offset is cancelled in every frame. Its amplifier is Castello's Gm-enhanced symmetrical OTA,
-which reaches about 4.9 MHz into 2 pF at typical on a supply current of 11.7 uA for the whole stage.
+which reaches about 4.9 MHz into 2 pF at typical on a supply current of 11.6 uA for the whole stage.
 
 ![Stage transfer and error](stage_transfer.png)
 
@@ -24,6 +24,7 @@ which reaches about 4.9 MHz into 2 pF at typical on a supply current of 11.7 uA 
 | clk | input | 3.2 MHz clock, 16 ticks a frame |
 | rst_n | input | asynchronous reset, active low |
 | test_en, test_sel0, test_sel1 | input | test mode and bus selection, sampled once a frame at tick 15 |
+| pd | input | power-down, active high, sampled once a frame at tick 15 |
 
 ## Operating conditions
 
@@ -45,6 +46,16 @@ clock after rst_n rises. In test mode the logic holds phase 1, so out follows vc
 mux puts out (test_sel 01) or vbn (test_sel 10) on the bus. A change of test mode or selection takes effect at
 the next frame boundary, and a change from one bus source to the other passes through one frame with the bus
 released.
+
+pd, from the controller's logic on vddd, is taken at the end of tick 15 like test_en, so a phase 2 that has
+started always ends on its own p2 edge. From the next frame every phase and bus enable is low, the clock of
+every flip-flop but the one that watches pd is stopped by a kit clock gate, the reference diode is shorted to
+vssa with the bias mirror's three outputs at their off rails, and out is pulled to vssa. The reference current
+may keep running, and then flows to vssa.
+While the stage is off, pd is taken on every clock edge. After pd falls, and after reset, the logic holds
+phase 1 for one whole frame before its first phase 2, so the bias, the follower and Ccs settle and the first
+p2 strobe is a correct reading. The first p2 then falls 32.5 ticks (10.1 us) after pd. A reset that comes while
+pd is high leaves the stage off without a phase pulse. The clock must run while pd rises and falls.
 
 out is valid at the falling edge of p2, where the next stage opens its sampling switch. S5 opens about 0.2 ns
 before the port falls, and together with the next stage's own switch it moves out as they open, by about
@@ -71,15 +82,15 @@ metal 4 over each MIM as coupling to its bottom plate, about 4 % of the MIM, whi
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Closed-loop gain | six levels from -FS to +FS | | 3.9861 (-0.35 %) | | extraction, sign-off (model bench's transistor stage) |
+| Closed-loop gain | six levels from -FS to +FS | | 3.9860 (-0.35 %) | | extraction, sign-off (model bench's transistor stage) |
 | Closed-loop gain | best line over a full-scale ramp | | 3.9857 (-0.36 %) | 3.9834 (-0.42 %) at ff_hot | model, sign-off (model bench) |
 | Output at vin = vref | six levels, best line | | 0.8015 V (+1.5 mV) | | extraction, sign-off (model bench) |
-| Output error against vref + 4 (vin - vref) | five levels after a warm-up frame, the value held by the next stage's switch | at most 1 % of 0.8 V | 0.32 % | 0.43 % at ff_hot | extraction, sign-off (stage bench) |
-| Nonlinearity after gain and offset correction | full-scale ramp, 101 frames | at most 0.3 % of 0.8 V | 0.0037 % | 0.0079 % at ff_hot | model, sign-off (model bench) |
-| Model against transistors, settled output | six levels from -FS to +FS | at most 0.3 % of 0.8 V | 0.0060 % | | model and extraction, sign-off (model bench) |
-| Settling of a full-scale step at the end of phase 2 | from vcm to -FS and to +FS | at most 0.1 % | 0.0000021 % | 0.000014 % at ss_cold | extraction, sign-off (step bench) |
+| Output error against vref + 4 (vin - vref) | five levels from the first frame after reset, the value held by the next stage's switch | at most 1 % of 0.8 V | 0.33 % | 0.40 % at ff_hot | extraction, sign-off (stage bench) |
+| Nonlinearity after gain and offset correction | full-scale ramp, 101 frames | at most 0.3 % of 0.8 V | 0.0037 % | 0.0079 % at ss_hot | model, sign-off (model bench) |
+| Model against transistors, settled output | six levels from -FS to +FS | at most 0.3 % of 0.8 V | 0.0054 % | | model and extraction, sign-off (model bench) |
+| Settling of a full-scale step at the end of phase 2 | from vcm to -FS and to +FS | at most 0.1 % | 0.0000018 % | 0.000015 % at ss_cold | extraction, sign-off (step bench) |
 | Droop over one phase 2 | leakage on vm | at most 0.1 % | 0.0043 % | 0.0086 % at ss_hot | extraction, sign-off (step bench) |
-| Start-up, supply ramp to the first correct output | 5 us ramp, one test-mode frame after reset | at most 25 us | 15.7 us | 15.7 us | extraction, sign-off (stage bench) |
+| Start-up, supply ramp to the first correct output | 5 us ramp, the first strobe after reset | at most 25 us | 15.7 us | 15.7 us | extraction, sign-off (stage bench) |
 | Start-up in test mode from 0 V | | at most 25 us | 9.2 us | 10.2 us at ss_cold | extraction, sign-off (powerup bench) |
 
 Most of the gain error and the output's offset at vin = vref come from the two gates of S3. Open in phase 2,
@@ -116,17 +127,17 @@ At typical the output noise is 0.11 % of the 0.8 V full scale.
 | vcm headroom | ss, 1.62 V, -40 C | at least 50 mV | | 85 mV | extraction, sign-off (headroom bench) |
 | vcm headroom, every row of the OTA | ff, 1.62 V, 85 C (project row) | at least 50 mV | | 60 mV | extraction, sign-off (headroom bench) |
 | Phase margin, gain-of-4 loop | | at least 55 degrees | 64.3 degrees | 60.1 degrees at ff_hot | extraction, sign-off (loop bench) |
-| Phase margin, gain-of-4 loop, 30 samples | tt | at least 45 degrees | | 63.4 degrees | extraction, sign-off (loop bench) |
+| Phase margin, gain-of-4 loop, 30 samples | tt | at least 45 degrees | | 63.2 degrees | extraction, sign-off (loop bench) |
 | Phase margin, phase-1 follower | 2 pF, vm and Ccs | at least 45 degrees | 63.3 degrees | 56.9 degrees at ff_hot | extraction, sign-off (loop bench) |
 | Phase margin, phase-1 follower without the next stage | its switch open, vm and Ccs | at least 45 degrees (project row) | 60.2 degrees | 52.5 degrees at ff_hot | extraction, sign-off (loop bench) |
 | Phase margin, test-mode follower | bus 1 kOhm, 10 pF | at least 45 degrees | 76.8 degrees | 72.8 degrees at ff_hot | extraction, sign-off (loop bench) |
 | The four margins without the MIM plate coupling | gain-of-4 loop, phase-1 follower with and without the next stage, test-mode follower | 55, 45, 45, 45 degrees (project rows) | 63.9, 62.3, 59.0, 76.6 degrees | 59.6, 55.7, 51.0, 72.5 degrees at ff_hot | extraction with that coupling taken out, sign-off (loop_mim bench) |
-| Input offset sigma, untrimmed | 30 samples, read on the bus | at most 3 mV (2 mV stretch) | 1.84 mV | | extraction, sign-off (offset bench) |
+| Input offset sigma, untrimmed | 30 samples, read on the bus | at most 3 mV (2 mV stretch) | 2.30 mV | | extraction, sign-off (offset bench) |
 | Input offset sigma, untrimmed | 300 samples at tt, drawn OTA, the other leaves as schematics | | 2.36 mV, 95 % interval 2.18 to 2.56 mV | | extraction of the OTA, `make offset-stat` (not repeated with the leaves drawn) |
-| Bus reading against the gain-loop offset | 30 samples | at most 0.3 mV | | 0.085 mV | extraction, sign-off (offset bench) |
+| Bus reading against the gain-loop offset | 30 samples | at most 0.3 mV | | 0.10 mV | extraction, sign-off (offset bench) |
 | Right-half-plane poles of the gain-of-4 loop | 30 samples, poles fitted to the driving-point impedances of out, sa and sb | none | 0 | 0 | extraction, sign-off (pz bench) |
 | Stability guard, alpha over alpha at the stability edge | current forced into sa and sb until the gain-of-4 loop counts a right-half-plane pole | at least 1.25 (project row) | 1.40 | 1.34 at ff_hot | extraction, sign-off (edge bench) |
-| Closed-loop pole pair of the gain-of-4 loop | 30 samples, out's fit | | -1.11e7 +- 9.88e6j rad/s (damping 0.75), nominal | real part -1.13e7 to -1.08e7 rad/s, damping 0.72 to 0.76 | extraction, sign-off (pz bench logs); nominal from `signoff sim ... pz --corner tt --samples 0` |
+| Closed-loop pole pair of the gain-of-4 loop | 30 samples, out's fit | | -1.11e7 +- 9.88e6j rad/s (damping 0.75), nominal | real part -1.13e7 to -1.08e7 rad/s, damping 0.72 to 0.78 | extraction, sign-off (pz bench logs); nominal from `signoff sim ... pz --corner tt --samples 0` |
 
 ### Stability edge and the enhanced transconductance
 
@@ -154,20 +165,34 @@ a finer sweep across it. For such a pair the side of the axis is the direction i
 through the resonance (counterclockwise for a right-half-plane pole) and its real part is half the -3 dB width
 of the peak. A pair that the finer sweeps cannot place on one side fails the bench.
 
+### Power-down
+
+| Figure | Condition | Limit | Typical | Worst | Source, run |
+|---|---|---|---|---|---|
+| Current from vdda and vddd in power-down | clock running, reference current on | at most 100 nA at typical (project row) | 58.5 nA | 241 nA at ff_hot | extraction and logic netlist, sign-off (powerdown bench; the other corners from its logs) |
+| Current from vdda and vddd in power-down | clock running, reference current off | at most 100 nA at typical (project row) | 57.2 nA | 239 nA at ff_hot | extraction and logic netlist, sign-off (powerdown bench) |
+| Wake-up, pd falling to the first correct output | pd falls between clock edges | at most 25 us (project row) | 10.1 us | 10.1 us | extraction and logic netlist, sign-off (powerdown bench) |
+| Wake-up, reset released after pd fell, to the first correct output | | at most 25 us (project row) | 9.98 us | 9.98 us | extraction and logic netlist, sign-off (powerdown_test bench) |
+| Samples more than 1 % of full scale wrong | pd rising 0.42 us into a -FS phase 2, and from test mode with a reset while asleep | none (project rows) | 0 | 0 | extraction and logic netlist, sign-off (powerdown and powerdown_test benches) |
+
+Most of the power-down current at typical is the clock: the flip-flop that watches pd and the input of the
+clock gate draw about 53 nA on a running 3.2 MHz clock. At ff_hot the leakage of the devices and cells adds
+the rest. The wake-up is set by the logic, which spends one whole frame in phase 1 before the first phase 2.
+
 ### Supply, switches and logic
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.69 uA (11.09 analog, 0.60 logic) | 12.91 uA at ff_hot, high RC | extraction, sign-off (stage bench); worst from `make crossings` |
+| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.55 uA (10.97 analog with the 0.5 uA reference, 0.58 logic) | 12.59 uA at ff_hot, high RC | extraction, sign-off (stage bench); worst from `make crossings` |
 | S3 on-resistance at vcm | ss, 1.62 V, -40 C | at most 2 kOhm | | 1.50 kOhm | extraction, sign-off (switch bench) |
 | One switch from 0.4 V to 1.2 V | | at most 20 kOhm | 2.99 kOhm | 12.4 kOhm at ss_cold | extraction, sign-off (switch bench) |
 | Delay of the S3 dummy's inverter | into the dummy's enable, larger edge | at most 250 ps (project row) | 59.2 ps | 88.7 ps at ss_cold | extraction, sign-off of brosca_tg (inv bench) |
-| Bias outputs against the schematic | vbn, vbnc and vbpc, 0.5 uA in | at most 3 mV (project row) | | 0.0002 mV | extraction, sign-off of brosca_bias (bias bench) |
+| Bias outputs against the schematic | vbn, vbnc and vbpc, 0.5 uA in | at most 3 mV (project row) | | 0.00003 mV | extraction, sign-off of brosca_bias (bias bench) |
 | Cs/Cf of the drawn array | | 3.995 to 4.005 (project row) | 4.0000 | 4.0000 | extraction, sign-off of brosca_caparray (caparray bench) |
 | Failed checks of the logic testbench | RTL and model in Icarus | none | 0 | | model, sign-off (logic bench) |
 | Unknown outputs after reset | | none | 0 | | RTL, sign-off (logic bench) |
 | Routing violations | stock OpenROAD flow, sky130hd | none | 0 | | routed layout, sign-off (flow bench) |
-| Worst setup and hold slack | slow and fast Liberty, 3.2 MHz, 5 % derate | at least 0 | | 251 ns and 0.24 ns | routed layout, sign-off (flow bench) |
+| Worst setup and hold slack | slow and fast Liberty, 3.2 MHz, 5 % derate | at least 0 | | 250 ns and 0.22 ns | routed layout, sign-off (flow bench) |
 
 ### Area
 
@@ -175,11 +200,11 @@ of the peak. A pair that the finer sweeps cannot place on one side fails the ben
 |---|---|---|
 | OTA core with Cc | 7427 um2 | drawing (`make layout`), sign-off of brosca_ota |
 | Capacitor array: Cs, Cf and 20 dummies in a 5 by 5 grid, with Ccs (4 units of 36 um by 36 um, 10.5 pF) beside it | 11242 um2 | drawing, sign-off of brosca_caparray |
-| Bias mirror | 783 um2 | drawing, sign-off of brosca_bias |
-| Switches and mux, 13 transmission gates | 224 um2 (17.2 um2 a gate) | drawing, sign-off of brosca_tg |
+| Bias mirror | 746 um2 | drawing, sign-off of brosca_bias |
+| Switches, mux and out's power-down switch, 14 transmission gates | 241 um2 (17.2 um2 a gate) | drawing, sign-off of brosca_tg |
 | S3 dummy's inverter | 4.1 um2 | drawing, sign-off of brosca_tg |
-| Drawn analog leaves together | 19681 um2 | sum of the drawings |
-| Phase logic | 611 um2 of cells in a 3600 um2 floorplan | routed layout, flow bench |
+| Drawn analog leaves together | 19660 um2 | sum of the drawings |
+| Phase logic | 727 um2 of cells in a 3600 um2 floorplan | routed layout, flow bench |
 | Whole stage | about 0.023 mm2 before the wiring between the blocks | the sum of the rows above |
 
 ## Plots

@@ -168,6 +168,10 @@ same input. What one phase 1 leaves of the previous frame is therefore at most 0
 of full scale). The stage bench's input sequence holds a frame right after a -FS frame, so its function rows
 see this at every corner.
 
+The power-down logic ended this loss: after reset, as after pd falls, the logic now holds phase 1 for one
+whole frame before its first phase 2, so the first strobe after reset is correct and the start-up row reads it
+(15.73 us at tt, stage bench on the extraction). The step bench's frame in test mode went with it.
+
 ## The vcm window at ff_hot and 1.62 V
 
 The fourth attempt at the fast, hot corner with the low supply worked. The wider input pair of attempt 19 has
@@ -252,16 +256,16 @@ crossed passives.
 
 | Crossing | Gain | UGF | Follower margin | vcm headroom | Droop | Output error | Supply current |
 |---|---|---|---|---|---|---|---|
-| ss_cold at 1.98 V | 73.3 dB | 4.90 MHz | 70.1 deg | 91 mV | 0.0030 % | 0.26 % | 10.60 uA |
-| ff_hot at 1.62 V | 62.7 dB | 4.72 MHz | 57.5 deg | 60 mV | 0.042 % | 0.40 % | 12.40 uA, over |
-| ss_cold, res and cap low | 71.1 dB | 5.15 MHz | 65.2 deg | 97 mV | 0.0059 % | 0.32 % | 10.40 uA |
-| ff_hot, res and cap high | 67.1 dB | 4.52 MHz | 62.7 deg | 326 mV | 0.0064 % | 0.35 % | 12.91 uA, over |
+| ss_cold at 1.98 V | 73.2 dB | 4.90 MHz | 70.1 deg | 91 mV | 0.0030 % | 0.25 % | 10.52 uA |
+| ff_hot at 1.62 V | 62.7 dB | 4.72 MHz | 57.5 deg | 60 mV | 0.042 % | 0.39 % | 12.21 uA, over |
+| ss_cold, res and cap low | 71.0 dB | 5.15 MHz | 65.2 deg | 97 mV | 0.0059 % | 0.32 % | 10.33 uA |
+| ff_hot, res and cap high | 67.2 dB | 4.51 MHz | 62.7 deg | 326 mV | 0.0064 % | 0.33 % | 12.59 uA, over |
 
 Every other row held at every crossing: the gain-of-4 margin (60.4 degrees or more), the follower's margin
 without the next stage (53.3 or more), the test-mode margin (74.0 or more), the four margins without the MIM
 plate coupling (59.9, 56.2, 51.8 and 73.7 degrees or more), settling (0.000023 % or less), S3 (1.55 kOhm or
 less), one switch (12.4 kOhm or less), start-up (15.7 us), test-mode start-up (10.1 us or less), and at the
-supply crossings the bias outputs against the schematic (0.0002 mV or less), the inverter's delay (64.7 ps or
+supply crossings the bias outputs against the schematic (0.00003 mV or less), the inverter's delay (64.7 ps or
 less) and Cs/Cf (3.99998). The output error is the value that the next stage's switch holds, and Ccs is
 10.5 pF ("Out read where the next stage takes it").
 
@@ -272,9 +276,10 @@ less) and Cs/Cf (3.99998). The output error is the value that the next stage's s
 - At ff_hot and 1.62 V the window used to close on vcm = 1.2 V (9 mV, before B = 3). It is now 60 mV about
   vcm = 1.165 V, and the project row cm_headroom_fast_low_supply holds it ("The vcm window at ff_hot and
   1.62 V").
-- The supply current row holds at typical only, where it is 11.69 uA (stage bench at tt). At the fast, hot
-  crossings the stage draws 12.40 uA and 12.91 uA with the same 0.5 uA reference; this stands in
-  signoff/pending as crossing_supply_current.
+- The supply current row holds at typical only, where it is 11.55 uA (stage bench at tt). At the fast, hot
+  crossings the stage draws 12.21 uA and 12.59 uA with the same 0.5 uA reference; this stands in
+  signoff/pending as crossing_supply_current. The run before power-down was built read 12.40 uA and 12.91 uA.
+  The power-down benches are not among the crossings' benches.
 
 ## The headroom search at the crossings
 
@@ -598,3 +603,88 @@ project rows phase_margin_follower_open and phase_margin_follower_open_mim). Ccs
 56.9 degrees with the 2 pF and 52.5 without, and 55.7 and 51.0 without the plate coupling (loop and loop_mim
 benches at every corner, extraction). The array's area went from 9522 to 11242 um2. S6's zero with Ccs moves
 from about 30 MHz to about 22 MHz, still far above the follower's 2 MHz crossover.
+
+## Power-down
+
+Every figure in this section is from the extraction of the analog leaves with the phase logic's gate netlist,
+unless it says otherwise. pd is taken at the end of tick 15, so the phase 2 in progress ends on its own edge.
+On that edge every phase and bus enable falls and sleep rises. sleep shorts the reference diode and pulls vbn
+to vssa, pulls vbpc to vdda and vbnc to vssa, and closes a brosca_tg from out to vssa. A reference current that
+the controller keeps running flows to vssa through the diode's short and is not drawn from vdda or vddd. The
+vbpc stack's NMOS had its gate on iref, where with the diode cut instead of shorted it would still have sunk
+0.25 uA through the vbpc pull-up (0.243 uA in the bias bench with the first drawing). Its gate is now on vbn,
+with the same DC voltage, and with the diode shorted no gate is left on a live reference.
+
+In the logic a kit clock gate (dlclkp) stops the counter and the phase flip-flops while asleep, and a second
+one, fed from the first, opens for the edge at the end of tick 15 only, so the flip-flops that change at frame
+boundaries see one edge a frame. Only the sleep flip-flop and the first gate's clock input see the free clock
+while asleep. The counter stays at tick 15, so pd is taken on every edge until it falls. A phase-1 flag, set by
+reset and by pd, keeps p1 and p1e high through the first frame after reset or wake-up. From pd falling the
+first p2 falls 32.5 ticks later.
+
+The wake-up is set by the bias lines. vbn recharges its 480 um2 of tail and sink gates from the 0.5 uA
+reference, and vbpc must come down from vdda through the 0.25 uA of its stack onto about 1.1 pF of cascode
+gates. In a wake-up run at ss_cold (extracted OTA and capacitors, the bias mirror as the schematic of its
+first drawing, with the diode cut rather than shorted, the phases from ideal sources, scratch) vbn settled about 1.5 us after the wake edge and vbpc about 3 us after it, and
+out reached vcm about 5 us after it, 1.5 us before p1e fell. The whole frame of phase 1 is therefore needed,
+and the stacks can't be made much slower (next section). The benches read:
+
+| Corner | Wake-up from pd (us) | Wake-up from reset (us) | Power-down current, reference on / off (nA) |
+|---|---|---|---|
+| tt | 10.10 | 9.98 | 58.5 / 57.2 |
+| ss_cold | 10.10 | 9.98 | 47.7 / 46.5 |
+| ss_hot | 10.10 | 9.98 | 51.2 / 49.6 |
+| ff_hot | 10.10 | 9.98 | 241 / 239 |
+
+(powerdown and powerdown_test benches of the sign-off run, the current from their logs away from tt). Every
+sample at a p2 edge was a correct reading, including the one whose phase 2 pd arrived in. In power-down about 53 nA of the current at tt is the
+logic's clock: a kit flip-flop draws about 30 nA on a still 3.2 MHz clock and a closed dlclkp about 23 nA
+(logic netlist alone in ngspice, scratch). At ff_hot leakage adds about 180 nA. The rows hold the 100 nA at
+typical only.
+
+The model bench's injection run reads the step on vm at p1e's fall in the first frame after reset, and ended
+at 2.1 us. That frame now holds p1e high, so the run now goes on into the second frame (7.1 us).
+
+The first drawing cut vbn from the reference diode with a series NMOS (xmcut) between iref and the gate line's
+resistor, as the plan has it. The first sign-off run with power-down met every row, but the fault
+bias_diode_width no longer gave a nonlinearity figure at ff_hot: with its short diode the model bench's slew
+transient stopped 20 ps after its start on 'timestep too small, trouble with node iref'. With a 1 kOhm
+resistor in the switch's place the deck ran. Resizing the switch only moved the failure: at W 1 and L 0.5 the
+fault ran, and the second sign-off run then stopped the same transient at ss_cold without any fault. A series
+switch with no DC current through it sits at VDS = 0, where the device model gave Newton no steady step. The
+bias mirror now has no series switch: xmoffr shorts the diode to vssa in power-down, so vbn's line and the
+diode both sit at 0 V, and the reference, if it runs, flows to vssa. The model bench's transient runs again
+at ss_cold (nonlinearity 0.0026 %), and the fault reads 74.3 % of nonlinearity at ff_hot (scratch runs of
+the patched tree). With the diode shorted, the vbpc stack's NMOS left on iref is harmless, so the planted fault
+of the power-down part is now the frame counter left on the free clock, which reads 183 nA of power-down
+current at tt against 58.5 nA (powerdown bench on the patched tree).
+
+## Supply current against its aim
+
+The stage drew 11.69 uA at tt, 0.60 uA of it in the logic, and the plan aims at 11.3 uA with power-down
+built, taken from the logic and the two cascode-bias stacks without slowing the wake-up. Three attempts:
+
+1. Both stacks on half their current (the bias mirror's vdd current from 0.467 to 0.208 uA at tt, op of the
+   bias alone). vbpc then needs twice as long to come down from vdda, and in the wake-up run at ss_cold above
+   out reached vcm only as p1e fell, with no margin. vbnc also fell by 40 mV. Not kept.
+2. The vbnc stack alone on half its current (0.113 uA), with four l = 8 units in each of its legs so that vbnc
+   stays within 2 mV of its old value at every corner. Longer single devices fall in another model bin and
+   missed by up to 29 mV. vbnc drives only about 0.1 pF, so it settles 0.15 to 0.2 us later on wake-up, still
+   before vbpc. Kept, and the bias mirror was redrawn (746 um2, from 783).
+3. The logic with the two new flip-flops and the clock gates, counting in Gray code so that one counter bit
+   moves a tick, with the frame-boundary registers on the second gate: 586 nA against 612 nA for the old
+   logic (logic netlist alone in ngspice at tt, scratch). A counter of two 2-bit Johnson counters drew 611 nA.
+   Seven flip-flops must see every tick, at about 41 nA each with their clock pins, which with the gates and
+   the sleep flip-flop makes a floor near 400 nA.
+
+The stage now draws 11.55 uA at tt (stage bench, 10.97 uA analog with the reference, 0.58 uA logic), so the
+aim is missed by 0.25 uA. The rest is the OTA's 10.1 uA and the 0.5 uA reference, which set its speed.
+
+## The clock tree of the gated logic
+
+With two clock gates the flow's clock-tree step balanced the free clock of the sleep flip-flop against the
+gated clocks, and put 23 clkbuf_8, among them a delay chain on the free clock, into a design of 11
+flip-flops. At 3.2 MHz the tree needs no balancing, and those buffers would draw more than the logic itself.
+The flow now runs the tree with clkbuf_1 alone, no insertion delay and no delay buffers: 12 clkbuf_1, no
+routing violation, and 249.6 ns of setup and 0.22 ns of hold slack (flow bench). The simulated logic is still
+the Yosys netlist without a tree, so the routed tree's current is not counted in the stage's figures yet.

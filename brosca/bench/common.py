@@ -77,13 +77,18 @@ PHASE2 = 9 * TICK
 BEFORE_EDGE = 5e-9
 
 
+def pin_edges(plot, name):
+    """(rising, falling) edge times of a digital node of the run, at half its highest value."""
+    time, value = plot.scale.real, plot.get(name)
+    threshold = value.max() / 2
+    if threshold <= 0:
+        raise RawError(f"{plot.path}: {name} never rises")
+    return edges(time, value, threshold, rising=True), edges(time, value, threshold, rising=False)
+
+
 def strobes(plot):
     """(rising, falling) edge times of the p2 port, the phase-2 strobe."""
-    time, strobe = plot.scale.real, plot.get("v(p2)")
-    threshold = strobe.max() / 2
-    if threshold <= 0:
-        raise RawError(f"{plot.path}: p2 never rises")
-    return edges(time, strobe, threshold, rising=True), edges(time, strobe, threshold, rising=False)
+    return pin_edges(plot, "v(p2)")
 
 
 def single_point(plot):

@@ -4,9 +4,9 @@ import sys
 
 import numpy as np
 
-from brosca.bench.common import FULL_SCALE, TICK, plots, report, strobes
+from brosca.bench.common import FULL_SCALE, TICK, pin_edges, plots, report, strobes
 from brosca.bench.stage import held_sample
-from brosca.measure import MeasureError, average, edges
+from brosca.measure import MeasureError, average
 
 # a correct reading is one that the function rows would pass
 CORRECT_PCT = 1.0
@@ -20,17 +20,8 @@ MIN_AFTER_WAKE = 2
 DECKS = {"powerdown": "powerdown.raw", "powerdown_test": "powerdown_test.raw"}
 
 
-def pin_edges(plot, name, rising):
-    """Edge times of a digital pin of the run, at half its highest value."""
-    time, value = plot.scale.real, plot.get(name)
-    high = value.max()
-    if high <= 0:
-        raise MeasureError(f"{name} never rises")
-    return edges(time, value, high / 2, rising=rising)
-
-
 def one_edge(plot, name, rising):
-    found = pin_edges(plot, name, rising)
+    found = pin_edges(plot, name)[0 if rising else 1]
     if found.size != 1:
         raise MeasureError(f"expected one {'rising' if rising else 'falling'} edge of {name}, found {found.size}")
     return float(found[0])
@@ -91,7 +82,7 @@ def figures(plot, deck):
                   ("out_pd_mv", float(np.abs(out[inside]).max()) * 1e3)]
     else:
         # pd falls while reset is held, so the wake-up counts from the release
-        release = pin_edges(plot, "v(rstsource)", rising=True)
+        release, _ = pin_edges(plot, "v(rstsource)")
         if not release.size or release[-1] < pd_fall:
             raise MeasureError("pd must fall while reset is held, before its last release")
         lines.append(("wake_us", wake_time(taken, float(release[-1])) * 1e6))

@@ -233,9 +233,10 @@ sign-off row, bench or test that covers each case. Rows are judged by ``signoff 
    * - E7
      - The stage draws 12.35 uA at ff_hot and 1.62 V and 12.86 uA at ff_hot with high resistance and
        capacitance, over 12 uA, with the 0.5 uA reference held fixed (crossings run of the B = 3 design).
+       The crossings run with power-down built reads 12.21 uA and 12.59 uA.
      - minor
-     - None: the specification sets the supply current at typical, where it is 11.65 uA. Listed in
-       ``signoff/pending``.
+     - None: the specification sets the supply current at typical, where it was 11.65 uA and is now
+       11.55 uA. Listed in ``signoff/pending``.
      - Stage bench, row ``supply_current`` at tt; ``make crossings`` (stage bench at the fast crossings).
    * - E8
      - The droop at ff_hot and 1.62 V was 0.0995 % against its 0.1 % row before B = 3.

@@ -642,6 +642,12 @@ logic's clock: a kit flip-flop draws about 30 nA on a still 3.2 MHz clock and a 
 (logic netlist alone in ngspice, scratch). At ff_hot leakage adds about 180 nA. The rows hold the 100 nA at
 typical only.
 
+The first drawing of the power-down switches placed them from the resistor, so they stayed where they were
+when a planted fault drew the diode at another length. Under the 6 um diode of bias_diode_length, xmb2 then
+moved onto them and shorted pdb to vss, so LVS failed on the short instead of on the length that the fault
+plants. The switches and their risers now move with xmb2, and DRC and LVS were run with the diode at 8, 6 and
+0.8 um (brosca_bias configuration on each patched drawing).
+
 The model bench's injection run reads the step on vm at p1e's fall in the first frame after reset, and ended
 at 2.1 us. That frame now holds p1e high, so the run now goes on into the second frame (7.1 us).
 

@@ -1,6 +1,7 @@
 # BROSCA build, tests and sign-off
 PYTHON ?= python3
 export TMPDIR ?= /tmp
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: deps all gmid logic layout layout-plot test signoff check stage-tt offset-budget offset-stat crossings flow plots clean
 
@@ -26,8 +27,12 @@ build/logic/brosca_phases.v: rtl/brosca_phases.sv rtl/brosca_phases.ys
 	mkdir -p build/logic
 	yosys -q -l build/logic/yosys.log rtl/brosca_phases.ys
 
-# Yosys write_spice, with the kit cells' pin order from their own subcircuits
-build/logic/brosca_phases.spice: build/logic/brosca_phases.v rtl/brosca_phases_spice.tcl
+# the kit cells that the logic and the stage's p2 buffer use, extracted from the kit's own layouts
+build/logic/cells.spice: build/logic/brosca_phases.v rtl/brosca_phases_cells.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc rtl/brosca_phases_cells.tcl > build/logic/cells.log
+
+# Yosys write_spice, with the kit cells' pin order from their own subcircuits, wire loads and the extracted cells
+build/logic/brosca_phases.spice: build/logic/brosca_phases.v build/logic/cells.spice rtl/brosca_phases_spice.tcl
 	yosys -q -c rtl/brosca_phases_spice.tcl
 
 # drawn blocks, one script each

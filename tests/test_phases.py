@@ -13,6 +13,7 @@ RTL = ROOT / "rtl" / "brosca_phases.sv"
 SCRIPT = ROOT / "rtl" / "brosca_phases.ys"
 BENCH = ROOT / "benches" / "logic_tb.sv"
 TO_SPICE = ROOT / "rtl" / "brosca_phases_spice.tcl"
+CELLS = ROOT / "rtl" / "brosca_phases_cells.tcl"
 SUMMARY = ("scenario", "checks", "p2_pulses", "sleep_intervals", "unknown_outputs", "failures")
 HANG_GUARD = 120
 
@@ -131,6 +132,12 @@ def test_bench_catches_faulty_design(tmp_path, changes, expected):
 
 # Gate-level netlist
 
+def extract_cells(work):
+    magicrc = kit_dir().parents[1] / "libs.tech" / "magic" / "sky130A.magicrc"
+    return subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc), str(CELLS)], cwd=work,
+                          capture_output=True, text=True, timeout=HANG_GUARD)
+
+
 def to_spice(work):
     return subprocess.run([tool("yosys"), "-q", "-c", str(TO_SPICE)], cwd=work, capture_output=True, text=True,
                           timeout=HANG_GUARD, env={**os.environ, "TMPDIR": "/tmp"})
@@ -156,6 +163,9 @@ def gate_level(tmp_path_factory):
         pytest.fail(f"yosys failed:\n{synthesis.stdout}\n{synthesis.stderr}")
     verilog = work / "build" / "logic" / "brosca_phases.v"
     spice = work / "build" / "logic" / "brosca_phases.spice"
+    extracted = extract_cells(work)
+    if extracted.returncode != 0:
+        pytest.fail(f"cell extraction failed:\n{extracted.stdout[-2000:]}\n{extracted.stderr}")
     converted = to_spice(work)
     if converted.returncode != 0:
         pytest.fail(f"write_spice failed:\n{converted.stdout}\n{converted.stderr}")
@@ -182,13 +192,23 @@ def test_netlist_is_small(gate_level):
     assert not [cell for cell in cells if re.search(r"lpflow|sdf", cell)]
 
 
+def subcircuits(text):
+    """{name: (ports, body lines)} of every .subckt in a SPICE text."""
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text):
+        body = [line for line in match.group(3).splitlines() if line.strip() and not line.startswith("*")]
+        found[match.group(1).lower()] = (match.group(2).split(), body)
+    return found
+
+
 def test_spice_subcircuit(gate_level):
     _, verilog, spice = gate_level
-    lines = [line for line in spice.read_text().splitlines() if line.strip() and not line.startswith("*")]
-    assert lines[0] == (".SUBCKT brosca_phases clk rst_n test_en test_sel0 test_sel1 pd "
-                        "p1 p1e p2 en_out en_vbn sleep vdd vss")
-    assert lines[-1] == ".ENDS brosca_phases"
-    instances = lines[1:-1]
+    circuits = subcircuits(spice.read_text())
+    ports, body = circuits["brosca_phases"]
+    assert ports == "clk rst_n test_en test_sel0 test_sel1 pd p1 p1e p2 en_out en_vbn sleep vdd vss".split()
+    instances = [line for line in body if line.startswith("X")]
+    wires = [line.split() for line in body if line.startswith("cw")]
+    assert len(instances) + len(wires) == len(body)
     assert len(instances) == len(re.findall(r"^\s*sky130_fd_sc_hd__\w+\s+\S+\s*\(", verilog.read_text(), re.M))
 
     # flop pins in the kit's order, supplies on the ports
@@ -205,6 +225,32 @@ def test_spice_subcircuit(gate_level):
         assert fields[0].startswith("X")
         assert len(fields) == len(kit_ports(fields[-1])) + 2
         assert not [net for net in fields[1:-1] if "." in net]
+
+    # 1 fF of wire for each cell input: clk_run drives the frame gate and seven flip-flops
+    loads = {fields[1]: fields[3] for fields in wires}
+    assert all(fields[2] == "vss" for fields in wires)
+    assert loads["clk_run"] == "8.0f"
+    assert loads["clk_frame"] == "3.0f"
+
+    # every kit cell that the logic and the p2 buffer use, as extracted, with the kit's port order
+    used = {fields[-1] for fields in map(str.split, instances)} | {"sky130_fd_sc_hd__buf_2"}
+    assert {name for name in circuits if name != "brosca_phases"} == used
+    for cell in used:
+        cell_ports, cell_body = circuits[cell]
+        assert cell_ports == kit_ports(cell)
+        devices = [line for line in cell_body if line.startswith("X")]
+        assert devices and all(re.search(r"\bad=\S+ pd=\S+ as=\S+ ps=\S+", line) for line in devices)
+        assert [line for line in cell_body if line.startswith("C")]
+
+
+def test_unknown_layout_fails(tmp_path):
+    (tmp_path / "build" / "logic").mkdir(parents=True)
+    (tmp_path / "build" / "logic" / "brosca_phases.v").write_text(
+        "module brosca_phases(a, y);\n  input a;\n  output y;\n  sky130_fd_sc_hd__nokit_1 u0 (.A(a), .Y(y));\nendmodule\n")
+    result = extract_cells(tmp_path)
+    assert result.returncode != 0
+    assert "sky130_fd_sc_hd__nokit_1 has no layout" in result.stdout + result.stderr
+    assert not (tmp_path / "build" / "logic" / "cells.spice").exists()
 
 
 def test_unknown_cell_fails(tmp_path):

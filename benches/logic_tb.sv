@@ -11,9 +11,9 @@ module logic_tb;
   localparam int LEVEL_COUNT = 17;
   // Settling time after an asynchronous reset, room for the unit delays of the cell models
   localparam realtime RESET_SETTLE = 5.0;
-  // pd falling to the first p2 fall: half a tick to the edge that takes pd, one edge out of sleep,
-  // the phase-1 frame and ticks 0 to 14 of the next frame make 32.5 ticks
-  localparam realtime WAKE_LIMIT = 33 * PERIOD;
+  // pd falling to the first p2 fall: half a tick to the edge that takes pd and starts the
+  // phase-1 frame, that frame and ticks 0 to 14 of the next frame make 31.5 ticks
+  localparam realtime WAKE_LIMIT = 32 * PERIOD;
   localparam realtime P2_WIDTH = 9 * PERIOD;
 
   // Expected tick pattern in normal operation, tick 0 first
@@ -48,8 +48,9 @@ module logic_tb;
 
   // Reference model
   // Runs on the same edges as the design and is read only at falling clock edges. While asleep
-  // the tick stays at 15 and pd is taken on every edge. model_first marks the phase-1 frame after
-  // reset or sleep, and model_pending asks for it at the next frame boundary.
+  // the tick stays at 15 and pd is taken on every edge, and the edge that finds pd low is the
+  // frame boundary that wakes the stage. model_first marks the phase-1 frame after reset or
+  // sleep, and model_pending asks for it at the next frame boundary.
   int model_tick = 15;
   bit model_test = 1'b0;
   bit model_first = 1'b0;
@@ -84,8 +85,8 @@ module logic_tb;
       model_sleep = 1'b0;
       model_out = 1'b0;
       model_vbn = 1'b0;
-    end else if (model_sleep) begin
-      model_sleep = pd;
+    end else if (model_sleep && pd) begin
+      model_sleep = 1'b1;
     end else if (model_tick == 15 && pd) begin
       model_sleep = 1'b1;
       model_pending = 1'b1;
@@ -94,6 +95,7 @@ module logic_tb;
       model_out = 1'b0;
       model_vbn = 1'b0;
     end else begin
+      model_sleep = 1'b0;
       if (model_tick == 15) begin
         model_test = test_en;
         model_first = model_pending;
@@ -180,17 +182,18 @@ module logic_tb;
   end
 
   // Clock gate outputs while asleep
-  // An edge counts as asleep when sleep is high as it arrives; sleep itself moves only after the edge.
+  // An edge counts as asleep when sleep and pd are both high as it arrives. The edge that finds
+  // pd low wakes the stage and passes the gates, and sleep itself moves only after it.
   int asleep_clock_edges = 0;
   int asleep_gate_edges = 0;
   int sleep_intervals = 0;
 
   always @(posedge clk) begin
-    if (armed && rst_n && sleep === 1'b1) asleep_clock_edges++;
+    if (armed && rst_n && sleep === 1'b1 && pd === 1'b1) asleep_clock_edges++;
   end
 
-  always @(posedge dut.run_gate.GCLK or posedge dut.frame_gate.GCLK) begin
-    if (armed && rst_n && sleep === 1'b1) asleep_gate_edges++;
+  always @(posedge dut.run_gate.GCLK or posedge dut.frame_gate.GCLK or posedge dut.phase_gate.GCLK) begin
+    if (armed && rst_n && sleep === 1'b1 && pd === 1'b1) asleep_gate_edges++;
   end
 
   always @(negedge sleep) begin
@@ -363,6 +366,11 @@ module logic_tb;
 
   task automatic check_static_test_frame(input string label, input bit out_expected, input bit vbn_expected);
     wait_tick(0);
+    check_static_test_ticks(label, out_expected, vbn_expected);
+  endtask
+
+  // Takes the present falling edge as tick 0
+  task automatic check_static_test_ticks(input string label, input bit out_expected, input bit vbn_expected);
     for (int tick = 0; tick < FRAME_TICKS; tick++) begin
       if (tick > 0) @(negedge clk);
       expect_true(p1 === 1'b1 && p1e === 1'b1 && p2 === 1'b0, {label, ": test mode phases static"});
@@ -418,16 +426,13 @@ module logic_tb;
     disable fork;
   endtask
 
-  // pd dropped at a falling edge while asleep: sleep falls at the next edge, the edge after it is
-  // tick 0 of a phase-1 frame, and normal frames follow
+  // pd dropped at a falling edge while asleep: the next edge takes sleep low and is tick 0 of a
+  // phase-1 frame, and normal frames follow
   task automatic wake(input string label);
     realtime released;
     bit      seen;
     pd = 1'b0;
     released = $realtime;
-    @(negedge clk);
-    expect_true(sleep === 1'b0 && p1 === 1'b0 && p1e === 1'b0 && p2 === 1'b0,
-                {label, ": sleep low, phases still low one edge after pd falls"});
     @(negedge clk);
     record_first_frame({label, ": first frame after wake"});
     wait_p2_fall(2 * FRAME_TICKS, seen);
@@ -610,8 +615,8 @@ module logic_tb;
       if (code == 1) begin
         pd = 1'b0;
         @(negedge clk);
-        expect_true(sleep === 1'b0 && en_out === 1'b0, {label, ": bus still released one edge after pd falls"});
-        check_static_test_frame({label, ", first frame after wake"}, 1'b1, 1'b0);
+        expect_true(sleep === 1'b0 && model_tick == 0, {label, ": awake at tick 0 one edge after pd falls"});
+        check_static_test_ticks({label, ", first frame after wake"}, 1'b1, 1'b0);
         wait_tick(5);
         test_en = 1'b0;
         test_sel = 2'b00;

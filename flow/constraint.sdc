@@ -5,6 +5,15 @@ create_clock -name clk -period 312.5 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
+# The frame counter's low bit clocks its upper bits at half rate. The clock is declared only once the tree is
+# built, because the flow's CTS crashes on a clock that starts at a register output, and from the clock port,
+# because OpenSTA hangs on it when its source is low_reg's clock pin.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    create_generated_clock -name clk_half -source [get_ports clk] -master_clock clk -divide_by 2 [get_pins low_reg/Q]
+    set_clock_uncertainty -setup 0.2 [get_clocks clk_half]
+    set_clock_uncertainty -hold 0.05 [get_clocks clk_half]
+}
+
 set inputs [get_ports {rst_n test_en test_sel[*] pd}]
 set outputs [all_outputs]
 

@@ -1,9 +1,10 @@
 // Switch phases for the switched-capacitor stage, made from the 3.2 MHz bench clock.
 // A 4-bit counter splits each 200 kHz frame into 16 ticks, and every phase and mux enable
 // is a flip-flop output decoded from the next tick, so no decoder glitch reaches a switch.
-// Test mode, the bus selection and power-down are taken only at the end of tick 15. In
-// power-down a kit clock gate stops every flip-flop but sleep, and after reset or wake-up
-// the first frame holds phase 1 so the stage settles before its first phase 2.
+// Test mode, the bus selection and power-down are taken only at the end of tick 15. Kit
+// clock gates give each flip-flop only the edges where it may change, and in power-down
+// they stop every clock. After reset or wake-up the first frame holds phase 1 so the stage
+// settles before its first phase 2.
 module brosca_phases (
   input  logic       clk,
   input  logic       rst_n,
@@ -23,47 +24,59 @@ module brosca_phases (
 
   logic       clk_run;
   logic       clk_frame;
-  logic [3:0] count;
+  logic       clk_phase;
   logic [3:0] tick;
   logic [3:0] tick_next;
   logic       frame_end;
+  logic       phase_edge;
   logic       go_sleep;
   logic       hold;
 
   assign frame_end = (tick == 4'd15);
   assign go_sleep = frame_end && pd;
 
+  // Clock gates
+  // The run gate passes the edge that takes pd, so the outputs fall with it, and stays
+  // closed while sleep and pd are both high. The phase gate opens for the edges that move a
+  // phase, and the frame gate, behind it, for the edge at the end of tick 15 only.
+  sky130_fd_sc_hd__dlclkp_1 run_gate (.CLK(clk), .GATE(!(sleep && pd)), .GCLK(clk_run));
+  sky130_fd_sc_hd__dlclkp_1 phase_gate (.CLK(clk_run), .GATE(phase_edge), .GCLK(clk_phase));
+  sky130_fd_sc_hd__dlclkp_1 frame_gate (.CLK(clk_phase), .GATE(frame_end), .GCLK(clk_frame));
+
   // Sleep request, frame boundary only
-  // The counter stays at tick 15 while asleep, so frame_end is high and pd is then
-  // sampled on every edge.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)         sleep <= 1'b0;
-    else if (frame_end) sleep <= pd;
+  // The counter stays at tick 15 while asleep, so the edge that pd low lets through the
+  // run gate is a frame boundary.
+  always_ff @(posedge clk_frame or negedge rst_n) begin
+    if (!rst_n) sleep <= 1'b0;
+    else        sleep <= pd;
   end
 
-  // Clock gates
-  // The run gate passes the edge that takes pd, so the outputs fall with it, and closes
-  // from the next one. The frame gate opens for the edge at the end of tick 15 only.
-  sky130_fd_sc_hd__dlclkp_1 run_gate (.CLK(clk), .GATE(!sleep), .GCLK(clk_run));
-  sky130_fd_sc_hd__dlclkp_1 frame_gate (.CLK(clk_run), .GATE(frame_end), .GCLK(clk_frame));
-
   // Frame counter
-  // count holds tick + 1 in Gray code, so one bit moves per tick and tick 15 is the
-  // cleared state.
-  function automatic logic [3:0] gray(input logic [3:0] value);
+  // tick is twice upper's step plus a low bit. The low bit toggles on every clk_run edge,
+  // kept inverted in low_n, and each rise of low_n clocks upper, so only one counter
+  // flip-flop sees every edge. upper holds its step + 1 in Gray code, so one bit moves at a
+  // time and tick 15 is the cleared state. low_reg is a kit cell so that the timing
+  // constraints can name its output as the half-rate clock.
+  function automatic logic [2:0] gray(input logic [2:0] value);
     return value ^ (value >> 1);
   endfunction
 
-  function automatic logic [3:0] binary(input logic [3:0] code);
-    return {code[3], ^code[3:2], ^code[3:1], ^code[3:0]};
+  function automatic logic [2:0] binary(input logic [2:0] code);
+    return {code[2], ^code[2:1], ^code[2:0]};
   endfunction
 
-  assign tick = binary(count) - 4'd1;
-  assign tick_next = go_sleep ? 4'd15 : tick + 4'd1;
+  logic       low_n;
+  logic [2:0] upper;
 
-  always_ff @(posedge clk_run or negedge rst_n) begin
-    if (!rst_n) count <= 4'd0;
-    else        count <= gray(tick_next + 4'd1);
+  assign tick = {binary(upper) - 3'd1, !low_n};
+  assign tick_next = go_sleep ? 4'd15 : tick + 4'd1;
+  assign phase_edge = frame_end || tick == 4'd3 || tick == 4'd4 || tick == 4'd5 || tick == 4'd14;
+
+  sky130_fd_sc_hd__dfrtp_1 low_reg (.CLK(clk_run), .D(go_sleep ? low_n : !low_n), .RESET_B(rst_n), .Q(low_n));
+
+  always_ff @(posedge low_n or negedge rst_n) begin
+    if (!rst_n) upper <= 3'd0;
+    else        upper <= gray(binary(upper) + 3'd1);
   end
 
   // Phase 1 hold, for test mode and for the first frame after reset or sleep
@@ -78,7 +91,7 @@ module brosca_phases (
   // hold changes only at the end of tick 15, where tick_next is 0 and p1, p1e are high and
   // p2 low in every mode, or where go_sleep holds every phase low, so the registered hold
   // can be used here without a lookahead term.
-  always_ff @(posedge clk_run or negedge rst_n) begin
+  always_ff @(posedge clk_phase or negedge rst_n) begin
     if (!rst_n) begin
       p1  <= 1'b0;
       p1e <= 1'b0;

@@ -17,7 +17,7 @@ CELLS = ROOT / "rtl" / "brosca_phases_cells.tcl"
 SUMMARY = ("scenario", "checks", "p2_pulses", "sleep_intervals", "unknown_outputs", "failures")
 HANG_GUARD = 120
 
-# just above the present netlist: 11 flops, 2 clock gates and the logic between them
+# just above the present netlist: 11 flops, 3 clock gates and the logic between them
 FLOPS_MAX = 11
 CELLS_MAX = 40
 
@@ -111,17 +111,17 @@ def test_power_down_scenarios_pass(tmp_path):
 @pytest.mark.parametrize("changes, expected", [
     ([("&& !en_vbn;", ";")], "break frame"),
     ([("(tick_next <= 4'd3)", "(tick_next <= 4'd4)")], "p1e falls one tick before p1"),
-    ([("if (!rst_n) count <= 4'd0;", "if (!rst_n) count <= 4'd1;")], "second frame after reset"),
+    ([("if (!rst_n) upper <= 3'd0;", "if (!rst_n) upper <= 3'd1;")], "second frame after reset"),
     ([("(test_sel == SEL_OUT)", "test_sel[0]")], "11 releases the bus"),
     ([("(tick_next <= 4'd14)", "(tick_next <= 4'd15)")], "p2 ticks"),
     ([("(tick_next >= 4'd6)", "(tick_next >= 4'd4)")], "p1 and p2 high together"),
     ([("      p2  <= 1'b0;\n    end else", "    end else")], "unknown output"),
     # pd acting on every edge, as a clear
     ([("assign go_sleep = frame_end && pd;", "assign go_sleep = pd;"),
-      ("else if (frame_end) sleep <= pd;", "else sleep <= pd;")], "p2 pulse lasts 9 ticks"),
+      (".GATE(frame_end), .GCLK(clk_frame)", ".GATE(frame_end || pd), .GCLK(clk_frame)")], "p2 pulse lasts 9 ticks"),
     ([("test_en || pd || (hold && !p1)", "test_en || (hold && !p1)")], "first frame after wake"),
-    ([(".GATE(!sleep)", ".GATE(1'b1)")], "no gate edges while asleep"),
-    ([("else if (frame_end) sleep <= pd;", "else if (frame_end) sleep <= 1'b0;")], "sleep high"),
+    ([(".GATE(!(sleep && pd))", ".GATE(1'b1)")], "no gate edges while asleep"),
+    ([("else        sleep <= pd;", "else        sleep <= 1'b0;")], "sleep high"),
 ], ids=["break_frame", "p1e_late", "reset_tick", "select_11", "p2_long", "overlap", "p2_no_reset",
         "pd_every_edge", "no_wake_frame", "gate_open_asleep", "sleep_not_set"])
 def test_bench_catches_faulty_design(tmp_path, changes, expected):
@@ -188,7 +188,7 @@ def test_netlist_is_small(gate_level):
     gates = [cell for cell in cells if re.search(r"clkp", cell)]
     assert len(flops) <= FLOPS_MAX
     assert len(cells) <= CELLS_MAX
-    assert gates == ["sky130_fd_sc_hd__dlclkp_1"] * 2
+    assert gates == ["sky130_fd_sc_hd__dlclkp_1"] * 3
     assert not [cell for cell in cells if re.search(r"lpflow|sdf", cell)]
 
 
@@ -215,22 +215,23 @@ def test_spice_subcircuit(gate_level):
     assert kit_ports("sky130_fd_sc_hd__dfrtp_1") == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
     p1_flop = [line.split() for line in instances if line.split()[-2] == "p1"]
     assert len(p1_flop) == 1
-    assert p1_flop[0][1] == "clk_run" and p1_flop[0][3] == "rst_n" and p1_flop[0][4:8] == ["vss", "vss", "vdd", "vdd"]
+    assert p1_flop[0][1] == "clk_phase" and p1_flop[0][3] == "rst_n" and p1_flop[0][4:8] == ["vss", "vss", "vdd", "vdd"]
 
-    # only the sleep flop and the run gate on the bench clock
+    # only the run gate on the bench clock
     assert kit_ports("sky130_fd_sc_hd__dlclkp_1") == ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
     on_clock = sorted((fields[-1], fields[-2]) for fields in map(str.split, instances) if fields[1] == "clk")
-    assert on_clock == [("sky130_fd_sc_hd__dfrtp_1", "sleep"), ("sky130_fd_sc_hd__dlclkp_1", "clk_run")]
+    assert on_clock == [("sky130_fd_sc_hd__dlclkp_1", "clk_run")]
     for fields in map(str.split, instances):
         assert fields[0].startswith("X")
         assert len(fields) == len(kit_ports(fields[-1])) + 2
         assert not [net for net in fields[1:-1] if "." in net]
 
-    # 1 fF of wire for each cell input: clk_run drives the frame gate and seven flip-flops
+    # 1 fF of wire for each cell input: clk_run drives the low counter bit and the phase gate, and clk_phase
+    # the three phase flip-flops and the frame gate
     loads = {fields[1]: fields[3] for fields in wires}
     assert all(fields[2] == "vss" for fields in wires)
-    assert loads["clk_run"] == "8.0f"
-    assert loads["clk_frame"] == "3.0f"
+    assert loads["clk_run"] == "2.0f"
+    assert loads["clk_phase"] == "4.0f"
 
     # every kit cell that the logic and the p2 buffer use, as extracted, with the kit's port order
     used = {fields[-1] for fields in map(str.split, instances)} | {"sky130_fd_sc_hd__buf_2"}

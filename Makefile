@@ -28,11 +28,11 @@ build/logic/brosca_phases.v: rtl/brosca_phases.sv rtl/brosca_phases.ys
 	yosys -q -l build/logic/yosys.log rtl/brosca_phases.ys
 
 # the kit cells that the logic and the stage's p2 buffer use, extracted from the kit's own layouts
-build/logic/cells.spice: build/logic/brosca_phases.v rtl/brosca_phases_cells.tcl
+build/logic/cells.spice: build/logic/brosca_phases.v rtl/brosca_phases_cells.tcl rtl/brosca_kit.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc rtl/brosca_phases_cells.tcl > build/logic/cells.log
 
 # Yosys write_spice, with the kit cells' pin order from their own subcircuits, wire loads and the extracted cells
-build/logic/brosca_phases.spice: build/logic/brosca_phases.v build/logic/cells.spice rtl/brosca_phases_spice.tcl
+build/logic/brosca_phases.spice: build/logic/brosca_phases.v build/logic/cells.spice rtl/brosca_phases_spice.tcl rtl/brosca_kit.tcl
 	yosys -q -c rtl/brosca_phases_spice.tcl
 
 # drawn blocks, one script each

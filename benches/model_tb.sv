@@ -7,7 +7,7 @@ module model_tb;
   localparam int FRAME_TICKS = 16;
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n = 1'b1;
   logic p1;
   logic p1e;
   logic p2;
@@ -101,8 +101,11 @@ module model_tb;
     frame_time = FRAME_TICKS * 2 * HALF_PERIOD;
     vin = levels.size() > 0 ? levels[0] : ramp_low;
 
-    // Reset away from the clock's edges
-    #(HALF_PERIOD * 3.5);
+    // Reset as a falling edge, which the RTL's asynchronous resets need, released away from the
+    // clock's edges
+    #(1.0);
+    rst_n = 1'b0;
+    #(HALF_PERIOD * 3.5 - 1.0);
     rst_n = 1'b1;
 
     if (levels.size() > 0) begin

@@ -14,19 +14,7 @@ set output build/logic/brosca_phases.spice
 # 1.0 fF a pin on average, 0.2 to 3 fF on a net with one load and 12.8 fF on the net with eleven
 set wire_ff_per_pin 1.0
 
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc pins_of {kit cell} {
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $kit -> pins]} {
-        error "$cell is not in the kit's SPICE"
-    }
-    return [lsearch -all -inline -not [regexp -all -inline {\S+} $pins] *=*]
-}
+source [file join [file dirname [info script]] brosca_kit.tcl]
 
 # Blackbox stubs with each cell's pins in the order of its own .subckt, which write_spice keeps
 set kit [regsub -all {\n\+} [slurp $kit_spice] " "]

@@ -244,22 +244,16 @@ def test_spice_subcircuit(gate_level):
         assert [line for line in cell_body if line.startswith("C")]
 
 
-def test_unknown_layout_fails(tmp_path):
-    (tmp_path / "build" / "logic").mkdir(parents=True)
-    (tmp_path / "build" / "logic" / "brosca_phases.v").write_text(
-        "module brosca_phases(a, y);\n  input a;\n  output y;\n  sky130_fd_sc_hd__nokit_1 u0 (.A(a), .Y(y));\nendmodule\n")
-    result = extract_cells(tmp_path)
-    assert result.returncode != 0
-    assert "sky130_fd_sc_hd__nokit_1 has no layout" in result.stdout + result.stderr
-    assert not (tmp_path / "build" / "logic" / "cells.spice").exists()
-
-
-def test_unknown_cell_fails(tmp_path):
+@pytest.mark.parametrize("step, says, output", [
+    (extract_cells, "has no layout", "cells.spice"),
+    (to_spice, "is not in", "brosca_phases.spice"),
+], ids=["extraction", "write_spice"])
+def test_unknown_cell_fails(tmp_path, step, says, output):
     kit_dir()
     (tmp_path / "build" / "logic").mkdir(parents=True)
     (tmp_path / "build" / "logic" / "brosca_phases.v").write_text(
         "module brosca_phases(a, y);\n  input a;\n  output y;\n  sky130_fd_sc_hd__nokit_1 u0 (.A(a), .Y(y));\nendmodule\n")
-    result = to_spice(tmp_path)
+    result = step(tmp_path)
     assert result.returncode != 0
-    assert "sky130_fd_sc_hd__nokit_1 is not in" in result.stdout + result.stderr
-    assert not (tmp_path / "build" / "logic" / "brosca_phases.spice").exists()
+    assert f"sky130_fd_sc_hd__nokit_1 {says}" in result.stdout + result.stderr
+    assert not (tmp_path / "build" / "logic" / output).exists()

@@ -11,8 +11,8 @@ The G rows come from a review of the B = 3 design, its phase-1 compensation and 
 specification and the plan. Several of its estimates were by hand and were then set against the runs that
 the last column names. The H rows are cases that the drawing of the bias mirror, the switches, the S3
 dummy's inverter and the capacitor array found, by simulation of their extraction. R12 and R13 come from a
-review of the design as built, which ran the pz, stage and loop benches, and R15 to R18 from a review of the
-plan's power-down, read before it was built. The last column names the
+review of the design as built, which ran the pz, stage and loop benches, R15 to R18 from a review of the
+plan's power-down, read before it was built, and R19 from a review of the design with power-down built. The last column names the
 sign-off row, bench or test that covers each case. Rows are judged by ``signoff run`` on each configuration in
 ``signoff/``.
 
@@ -147,8 +147,13 @@ sign-off row, bench or test that covers each case. Rows are judged by ``signoff 
      - minor
      - The budget states the sum, with an aim of 11.3 uA from the logic and the stacks that does not slow the
        wake-up. The vbnc stack runs on half its current, and the logic counts in Gray code. The aim is
-       missed at 11.55 uA (design notes, "Supply current against its aim").
+       missed (design notes, "Supply current against its aim").
      - Stage bench, row ``supply_current`` at tt; powerdown bench, the power-down rows count the clock gate.
+   * - R19
+     - With the logic's kit cells simulated as drawn, the stage drew 12.19 uA at tt and 128 nA in power-down.
+     - blocks rows
+     - Three clock gates and a half-rate counter: 11.89 uA and 50.3 nA.
+     - Stage bench, row ``supply_current``; powerdown bench.
    * - B1
      - At ss_cold the test-mode follower powered up from out = vm = bus = 0 V stays at 0 V: the inn-side M1
        is off and the enhanced Gm has reversed sign. Confirmed in simulation.
@@ -233,10 +238,10 @@ sign-off row, bench or test that covers each case. Rows are judged by ``signoff 
    * - E7
      - The stage draws 12.35 uA at ff_hot and 1.62 V and 12.86 uA at ff_hot with high resistance and
        capacitance, over 12 uA, with the 0.5 uA reference held fixed (crossings run of the B = 3 design).
-       The crossings run with power-down built reads 12.21 uA and 12.59 uA.
+       With power-down built and the logic's cells as drawn they read 12.51 uA and 12.91 uA.
      - minor
-     - None: the specification sets the supply current at typical, where it was 11.65 uA and is now
-       11.55 uA. Listed in ``signoff/pending``.
+     - None: the specification sets the supply current at typical, where it is now 11.89 uA. Listed in
+       ``signoff/pending``.
      - Stage bench, row ``supply_current`` at tt; ``make crossings`` (stage bench at the fast crossings).
    * - E8
      - The droop at ff_hot and 1.62 V was 0.0995 % against its 0.1 % row before B = 3.

@@ -5,7 +5,7 @@ stage with a non-inverting gain of 4, sampled at 200 kHz, that drives the 2 pF i
 0.8 V of full scale about its output common mode. The amplifier is Castello's Gm-enhanced symmetrical OTA: a
 weak-inversion input pair sits on a cross-coupled pair with its own tail, which multiplies the pair's
 transconductance by K = 1/(alpha - 1), so the OTA reaches about 4.9 MHz into 2 pF at typical while the whole
-stage draws 11.6 uA. The stage runs from 1.62 V to 1.98 V and from -40 C to 85 C, in SKY130 with 1.8 V devices.
+stage draws 11.9 uA. The stage runs from 1.62 V to 1.98 V and from -40 C to 85 C, in SKY130 with 1.8 V devices.
 
 ```
  vin --[S1 p1]--+                       +--[S4 p1]-- vref
@@ -24,6 +24,7 @@ stage draws 11.6 uA. The stage runs from 1.62 V to 1.98 V and from -40 C to 85 C
                  S3 dummy's inverter (brosca_inv), Cs, Cf, dummies and Ccs (brosca_caparray)
  not yet drawn:  the wiring between the leaves (brosca_caps, brosca_mux, brosca_stage)
  phase logic:    kit cells from Yosys, routed by the flow bench; the stage simulates the Yosys netlist
+                 with each kit cell extracted from its layout
 ```
 
 During phase 1 the OTA is a unity follower, so vm holds vcm plus the OTA offset while Cs samples vin; S6 puts
@@ -70,15 +71,17 @@ configuration (DRC in KLayout and Magic, LVS in netgen, one row on the block alo
 Every bench of the stage simulates these extractions (capacitance only). The wiring between the leaves
 (`brosca_caps`, `brosca_mux`, `brosca_stage`) is still a schematic with estimated wire loads, and the stage
 simulates the phase logic from its Yosys netlist of kit cells, which is why signoff prints the stage's rows as
-met on the schematic. The real-number model (`rtl/brosca_stage_model.sv`) takes its parameters from block runs
-made by its own bench at each corner, the logic bench runs the phase logic's RTL around it in Icarus, and the
-flow bench takes the phase logic through the stock OpenROAD flow. `doc/datasheet.md` gives every figure with its
-condition and source, with the closed-loop gain, the noise estimate and the area. The figures below come from
-`signoff run signoff/brosca.toml`, run on 2026-12-26 on the tree of this commit, and the leaf rows from
-`signoff run` of each leaf's configuration; `.ci/run` repeats them all in a fresh clone. Each is the worst over
-the four locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 85 C; ff 1.98 V 85 C) and, where a row has
-samples, 30 mismatch samples. The source column says what was simulated: "extraction" is every analog leaf
-extracted, and "extraction and logic netlist" adds the phase logic's gate netlist.
+met on the schematic. Each of those kit cells, and the p2 buffer, is extracted by Magic from the kit's own
+layout, and every net of the logic carries 1 fF of wire for each cell input on it. The real-number model
+(`rtl/brosca_stage_model.sv`) takes its parameters from block runs made by its own bench at each corner, the
+logic bench runs the phase logic's RTL around it in Icarus, and the flow bench takes the phase logic through the
+stock OpenROAD flow. `doc/datasheet.md` gives every figure with its condition and source, with the closed-loop
+gain, the noise estimate and the area. The figures below come from `signoff run signoff/brosca.toml`, run on
+2026-12-26 on the tree of this commit, and the leaf rows from `signoff run` of each leaf's configuration;
+`.ci/run` repeats them all in a fresh clone. Each is the worst over the four locked corners (tt 1.8 V 27 C; ss
+1.62 V -40 C; ss 1.62 V 85 C; ff 1.98 V 85 C) and, where a row has samples, 30 mismatch samples. The source
+column says what was simulated: "extraction" is every analog leaf extracted, and "extraction and logic netlist"
+adds the phase logic's gate netlist.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -99,13 +102,13 @@ extracted, and "extraction and logic netlist" adds the phase logic's gate netlis
 | Stability guard: alpha over alpha where forcing into the source nodes first makes the loop unstable (project row) | at least 1.25 | 1.34 | ff_hot | extraction |
 | Settling of a full-scale step at the end of phase 2 | at most 0.1% | 0.000015% | ss_cold | extraction and logic netlist |
 | Droop over one phase 2 (project row) | at most 0.1% | 0.0086% | ss_hot | extraction and logic netlist |
-| Output error against vref + 4 (vin - vref), typical, as the next stage holds it | at most 1% | 0.33% | tt | extraction and logic netlist |
-| Output error, every corner | at most 1% | 0.40% | ff_hot | extraction and logic netlist |
+| Output error against vref + 4 (vin - vref), typical, as the next stage holds it | at most 1% | 0.41% | tt | extraction and logic netlist |
+| Output error, every corner | at most 1% | 0.42% | ff_hot | extraction and logic netlist |
 | Start-up from the supply ramp, the first strobe after reset | at most 25 us | 15.7 us | every corner | extraction and logic netlist |
 | Start-up in test mode, from 0 V (project row) | at most 25 us | 10.2 us | ss_cold | extraction and logic netlist |
-| Supply current, both supplies | at most 12 uA | 11.55 uA | tt | extraction and logic netlist |
-| Power-down current, vdda and vddd, reference on and off (project rows) | at most 100 nA | 58.5 nA, 57.2 nA | tt | extraction and logic netlist |
-| Wake-up from pd, and from a reset released after pd fell (project rows) | at most 25 us | 10.1 us, 9.98 us | every corner | extraction and logic netlist |
+| Supply current, both supplies | at most 12 uA | 11.89 uA | tt | extraction and logic netlist |
+| Power-down current, vdda and vddd, reference on and off (project rows) | at most 100 nA | 50.3 nA, 48.9 nA | tt | extraction and logic netlist |
+| Wake-up from pd, and from a reset released after pd fell (project rows) | at most 25 us | 9.79 us, 9.98 us | every corner | extraction and logic netlist |
 | Wrong samples around a power-down, entered in phase 2 or from test mode (project rows) | none | 0 | every corner | extraction and logic netlist |
 | Offset sigma, 30 samples | at most 3 mV | 2.30 mV | tt | extraction and logic netlist |
 | Offset sigma (stretch) | at most 2 mV | 2.30 mV, missed | tt | extraction and logic netlist |
@@ -113,11 +116,11 @@ extracted, and "extraction and logic netlist" adds the phase logic's gate netlis
 | S3 on-resistance at vcm (project row) | at most 2 kOhm | 1.50 kOhm | ss_cold | extraction |
 | One switch, 0.4 V to 1.2 V (project row) | at most 20 kOhm | 12.4 kOhm | ss_cold | extraction |
 | Nonlinearity after gain and offset correction, full-scale ramp | at most 0.3% | 0.0079% | ss_hot | model |
-| Model against the transistor stage, six levels | at most 0.3% | 0.0054% | tt | model, extraction and logic netlist |
+| Model against the transistor stage, six levels | at most 0.3% | 0.0083% | tt | model, extraction and logic netlist |
 | Failed checks of the logic testbench | none | 0 | tt | RTL and model |
 | Unknown outputs after reset | none | 0 | tt | RTL |
 | Routing violations of the phase logic | none | 0 | slow and fast | routed logic |
-| Worst setup and hold slack, 5% derate | at least 0 | 250 ns, 0.22 ns | slow and fast | routed logic |
+| Worst setup and hold slack, 5% derate | at least 0 | 249 ns, 0.12 ns | slow and fast | routed logic |
 | OTA alone: DC gain, UGF (brosca_ota configuration) | 60 dB, 4 MHz | 66.8 dB, 4.53 MHz | ss_hot | extraction |
 | Bias outputs against the schematic (brosca_bias configuration) | at most 3 mV | 0.00003 mV | ss_hot | extraction |
 | Inverter delay into the dummy's enable (brosca_tg configuration) | at most 250 ps | 88.7 ps | ss_cold | extraction |
@@ -125,7 +128,7 @@ extracted, and "extraction and logic netlist" adds the phase logic's gate netlis
 
 The narrowest margins are the stability guard at ff_hot (1.34 against 1.25), the gain-of-4 loop's phase margin
 at ff_hot (5.1 degrees over its row, 4.6 without the MIM plate coupling), the supply current at typical
-(0.45 uA under), the margin of the follower without the next stage at ff_hot (7.5 degrees over, 6.0 without
+(0.11 uA under), the margin of the follower without the next stage at ff_hot (7.5 degrees over, 6.0 without
 the coupling) and the vcm headroom at ff_hot and 1.62 V (10 mV over). The offset
 sigma of the row's 30 samples moved from 2.87 mV to 1.84 mV when the leaves were drawn, and to 2.30 mV when
 the bias mirror gained its power-down devices and its longer vbnc stack, which changed the fixed-seed draws.
@@ -154,30 +157,30 @@ pending list):
 
     make check
 
-`make gmid` writes the gm/ID tables that the OTA was sized from (`build/gmid/summary.md`), and `make logic`
-maps the phase logic to kit cells and writes it as a SPICE subcircuit with Yosys `write_spice`, which takes
-each kit cell's pin order from the cell's own subcircuit (`rtl/brosca_phases_spice.tcl`). `make layout` draws
-every drawn leaf into `build/layout/` from its script in `layout/`, and `make layout-plot` renders each to
-`doc/CELL_layout.png`. The decks of the model bench's block runs (`benches/model_*.sp`) are plain ngspice decks
-that the bench script runs on the sign-off netlist, the headroom bench runs the ota_ol and loop decks at each
-point of its search, and the edge bench runs the pz deck with DC current forced into the OTA's source nodes and
-bisects for the forcing at which the loop first turns unstable. The powerdown bench sends the stage into
+`make gmid` writes the gm/ID tables that the OTA was sized from (`build/gmid/summary.md`), and `make logic` maps
+the phase logic to kit cells and writes it as a SPICE subcircuit with Yosys `write_spice`, which takes each kit
+cell's pin order from the cell's own subcircuit (`rtl/brosca_phases_spice.tcl`), with 1 fF of wire for each cell
+input and the kit cells as Magic extracts them from the kit's layouts (`rtl/brosca_phases_cells.tcl`). `make
+layout` draws every drawn leaf into `build/layout/` from its script in `layout/`, and `make layout-plot` renders
+each to `doc/CELL_layout.png`. The decks of the model bench's block runs (`benches/model_*.sp`) are plain ngspice
+decks that the bench script runs on the sign-off netlist, the headroom bench runs the ota_ol and loop decks at
+each point of its search, and the edge bench runs the pz deck with DC current forced into the OTA's source nodes
+and bisects for the forcing at which the loop first turns unstable. The powerdown bench sends the stage into
 power-down inside a phase 2, reads its current with the reference on and off and wakes it with pd, and the
-powerdown_test bench does the same from test mode and wakes it with a reset. `make offset-budget` splits the OTA's offset device by device, `make offset-stat`
-runs the offset bench over 300 mismatch samples and writes the sigma with its 95 % interval into the design
-notes (about three CPU hours), and `make
-crossings` runs each block's shortest bench at the crossings of process, supply and passives
-(`build/crossings/table.md`), outside CI. `make flow` runs the phase logic through the OpenROAD flow as the
-flow bench does (`build/flow`). The noise estimate has no row, so `signoff run` leaves its bench out: `signoff
-sim signoff/brosca.toml noise --corner tt` runs it. `make plots` draws the datasheet's plots from the last
-`signoff run`.
+powerdown_test bench does the same from test mode and wakes it with a reset. `make offset-budget` splits the
+OTA's offset device by device, `make offset-stat` runs the offset bench over 300 mismatch samples and writes the
+sigma with its 95 % interval into the design notes (about three CPU hours), and `make crossings` runs each
+block's shortest bench at the crossings of process, supply and passives (`build/crossings/table.md`), outside CI.
+`make flow` runs the phase logic through the OpenROAD flow as the flow bench does (`build/flow`). The noise
+estimate has no row, so `signoff run` leaves its bench out: `signoff sim signoff/brosca.toml noise --corner tt`
+runs it. `make plots` draws the datasheet's plots from the last `signoff run`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: the drawn leaves brosca_ota, brosca_bias, brosca_tg, brosca_inv and brosca_caparray, and the levels above them, brosca_caps, brosca_mux and brosca_stage |
-| rtl/ | phase logic (SystemVerilog), its Yosys scripts (synthesis, and the SPICE subcircuit through write_spice), and the real-number model of the stage |
+| rtl/ | phase logic (SystemVerilog), its Yosys scripts (synthesis, and the SPICE subcircuit through write_spice), the Magic script that extracts its kit cells, and the real-number model of the stage |
 | layout/ | one gdstk script a drawn leaf, the layers and rectangle helpers they share (sky130.py), and the PNG renderer |
 | benches/ | ngspice decks of the sign-off benches and of the model bench's block runs, the Icarus testbenches of the model and the logic, and the crossings configuration |
 | flow/ | OpenROAD flow configuration, constraints and the script of the flow bench |

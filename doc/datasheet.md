@@ -4,7 +4,7 @@ BROSCA is a switched-capacitor amplifier with a non-inverting gain of 4 for the 
 optical-transceiver controller, in SKY130 with 1.8 V devices. It samples vin against vref once a frame at
 200 kHz and gives out = vref + 4 (vin - vref), valid at the falling edge of p2, into the 2 pF input of the next
 stage. The OTA's offset is cancelled in every frame. Its amplifier is Castello's Gm-enhanced symmetrical OTA,
-which reaches about 4.9 MHz into 2 pF at typical on a supply current of 11.6 uA for the whole stage.
+which reaches about 4.9 MHz into 2 pF at typical on a supply current of 11.9 uA for the whole stage.
 
 ![Stage transfer and error](stage_transfer.png)
 
@@ -39,23 +39,22 @@ which reaches about 4.9 MHz into 2 pF at typical on a supply current of 11.6 uA 
 
 ## Timing
 
-The frame has 16 ticks of the 3.2 MHz clock. Phase 1 (sampling, the OTA as a follower) is high for ticks 0
-to 4, and p1e, which opens S3 one tick before the input switches, for ticks 0 to 3. Phase 2 (amplifying) is
-high for ticks 6 to 14, which is 2.81 us. Ticks 5 and 15 are gaps. After reset the first frame starts one
-clock after rst_n rises. In test mode the logic holds phase 1, so out follows vcm plus the OTA offset, and the
-mux puts out (test_sel 01) or vbn (test_sel 10) on the bus. A change of test mode or selection takes effect at
-the next frame boundary, and a change from one bus source to the other passes through one frame with the bus
-released.
+The frame has 16 ticks of the 3.2 MHz clock. Phase 1 (sampling, the OTA as a follower) is high for ticks 0 to 4,
+and p1e, which opens S3 one tick before the input switches, for ticks 0 to 3. Phase 2 (amplifying) is high for
+ticks 6 to 14, which is 2.81 us. Ticks 5 and 15 are gaps. After reset the first frame starts one clock after
+rst_n rises. In test mode the logic holds phase 1, so out follows vcm plus the OTA offset,
+and the mux puts out (test_sel 01) or vbn (test_sel 10) on the bus. A change of test mode or selection takes
+effect at the next frame boundary, and a change from one bus source to the other passes through one frame with
+the bus released.
 
 pd, from the controller's logic on vddd, is taken at the end of tick 15 like test_en, so a phase 2 that has
-started always ends on its own p2 edge. From the next frame every phase and bus enable is low, the clock of
-every flip-flop but the one that watches pd is stopped by a kit clock gate, the reference diode is shorted to
-vssa with the bias mirror's three outputs at their off rails, and out is pulled to vssa. The reference current
-may keep running, and then flows to vssa.
-While the stage is off, pd is taken on every clock edge. After pd falls, and after reset, the logic holds
-phase 1 for one whole frame before its first phase 2, so the bias, the follower and Ccs settle and the first
-p2 strobe is a correct reading. The first p2 then falls 32.5 ticks (10.1 us) after pd. A reset that comes while
-pd is high leaves the stage off without a phase pulse. The clock must run while pd rises and falls.
+started always ends on its own p2 edge. From the next frame every phase and bus enable is low, a kit clock gate
+stops the clock of every flip-flop, the reference diode is shorted to vssa with the bias mirror's three outputs
+at their off rails, and out is pulled to vssa. The reference current may keep running, and then flows to vssa.
+While the stage is off, pd is taken on every clock edge, and the first edge that finds pd low starts the next
+frame. After pd falls, and after reset, the logic holds phase 1 for one whole frame before its first phase 2, so
+the bias, the follower and Ccs settle and the first p2 strobe is a correct reading. The first p2 then falls 31.5 ticks (9.8 us) after pd. A reset that comes while pd
+is high leaves the stage off without a phase pulse. The clock must run while pd rises and falls.
 
 out is valid at the falling edge of p2, where the next stage opens its sampling switch. S5 opens about 0.2 ns
 before the port falls, and together with the next stage's own switch it moves out as they open, by about
@@ -70,7 +69,8 @@ Every figure below is from the tree of this datasheet. Typical is tt, 1.8 V, 27 
 the four corners above (and of 30 fixed-seed mismatch samples where a row has them). The source says what
 was simulated. "Extraction" is every analog leaf (OTA, bias mirror, switches, the S3 dummy's inverter and the
 capacitor array) from its drawing, capacitance only, with the wiring between the leaves as estimated loads,
-and the phase logic, where it runs, from its gate netlist of kit cells. The other sources are the real-number
+and the phase logic, where it runs, from its gate netlist, with each kit cell extracted from the kit's own
+layout and 1 fF of wire for each cell input on a net. The other sources are the real-number
 model with parameters from block runs at the same corner, the routed layout of the logic, and the drawing.
 "Sign-off" is `signoff run signoff/brosca.toml` (and `signoff run` of each leaf's configuration for the leaf
 rows), which CI repeats on every landing. "Noise runs" are `signoff sim signoff/brosca.toml noise --corner C`
@@ -85,9 +85,9 @@ metal 4 over each MIM as coupling to its bottom plate, about 4 % of the MIM, whi
 | Closed-loop gain | six levels from -FS to +FS | | 3.9860 (-0.35 %) | | extraction, sign-off (model bench's transistor stage) |
 | Closed-loop gain | best line over a full-scale ramp | | 3.9857 (-0.36 %) | 3.9834 (-0.42 %) at ff_hot | model, sign-off (model bench) |
 | Output at vin = vref | six levels, best line | | 0.8015 V (+1.5 mV) | | extraction, sign-off (model bench) |
-| Output error against vref + 4 (vin - vref) | five levels from the first frame after reset, the value held by the next stage's switch | at most 1 % of 0.8 V | 0.33 % | 0.40 % at ff_hot | extraction, sign-off (stage bench) |
+| Output error against vref + 4 (vin - vref) | five levels from the first frame after reset, the value held by the next stage's switch | at most 1 % of 0.8 V | 0.41 % | 0.42 % at ff_hot | extraction, sign-off (stage bench) |
 | Nonlinearity after gain and offset correction | full-scale ramp, 101 frames | at most 0.3 % of 0.8 V | 0.0037 % | 0.0079 % at ss_hot | model, sign-off (model bench) |
-| Model against transistors, settled output | six levels from -FS to +FS | at most 0.3 % of 0.8 V | 0.0054 % | | model and extraction, sign-off (model bench) |
+| Model against transistors, settled output | six levels from -FS to +FS | at most 0.3 % of 0.8 V | 0.0083 % | | model and extraction, sign-off (model bench) |
 | Settling of a full-scale step at the end of phase 2 | from vcm to -FS and to +FS | at most 0.1 % | 0.0000018 % | 0.000015 % at ss_cold | extraction, sign-off (step bench) |
 | Droop over one phase 2 | leakage on vm | at most 0.1 % | 0.0043 % | 0.0086 % at ss_hot | extraction, sign-off (step bench) |
 | Start-up, supply ramp to the first correct output | 5 us ramp, the first strobe after reset | at most 25 us | 15.7 us | 15.7 us | extraction, sign-off (stage bench) |
@@ -169,21 +169,20 @@ of the peak. A pair that the finer sweeps cannot place on one side fails the ben
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Current from vdda and vddd in power-down | clock running, reference current on | at most 100 nA at typical (project row) | 58.5 nA | 241 nA at ff_hot | extraction and logic netlist, sign-off (powerdown bench; the other corners from its logs) |
-| Current from vdda and vddd in power-down | clock running, reference current off | at most 100 nA at typical (project row) | 57.2 nA | 239 nA at ff_hot | extraction and logic netlist, sign-off (powerdown bench) |
-| Wake-up, pd falling to the first correct output | pd falls between clock edges | at most 25 us (project row) | 10.1 us | 10.1 us | extraction and logic netlist, sign-off (powerdown bench) |
+| Current from vdda and vddd in power-down | clock running, reference current on | at most 100 nA at typical (project row) | 50.3 nA | 201 nA at ff_hot | extraction and logic netlist, sign-off (powerdown bench; the other corners from its logs) |
+| Current from vdda and vddd in power-down | clock running, reference current off | at most 100 nA at typical (project row) | 48.9 nA | 198 nA at ff_hot | extraction and logic netlist, sign-off (powerdown bench) |
+| Wake-up, pd falling to the first correct output | pd falls between clock edges | at most 25 us (project row) | 9.79 us | 9.79 us | extraction and logic netlist, sign-off (powerdown bench) |
 | Wake-up, reset released after pd fell, to the first correct output | | at most 25 us (project row) | 9.98 us | 9.98 us | extraction and logic netlist, sign-off (powerdown_test bench) |
 | Samples more than 1 % of full scale wrong | pd rising 0.42 us into a -FS phase 2, and from test mode with a reset while asleep | none (project rows) | 0 | 0 | extraction and logic netlist, sign-off (powerdown and powerdown_test benches) |
 
-Most of the power-down current at typical is the clock: the flip-flop that watches pd and the input of the
-clock gate draw about 53 nA on a running 3.2 MHz clock. At ff_hot the leakage of the devices and cells adds
-the rest. The wake-up is set by the logic, which spends one whole frame in phase 1 before the first phase 2.
+Most of the power-down current at typical is the clock: the input of the closed clock gate draws about 46 nA
+on a running 3.2 MHz clock. At ff_hot the leakage of the devices and cells adds the rest. The wake-up is set by the logic, which spends one whole frame in phase 1 before the first phase 2.
 
 ### Supply, switches and logic
 
 | Figure | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.55 uA (10.97 analog with the 0.5 uA reference, 0.58 logic) | 12.59 uA at ff_hot, high RC | extraction, sign-off (stage bench); worst from `make crossings` |
+| Supply current, both supplies | test mode off, bias and logic included | at most 12 uA at typical | 11.89 uA (10.97 analog with the 0.5 uA reference, 0.91 logic) | 12.91 uA at ff_hot, high RC | extraction, sign-off (stage bench); worst from the stage bench at the crossings (design notes, crossings) |
 | S3 on-resistance at vcm | ss, 1.62 V, -40 C | at most 2 kOhm | | 1.50 kOhm | extraction, sign-off (switch bench) |
 | One switch from 0.4 V to 1.2 V | | at most 20 kOhm | 2.99 kOhm | 12.4 kOhm at ss_cold | extraction, sign-off (switch bench) |
 | Delay of the S3 dummy's inverter | into the dummy's enable, larger edge | at most 250 ps (project row) | 59.2 ps | 88.7 ps at ss_cold | extraction, sign-off of brosca_tg (inv bench) |
@@ -192,7 +191,7 @@ the rest. The wake-up is set by the logic, which spends one whole frame in phase
 | Failed checks of the logic testbench | RTL and model in Icarus | none | 0 | | model, sign-off (logic bench) |
 | Unknown outputs after reset | | none | 0 | | RTL, sign-off (logic bench) |
 | Routing violations | stock OpenROAD flow, sky130hd | none | 0 | | routed layout, sign-off (flow bench) |
-| Worst setup and hold slack | slow and fast Liberty, 3.2 MHz, 5 % derate | at least 0 | | 250 ns and 0.22 ns | routed layout, sign-off (flow bench) |
+| Worst setup and hold slack | slow and fast Liberty, 3.2 MHz, 5 % derate | at least 0 | | 249 ns and 0.12 ns | routed layout, sign-off (flow bench) |
 
 ### Area
 
@@ -204,7 +203,7 @@ the rest. The wake-up is set by the logic, which spends one whole frame in phase
 | Switches, mux and out's power-down switch, 14 transmission gates | 241 um2 (17.2 um2 a gate) | drawing, sign-off of brosca_tg |
 | S3 dummy's inverter | 4.1 um2 | drawing, sign-off of brosca_tg |
 | Drawn analog leaves together | 19660 um2 | sum of the drawings |
-| Phase logic | 727 um2 of cells in a 3600 um2 floorplan | routed layout, flow bench |
+| Phase logic | 752 um2 of cells in a 3600 um2 floorplan | routed layout, flow bench |
 | Whole stage | about 0.023 mm2 before the wiring between the blocks | the sum of the rows above |
 
 ## Plots

@@ -252,14 +252,17 @@ crossings` runs them (`brosca/crossings.py`, configuration `benches/crossings.to
 writes `build/crossings/table.md`. The figures below are from that run on 2026-12-26, with every analog leaf
 drawn and extracted and the phase logic from its gate netlist, without mismatch samples. The run also takes the
 drawn leaves' own benches (bias, inv, caparray) at the two supply crossings; their configurations hold no
-crossed passives.
+crossed passives. The benches that run the phase logic (step, stage and powerup) were run again at the four
+crossings with the logic's cells as drawn and the present logic (`signoff sim` of each, the same day), and
+the droop, output error, supply current, settling and start-up figures are theirs. The other benches do not
+simulate the logic.
 
 | Crossing | Gain | UGF | Follower margin | vcm headroom | Droop | Output error | Supply current |
 |---|---|---|---|---|---|---|---|
-| ss_cold at 1.98 V | 73.2 dB | 4.90 MHz | 70.1 deg | 91 mV | 0.0030 % | 0.25 % | 10.52 uA |
-| ff_hot at 1.62 V | 62.7 dB | 4.72 MHz | 57.5 deg | 60 mV | 0.042 % | 0.39 % | 12.21 uA, over |
-| ss_cold, res and cap low | 71.0 dB | 5.15 MHz | 65.2 deg | 97 mV | 0.0059 % | 0.32 % | 10.33 uA |
-| ff_hot, res and cap high | 67.2 dB | 4.51 MHz | 62.7 deg | 326 mV | 0.0064 % | 0.33 % | 12.59 uA, over |
+| ss_cold at 1.98 V | 73.2 dB | 4.90 MHz | 70.1 deg | 91 mV | 0.0030 % | 0.23 % | 10.91 uA |
+| ff_hot at 1.62 V | 62.7 dB | 4.72 MHz | 57.5 deg | 60 mV | 0.042 % | 0.53 % | 12.51 uA, over |
+| ss_cold, res and cap low | 71.0 dB | 5.15 MHz | 65.2 deg | 97 mV | 0.0059 % | 0.28 % | 10.66 uA |
+| ff_hot, res and cap high | 67.2 dB | 4.51 MHz | 62.7 deg | 326 mV | 0.0064 % | 0.40 % | 12.91 uA, over |
 
 Every other row held at every crossing: the gain-of-4 margin (60.4 degrees or more), the follower's margin
 without the next stage (53.3 or more), the test-mode margin (74.0 or more), the four margins without the MIM
@@ -276,10 +279,11 @@ less) and Cs/Cf (3.99998). The output error is the value that the next stage's s
 - At ff_hot and 1.62 V the window used to close on vcm = 1.2 V (9 mV, before B = 3). It is now 60 mV about
   vcm = 1.165 V, and the project row cm_headroom_fast_low_supply holds it ("The vcm window at ff_hot and
   1.62 V").
-- The supply current row holds at typical only, where it is 11.55 uA (stage bench at tt). At the fast, hot
-  crossings the stage draws 12.21 uA and 12.59 uA with the same 0.5 uA reference; this stands in
-  signoff/pending as crossing_supply_current. The run before power-down was built read 12.40 uA and 12.91 uA.
-  The power-down benches are not among the crossings' benches.
+- The supply current row holds at typical only, where it is 11.89 uA (stage bench at tt). At the fast, hot
+  crossings the stage draws 12.51 uA and 12.91 uA with the same 0.5 uA reference; this stands in
+  signoff/pending as crossing_supply_current. With the logic as it was before its three clock gates, and its
+  cells as drawn too, they read 12.79 uA and 13.29 uA, and with its cells as plain subcircuits 12.21 uA and
+  12.59 uA. The power-down benches are not among the crossings' benches.
 
 ## The headroom search at the crossings
 
@@ -607,7 +611,7 @@ from about 30 MHz to about 22 MHz, still far above the follower's 2 MHz crossove
 ## Power-down
 
 Every figure in this section is from the extraction of the analog leaves with the phase logic's gate netlist,
-unless it says otherwise. pd is taken at the end of tick 15, so the phase 2 in progress ends on its own edge.
+its kit cells as drawn, unless it says otherwise. pd is taken at the end of tick 15, so the phase 2 in progress ends on its own edge.
 On that edge every phase and bus enable falls and sleep rises. sleep shorts the reference diode and pulls vbn
 to vssa, pulls vbpc to vdda and vbnc to vssa, and closes a brosca_tg from out to vssa. A reference current that
 the controller keeps running flows to vssa through the diode's short and is not drawn from vdda or vddd. The
@@ -615,12 +619,13 @@ vbpc stack's NMOS had its gate on iref, where with the diode cut instead of shor
 0.25 uA through the vbpc pull-up (0.243 uA in the bias bench with the first drawing). Its gate is now on vbn,
 with the same DC voltage, and with the diode shorted no gate is left on a live reference.
 
-In the logic a kit clock gate (dlclkp) stops the counter and the phase flip-flops while asleep, and a second
-one, fed from the first, opens for the edge at the end of tick 15 only, so the flip-flops that change at frame
-boundaries see one edge a frame. Only the sleep flip-flop and the first gate's clock input see the free clock
-while asleep. The counter stays at tick 15, so pd is taken on every edge until it falls. A phase-1 flag, set by
-reset and by pd, keeps p1 and p1e high through the first frame after reset or wake-up. From pd falling the
-first p2 falls 32.5 ticks later.
+In the logic a kit clock gate (dlclkp), the run gate, passes the clock to the counter and to a phase gate while
+sleep and pd are not both high. The phase gate opens for the edges that move p1, p1e or p2, and a frame gate fed
+from it for the edge at the end of tick 15 only, which clocks sleep, the phase-1 flag and the bus enables. While
+asleep the counter stays at tick 15 and only the run gate's clock input sees the free clock. The run gate's
+latch takes pd on every clock, so the first edge that finds pd low passes and is the frame boundary that wakes
+the stage. A phase-1 flag, set by reset and by pd, keeps p1 and p1e high through the first frame after reset or
+wake-up. From pd falling the first p2 falls 31.5 ticks later.
 
 The wake-up is set by the bias lines. vbn recharges its 480 um2 of tail and sink gates from the 0.5 uA
 reference, and vbpc must come down from vdda through the 0.25 uA of its stack onto about 1.1 pF of cascode
@@ -631,16 +636,15 @@ and the stacks can't be made much slower (next section). The benches read:
 
 | Corner | Wake-up from pd (us) | Wake-up from reset (us) | Power-down current, reference on / off (nA) |
 |---|---|---|---|
-| tt | 10.10 | 9.98 | 58.5 / 57.2 |
-| ss_cold | 10.10 | 9.98 | 47.7 / 46.5 |
-| ss_hot | 10.10 | 9.98 | 51.2 / 49.6 |
-| ff_hot | 10.10 | 9.98 | 241 / 239 |
+| tt | 9.79 | 9.98 | 50.3 / 48.9 |
+| ss_cold | 9.79 | 9.98 | 43.2 / 42.0 |
+| ss_hot | 9.79 | 9.98 | 47.9 / 46.3 |
+| ff_hot | 9.79 | 9.98 | 201 / 198 |
 
 (powerdown and powerdown_test benches of the sign-off run, the current from their logs away from tt). Every
-sample at a p2 edge was a correct reading, including the one whose phase 2 pd arrived in. In power-down about 53 nA of the current at tt is the
-logic's clock: a kit flip-flop draws about 30 nA on a still 3.2 MHz clock and a closed dlclkp about 23 nA
-(logic netlist alone in ngspice, scratch). At ff_hot leakage adds about 180 nA. The rows hold the 100 nA at
-typical only.
+sample at a p2 edge was a correct reading, including the one whose phase 2 pd arrived in. In power-down about
+46 nA of the current at tt is the closed run gate's input on the running clock (the extracted dlclkp alone in
+ngspice, scratch), and at ff_hot leakage adds about 150 nA. The rows hold the 100 nA at typical only.
 
 The first drawing of the power-down switches placed them from the resistor, so they stayed where they were
 when a planted fault drew the diode at another length. Under the 6 um diode of bias_diode_length, xmb2 then
@@ -662,8 +666,8 @@ bias mirror now has no series switch: xmoffr shorts the diode to vssa in power-d
 diode both sit at 0 V, and the reference, if it runs, flows to vssa. The model bench's transient runs again
 at ss_cold (nonlinearity 0.0026 %), and the fault reads 74.3 % of nonlinearity at ff_hot (scratch runs of
 the patched tree). With the diode shorted, the vbpc stack's NMOS left on iref is harmless, so the planted fault
-of the power-down part is now the frame counter left on the free clock, which reads 183 nA of power-down
-current at tt against 58.5 nA (powerdown bench on the patched tree).
+of the power-down part is the frame counter's low bit left on the free clock, which reads 126.3 nA of
+power-down current at tt against 50.3 nA (powerdown bench on the patched tree).
 
 ## Supply current against its aim
 
@@ -683,14 +687,60 @@ built, taken from the logic and the two cascode-bias stacks without slowing the 
    Seven flip-flops must see every tick, at about 41 nA each with their clock pins, which with the gates and
    the sleep flip-flop makes a floor near 400 nA.
 
-The stage now draws 11.55 uA at tt (stage bench, 10.97 uA analog with the reference, 0.58 uA logic), so the
-aim is missed by 0.25 uA. The rest is the OTA's 10.1 uA and the 0.5 uA reference, which set its speed.
+With the logic's cells simulated as drawn, the stage draws 11.89 uA at tt (stage bench, 10.97 uA analog with
+the reference, 0.91 uA logic, next section), so the aim is missed by 0.59 uA. The rest is the OTA's 10.1 uA
+and the 0.5 uA reference, which set its speed.
+
+## The logic's cells as drawn
+
+The stage benches simulated the phase logic's kit cells as the kit's plain subcircuits, which have no junction
+areas and no wiring, and so left out most of the capacitance that the logic switches at 3.2 MHz. `make logic`
+now extracts each kit cell that the gate netlist uses, and the p2 buffer, from the kit's own Magic layout with
+junction areas and every coupling capacitance, and adds 1 fF of wire for each cell input on a net, the mean of
+the routed phase logic's SPEF (flow bench: 0.2 to 3 fF on a net with one load, 12.8 fF on the net with
+eleven). With the logic as it was, the stage then drew 12.19 uA at tt, over its 12 uA, with 1.21 uA in the
+logic against 0.58 uA before, and 127.9 nA in power-down against its 100 nA (stage and powerdown benches at tt).
+
+Nearly all of the logic's current is clock. On a running 3.2 MHz clock an extracted dfrtp_1 whose data stays
+still draws about 77 nA, a closed dlclkp about 46 nA and an open one about 84 nA (cells alone in ngspice at tt,
+scratch). Seven flip-flops and the frame gate saw every edge, and the sleep flip-flop and the run gate's input
+saw the clock in power-down too. The logic now gives each flip-flop only the edges where it may change. The run
+gate stays closed while sleep and pd are both high, and the sleep flip-flop is on the frame clock, so in
+power-down only the run gate's input sees the clock. A phase gate opens for the five edges a frame that move a
+phase, and the frame gate is fed from it. The counter's low bit toggles on every edge, and its rise clocks the
+three upper bits, in Gray code, at half rate. Logic netlist alone in ngspice at tt, as extracted with its wire
+loads, running and asleep (scratch):
+
+| Logic | Running | Asleep |
+|---|---|---|
+| Two gates, Gray counter on clk_run, sleep on the free clock (before) | 1.200 uA | 121 nA |
+| Run gate closed by sleep and pd, sleep on the frame clock, phase gate | 1.024 uA | 50 nA |
+| The same with a binary ripple counter | 1.086 uA | 50 nA |
+| Low bit on clk_run, upper bits at half rate | 0.950 uA | 50 nA |
+| The frame gate fed from the phase gate (kept) | 0.900 uA | 50 nA |
+| A second ripple stage for the top two bits | 1.044 uA | 50 nA |
+
+The ripple counters lost more in their decoders, which see every bit of a carry move in turn, than they saved
+in clock. Of the 0.900 uA the low bit's flip-flop takes 206 nA, the run gate 135 nA, the phase gate 93 nA and
+the upper bits 178 nA. The stage bench now reads 11.89 uA at tt, 10.97 uA analog with the reference and
+0.91 uA logic, and the function error at tt moved from 0.33 % to 0.41 % with the cells as drawn. At the
+crossing of ff_hot and 1.62 V the output error is 0.53 % with the new logic against 0.44 % with the old, both
+with the cells as drawn (stage bench). The wake-up is
+one clock shorter, because the edge that finds pd low is itself the frame boundary. The routed clock tree and
+the flow's hold buffers are still not simulated (next section).
 
 ## The clock tree of the gated logic
 
 With two clock gates the flow's clock-tree step balanced the free clock of the sleep flip-flop against the
 gated clocks, and put 23 clkbuf_8, among them a delay chain on the free clock, into a design of 11
 flip-flops. At 3.2 MHz the tree needs no balancing, and those buffers would draw more than the logic itself.
-The flow now runs the tree with clkbuf_1 alone, no insertion delay and no delay buffers: 12 clkbuf_1, no
-routing violation, and 249.6 ns of setup and 0.22 ns of hold slack (flow bench). The simulated logic is still
-the Yosys netlist without a tree, so the routed tree's current is not counted in the stage's figures yet.
+The flow runs the tree with clkbuf_1 alone, no insertion delay and no delay buffers.
+
+The counter's half-rate clock starts at low_reg's output. Declared as a clock generated from low_reg's clock
+pin, it hung OpenSTA, and both as a clock generated from the clk port and as a clock of its own it crashed
+the flow's CTS step (signal 11). The
+constraints therefore declare it only once the tree is built, as a clock generated from the clk port at
+low_reg's output, which OpenSTA times through the run gate and low_reg. The flow bench reads 12 clkbuf_1, no
+routing violation, and 249.0 ns of setup and 0.122 ns of hold slack. The simulated logic is still the Yosys
+netlist without a tree and without the flow's hold buffers (11 clkdlybuf4s15_1 and 4 dlygate4sd3_1), so
+their current is not counted in the stage's figures yet.

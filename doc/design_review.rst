@@ -12,7 +12,8 @@ specification and the plan. Several of its estimates were by hand and were then 
 the last column names. The H rows are cases that the drawing of the bias mirror, the switches, the S3
 dummy's inverter and the capacitor array found, by simulation of their extraction. R12 and R13 come from a
 review of the design as built, which ran the pz, stage and loop benches, R15 to R18 from a review of the
-plan's power-down, read before it was built, and R19 from a review of the design with power-down built. The last column names the
+plan's power-down, read before it was built, and R19 and R20 from a review of the design with power-down
+built. The last column names the
 sign-off row, bench or test that covers each case. Rows are judged by ``signoff run`` on each configuration in
 ``signoff/``.
 
@@ -154,6 +155,11 @@ sign-off row, bench or test that covers each case. Rows are judged by ``signoff 
      - blocks rows
      - Three clock gates and a half-rate counter: 11.89 uA and 50.3 nA.
      - Stage bench, row ``supply_current``; powerdown bench.
+   * - R20
+     - Without a reset after power-up, or with vdda rising after it, the first outputs are wrong.
+     - minor
+     - The datasheet and README ask for rst_n held low until both supplies are within range.
+     - None: a rule for the user.
    * - B1
      - At ss_cold the test-mode follower powered up from out = vm = bus = 0 V stays at 0 V: the inn-side M1
        is off and the enhanced Gm has reversed sign. Confirmed in simulation.

@@ -35,7 +35,8 @@ offset cancelled. out is valid at the falling edge of the p2 port. In test mode 
 the mux puts the OTA output (test_sel 01) or vbn (test_sel 10) on the analog test bus. With pd high the stage
 is off from the next frame: the reference diode is shorted, out is pulled to vssa, the bus is released and a
 kit clock gate stops the logic. After reset, and after pd falls, one whole frame of phase 1 comes before the
-first phase 2, so the first p2 strobe is already a correct reading.
+first phase 2, so the first p2 strobe is already a correct reading once both supplies are up before the reset
+ends.
 
 ## Ports of brosca_stage
 
@@ -50,7 +51,7 @@ first phase 2, so the first p2 strobe is already a correct reading.
 | out | out | output, 0.4 V to 1.2 V, valid at the falling edge of p2 |
 | bus | inout | analog test bus, released unless test mode selects out or vbn |
 | clk | in | 3.2 MHz clock |
-| rst_n | in | asynchronous reset, active low |
+| rst_n | in | asynchronous reset, active low. Hold it low after power-up until vdda and vddd are within their range. |
 | test_en, test_sel0, test_sel1 | in | test mode and bus selection, sampled once a frame |
 | pd | in | power-down, active high, sampled once a frame |
 | p2 | out | phase-2 strobe, buffered |

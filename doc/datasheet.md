@@ -22,7 +22,7 @@ which reaches about 4.9 MHz into 2 pF at typical on a supply current of 11.9 uA 
 | p2 | output | phase-2 strobe, buffered |
 | bus | inout | analog test bus, released unless test mode selects out or vbn |
 | clk | input | 3.2 MHz clock, 16 ticks a frame |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | asynchronous reset, active low. Hold it low after power-up until vdda and vddd are within their range. |
 | test_en, test_sel0, test_sel1 | input | test mode and bus selection, sampled once a frame at tick 15 |
 | pd | input | power-down, active high, sampled once a frame at tick 15 |
 
@@ -42,7 +42,10 @@ which reaches about 4.9 MHz into 2 pF at typical on a supply current of 11.9 uA 
 The frame has 16 ticks of the 3.2 MHz clock. Phase 1 (sampling, the OTA as a follower) is high for ticks 0 to 4,
 and p1e, which opens S3 one tick before the input switches, for ticks 0 to 3. Phase 2 (amplifying) is high for
 ticks 6 to 14, which is 2.81 us. Ticks 5 and 15 are gaps. After reset the first frame starts one clock after
-rst_n rises. In test mode the logic holds phase 1, so out follows vcm plus the OTA offset,
+rst_n rises. A reset is needed after power-up, because without one the flip-flops start in any state: p1 and p2,
+or both bus enables, can then be high together until the next frame boundary, and a logic that starts asleep
+while pd is high keeps that state until pd falls. A reset released before vdda is within its range fails: the
+first strobes after it are wrong. In test mode the logic holds phase 1, so out follows vcm plus the OTA offset,
 and the mux puts out (test_sel 01) or vbn (test_sel 10) on the bus. A change of test mode or selection takes
 effect at the next frame boundary, and a change from one bus source to the other passes through one frame with
 the bus released.
@@ -53,7 +56,8 @@ stops the clock of every flip-flop, the reference diode is shorted to vssa with 
 at their off rails, and out is pulled to vssa. The reference current may keep running, and then flows to vssa.
 While the stage is off, pd is taken on every clock edge, and the first edge that finds pd low starts the next
 frame. After pd falls, and after reset, the logic holds phase 1 for one whole frame before its first phase 2, so
-the bias, the follower and Ccs settle and the first p2 strobe is a correct reading. The first p2 then falls 31.5 ticks (9.8 us) after pd. A reset that comes while pd
+the bias, the follower and Ccs settle and the first p2 strobe is a correct reading when both supplies were within
+their range before rst_n rose. The first p2 then falls 31.5 ticks (9.8 us) after pd. A reset that comes while pd
 is high leaves the stage off without a phase pulse. The clock must run while pd rises and falls.
 
 out is valid at the falling edge of p2, where the next stage opens its sampling switch. S5 opens about 0.2 ns

@@ -86,7 +86,7 @@ module logic_tb;
       model_out = 1'b0;
       model_vbn = 1'b0;
     end else if (model_sleep && pd) begin
-      model_sleep = 1'b1;
+      // still asleep, the run gate closed
     end else if (model_tick == 15 && pd) begin
       model_sleep = 1'b1;
       model_pending = 1'b1;

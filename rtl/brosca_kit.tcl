@@ -7,6 +7,11 @@ proc slurp {path} {
     return $text
 }
 
+# A SPICE file with its continuation lines joined
+proc slurp_spice {path} {
+    return [regsub -all {\n\+} [slurp $path] " "]
+}
+
 # Pins of a kit cell in the order of its .subckt line in a SPICE text whose continuation lines are joined
 proc pins_of {text cell {source "the kit's SPICE"}} {
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> pins]} {

@@ -16,12 +16,25 @@ set wire_ff_per_pin 1.0
 
 source [file join [file dirname [info script]] brosca_kit.tcl]
 
-# Blackbox stubs with each cell's pins in the order of its own .subckt, which write_spice keeps
-set kit [regsub -all {\n\+} [slurp $kit_spice] " "]
+proc inputs_of {models cell} {
+    set start [string first "module $cell (" $models]
+    if {$start < 0} { error "$cell is not in the kit's blackbox models" }
+    set body [string range $models $start [string first endmodule $models $start]]
+    return [lmap {match name} [regexp -all -inline {\minput\s+(\w+)} $body] {set name}]
+}
+
+# Blackbox stubs with each cell's pins in the order of its own .subckt, which write_spice keeps, and each
+# cell's inputs from the kit's blackbox models for the wire loads
+set kit [slurp_spice $kit_spice]
+set models [slurp $kit_verilog]
 set used [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} [slurp $netlist]]]
+set kit_pins [dict create]
+set kit_inputs [dict create]
 set file [open $stubs w]
 foreach cell $used {
     set pins [pins_of $kit $cell]
+    dict set kit_pins $cell $pins
+    dict set kit_inputs $cell [inputs_of $models $cell]
     puts $file "(* blackbox *) module $cell ([join $pins {, }]);"
     foreach pin $pins { puts $file "  inout $pin;" }
     puts $file "endmodule"
@@ -57,24 +70,15 @@ yosys cd
 yosys setattr -mod -unset top brosca_phases
 yosys write_spice -pos vdd -neg vss $gates
 
-# Inputs of each cell, from the kit's blackbox models
-set models [slurp $kit_verilog]
-proc inputs_of {models cell} {
-    set start [string first "module $cell (" $models]
-    if {$start < 0} { error "$cell is not in the kit's blackbox models" }
-    set body [string range $models $start [string first endmodule $models $start]]
-    return [lmap {match name} [regexp -all -inline {\minput\s+(\w+)} $body] {set name}]
-}
-
 # Wire loads inside the subcircuit, then the kit cells as extracted
 set loads [dict create]
 set lines {}
 foreach line [split [slurp $gates] "\n"] {
     if {[regexp {^X\S+\s+(.*)\s+(sky130_fd_sc_hd__\w+)\s*$} $line -> nets cell]} {
-        set pins [pins_of $kit $cell]
+        set pins [dict get $kit_pins $cell]
         set nets [regexp -all -inline {\S+} $nets]
         if {[llength $pins] != [llength $nets]} { error "$cell has [llength $nets] nets for [llength $pins] pins" }
-        set inputs [inputs_of $models $cell]
+        set inputs [dict get $kit_inputs $cell]
         foreach pin $pins net $nets {
             if {$pin in $inputs} { dict incr loads $net }
         }

@@ -729,6 +729,14 @@ with the cells as drawn (stage bench). The wake-up is
 one clock shorter, because the edge that finds pd low is itself the frame boundary. The routed clock tree and
 the flow's hold buffers are still not simulated (next section).
 
+## The model bench held reset without an edge
+
+The first sign-off run with the half-rate counter gave no nonlinearity or model agreement figure: the model
+bench's ramp run in Icarus stopped on its 900 s guard at every corner. The bench held rst_n low from time 0,
+which is no event, and the counter's upper bits are clocked by the low bit, which stands still in reset, so the
+RTL never cleared them and no p2 came. The kit's cell models, and the logic bench, which pulses rst_n, did not
+show it. rst_n now starts high and falls at 1 ns, and rises where it did, and the ramp run takes 16 s at tt.
+
 ## The clock tree of the gated logic
 
 With two clock gates the flow's clock-tree step balanced the free clock of the sleep flip-flop against the
